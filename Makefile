@@ -1,0 +1,32 @@
+XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+export PDK := ihp-sg13g2
+
+.PHONY: all netlists controller check-env test signoff clean
+.DELETE_ON_ERROR:
+
+all: netlists controller
+
+check-env:
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set" >&2; exit 1; }
+	@test -f "$(XSCHEMRC)" || { echo "error: no xschemrc at $(XSCHEMRC)" >&2; exit 1; }
+	@for tool in xschem ngspice iverilog; do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 1; }; done
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 on a missing symbol, so an empty or device-free netlist is an error here
+build/netlist/%.spice: cells/%.sch cells/%.sym | check-env
+	@mkdir -p $(@D) build/xschem-home/.xschem
+	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(@D) -N $(@F) $<
+	@test -s $@ || { echo "error: xschem wrote no netlist for $*" >&2; exit 1; }
+	@grep -qi '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
+	@grep -qiE '^x' $@ || { echo "error: $@ has no devices" >&2; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "error: $@ names a missing symbol" >&2; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
