@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists controller check-env test signoff clean
+.PHONY: all netlists controller check-env test sensor clean
 .DELETE_ON_ERROR:
 
 all: netlists controller
@@ -27,6 +27,20 @@ build/netlist/%.spice: cells/%.sch cells/%.sym | check-env
 	@grep -qi '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
 	@grep -qiE '^x' $@ || { echo "error: $@ has no devices" >&2; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "error: $@ names a missing symbol" >&2; rm -f $@; exit 1; }
+
+controller: build/ardtherm_ctrl.vvp
+
+build/ardtherm_ctrl.vvp: rtl/ardtherm_ctrl.sv | check-env
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# one conversion of the whole circuit at typical
+sensor: all
+	signoff sim signoff/ardtherm.toml sensor --corner tt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/ardtherm.toml
 
 clean:
 	rm -rf build

@@ -1,0 +1,61 @@
+"""Shared pieces of the command benches: signoff's environment, includes and ngspice runs."""
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+ROOT = Path.cwd()
+LEVELS = ["spice/reference.spice", "spice/integrator1.spice", "spice/integrator2.spice", "spice/ardtherm.spice"]
+
+# bias and front end with the two OTA reference pins loaded as in the macro
+REFERENCE = """xref vdd 0 ibo1 ibo2 vcmi vcmo1 vcmo2 vbe1 vbe2 reference
+vdd vdd 0 {vdd}
+vload1 vdd load1 0
+vload2 vdd load2 0
+xload1 ibo1 ibo1 load1 load1 sg13_lv_pmos w=4u l=1u ng=1 m=1
+xload2 ibo2 ibo2 load2 load2 sg13_lv_pmos w=4u l=1u ng=1 m=1
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def includes(header, cells):
+    return "\n".join([f".include {header}", f".include {cells}", *(f".include {ROOT / path}" for path in LEVELS)])
+
+
+def simulate(folder, name, deck):
+    """Run one deck in batch mode; returns its log and the CPU seconds it took."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    trouble = re.search(r"(?im)^.*(error|timestep too small|singular matrix|aborted).*$", log)
+    if done.returncode != 0 or trouble:
+        reason = trouble[0].strip() if trouble else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice failed on {name}: {reason}; see {folder / (name + '.log')}")
+    return log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def printed(log, key, count):
+    """The numbers of the one line that starts with key."""
+    match = re.findall(rf"(?m)^{key}((?: +\S+){{{count}}})\s*$", log)
+    if len(match) != 1:
+        raise BenchError(f"ngspice printed {len(match)} '{key}' lines, not one")
+    try:
+        return [float(word) for word in match[0].split()]
+    except ValueError:
+        raise BenchError(f"the '{key}' line is garbled: {match[0]!r}") from None

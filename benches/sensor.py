@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+"""Whole ardtherm conversion on transistors, with ardtherm_ctrl in the loop through d_cosim."""
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path.cwd()))
+
+from benches.runner import REFERENCE, ROOT, BenchError, environment, includes, printed, simulate  # noqa: E402
+from model import loop, measure, netlist  # noqa: E402
+
+CYCLES = 256
+PERIOD = 250e-9
+RAMP = 10e-6
+START = 30e-6
+COUNT_BITS = 16
+# width factors on one half of the first OTA's input pair and of both current-source pairs, each worth
+# about 5 mV of input offset of the same sign, so that only a working chopper keeps mu_error in its limit
+OFFSET_WIDTHS = {}
+SAVED = ["v(xdut.vbe1)", "v(xdut.vbe2)", "v(xdut.p1e)", "v(xdut.p2e)", "v(rst)", "v(done)", "i(vsupply)"]
+
+
+def offset_levels(cells_text, folder):
+    """The bench's own copies of the first OTA, integrator 1 and the top level, with the OTA skewed."""
+    ota = re.search(r"(?ims)^\.subckt\s+ota\s.*?^\.ends\b[^\n]*", cells_text)
+    if not ota:
+        raise BenchError("the netlist has no .subckt ota")
+    text = re.sub(r"(?im)^(\.subckt\s+)ota\b", r"\1ota_offset", ota[0])
+    text = re.sub(r"(?im)^(\.ends\s+)ota\b", r"\1ota_offset", text)
+    for name, factor in OFFSET_WIDTHS.items():
+        line = re.search(rf"(?im)^{name}\s.*$", text)
+        width = line and re.search(r"(?i)\bw=(\S+)", line[0])
+        if not width:
+            raise BenchError(f"the ota has no device {name} with a width")
+        skewed = line[0].replace(width[0], f"w={netlist.value(width[1]) * factor:.6g}")
+        text = text.replace(line[0], skewed)
+    integrator = (ROOT / "spice" / "integrator1.spice").read_text()
+    integrator = re.sub(r"(?m) ota$", " ota_offset", integrator)
+    top = (ROOT / "spice" / "ardtherm.spice").read_text()
+    if integrator.count("ota_offset") != 1 or top.count(" integrator1") != 1:
+        raise BenchError("spice/integrator1.spice or spice/ardtherm.spice no longer has the expected form")
+    path = folder / "offset_levels.spice"
+    path.write_text("\n".join([text, integrator, top]))
+    return path
+
+
+def sensor_deck(header, cells, vdd, controller, levels):
+    stop = START + (CYCLES + 3) * PERIOD
+    bits = " ".join(f"c{bit}" for bit in reversed(range(COUNT_BITS)))
+    levels = " ".join(f"a{bit}" for bit in reversed(range(COUNT_BITS)))
+    return f"""ardtherm sensor run
+.include {header}
+.include {cells}
+.include {ROOT / "spice" / "reference.spice"}
+.include {ROOT / "spice" / "integrator2.spice"}
+.include {levels}
+
+* supply ramp through the source's own impedance
+vsupply ramp 0 pwl(0 0 {RAMP} {vdd})
+rsupply ramp vdd 0.5
+
+* 4 MHz clock with 0.5 ns edges through 200 ohm
+vclock clock_source 0 pulse(0 {vdd} 0 0.5n 0.5n 124.5n {PERIOD})
+rclock clock_source clk 200
+
+xdut vdd 0 clk rst chop bs ardtherm
+
+* controller stimulus: reset released, one start, len = 0
+vrstn rstn_level 0 pwl(0 0 {START - 10e-6} 0 {START - 10e-6 + 1e-9} {vdd})
+vstart start_level 0 pwl(0 0 {START + 0.1e-6} 0 {START + 0.1e-6 + 1e-9} {vdd} {START + 0.4e-6} {vdd} {START + 0.4e-6 + 1e-9} 0)
+vlen len_level 0 0
+
+abridge_in [clk rstn_level start_level len_level len_level len_level bs] [dclk drstn dstart dlen2 dlen1 dlen0 dbs] to_digital
+.model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2}
+actrl [dclk drstn dstart dlen2 dlen1 dlen0 dbs] [drst dchop {bits} ddone] controller
+.model controller d_cosim simulation="ivlng" sim_args=["{controller}"]
+abridge_out [drst dchop {bits} ddone] [rst_drive chop_drive {levels} done] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+
+* controller outputs reach the macro through a wire
+rrst rst_drive rst 200
+rchop chop_drive chop 200
+crst rst 0 20f
+cchop chop 0 20f
+
+.control
+save {" ".join(SAVED)} {" ".join(f"v(a{bit})" for bit in range(COUNT_BITS))}
+tran 0.5n {stop}
+set wr_singlescale
+set wr_vecnames
+wrdata sensor.txt {" ".join(SAVED)}
+let last = length(time) - 1
+{chr(10).join(f'let bit{bit} = v(a{bit})[last]' for bit in range(COUNT_BITS))}
+echo "count_levels {" ".join(f'$&bit{bit}' for bit in range(COUNT_BITS))}"
+.endc
+.end
+"""
+
+
+def reference_deck(header, cells):
+    return f"""ardtherm front end at the corner temperature
+{includes(header, cells)}
+{REFERENCE}
+.control
+op
+let first = v(vbe1)
+let second = v(vbe2)
+echo "frontend_vbe $&first $&second"
+.endc
+.end
+"""
+
+
+def main():
+    header, cells, folder = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    controller = ROOT / "build" / "ardtherm_ctrl.vvp"
+    if not controller.is_file():
+        raise BenchError(f"{controller} is missing; run make first")
+    text = Path(cells).read_text()
+    first, second = netlist.integrator(text, "caps1"), netlist.integrator(text, "caps2")
+
+    levels = offset_levels(text, folder)
+    log, cpu = simulate(folder, "sensor", sensor_deck(header, cells, vdd, controller, levels))
+    count = measure.count_from_levels(printed(log, "count_levels", COUNT_BITS), vdd)
+    wave = measure.read_wrdata(folder / "sensor.txt", SAVED)
+    time = wave["time"]
+    start = measure.falling_edges(time, wave["v(rst)"], vdd / 2)
+    finish = measure.rising_edges(time, wave["v(done)"], vdd / 2)
+    if len(start) != 1 or len(finish) != 1 or finish[0] <= start[0]:
+        raise BenchError(f"expected one conversion, saw {len(start)} rst releases and {len(finish)} done edges")
+    mu_ref, vbe1, vbe2 = measure.reference_mu(
+        time, wave["v(xdut.vbe1)"], wave["v(xdut.vbe2)"], wave["v(xdut.p1e)"], wave["v(xdut.p2e)"],
+        start[0], finish[0], first.alpha, vdd / 2, CYCLES)
+    idd = -measure.mean_over(time, wave["i(vsupply)"], start[0], finish[0])
+
+    reference_log, _ = simulate(folder, "reference", reference_deck(header, cells))
+    static_vbe1, static_vbe2 = printed(reference_log, "frontend_vbe", 2)
+    model_count = int(loop.Loop(first, second).run(static_vbe1, static_vbe2, CYCLES).sum())
+
+    mu = count / CYCLES
+    figures = {
+        "count": count,
+        "mu": mu,
+        "mu_ref": mu_ref,
+        "mu_error": abs(mu - mu_ref),
+        "vbe1_mv": vbe1 * 1e3,
+        "dvbe_mv": (vbe2 - vbe1) * 1e3,
+        "alpha": first.alpha,
+        "idd_ua": idd * 1e6,
+        "mu_model": model_count / CYCLES,
+        "mu_diff": abs(model_count - count) / CYCLES,
+        "cpu_s": cpu,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, netlist.NetlistError, OSError) as error:
+        print(f"sensor: {error}", file=sys.stderr)
+        sys.exit(1)

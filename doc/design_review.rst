@@ -1,0 +1,148 @@
+Design review
+=============
+
+The architecture was reviewed before design work by readers who had only the specification and the
+plan. Each finding below came with a failing case worked by hand or with a small behavioural loop, and
+the plan was fixed before the circuits were drawn. A second reading of the plan added the cases in the
+last table. No limit was eased for any of them.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - The VBE and dVBE packets had the same sign, so integrator 1 ramped whatever bs was and saturated
+       within three cycles at every corner.
+     - serious
+     - In phi1 the dVBE capacitors sit at VBE2 (P) and VBE1 (N) and move to VBE1 (P) and VBE2 (N) when
+       selected, so the dVBE packet opposes the VBE packet.
+     - Packet bench (``benches/packet.sp``), which prints the sign and size of one VBE and one dVBE
+       step of integrator 1; the sensor bench at every corner.
+   * - 2
+     - A four-switch chopper around the first OTA either makes the integration capacitor a positive
+       feedback path or puts a state jump at mid-conversion, and a chopper at the OTA output needs
+       switches at 0.55 V, where neither device type conducts at slow_cold.
+     - serious
+     - The chopper is inside the OTA: at its input (NMOS, near vcmi), at the NMOS folding nodes (NMOS)
+       and at the PMOS load (PMOS). The output node carries no switch.
+     - ota1 bench in both chop states at every corner; the sensor bench with a known offset built into
+       its copy of the first OTA (case 1 below).
+   * - 3
+     - Taking mu_ref from time-averaged VBE1 and VBE2 reads about 2 mV low, because every VBE packet
+       dips the diode voltage. mu_ref is then 0.010 to 0.012 high at -20 C and function_tt fails for a
+       perfect modulator.
+     - serious
+     - VBE1 and VBE2 are sampled at the falling edges of phi1e and phi2e, where the capacitors take them,
+       and the samples are averaged.
+     - The sensor bench; ``tests/test_measure.py`` on a synthetic waveform with dips and known sampled
+       values, a swapped phase pair and garbled input.
+   * - 4
+     - No transistor run contained the controller, so the chop inversion and the sampling of bs were
+       never simulated with the circuit.
+     - serious
+     - ardtherm_ctrl runs in the sensor bench through d_cosim with Icarus, len = 0: 256 clocks with chop
+       inverted after clock 128, and mu is count/256.
+     - The sensor bench at every corner.
+   * - 5
+     - At 110 C the off-current of the NMOS switches between VBE1 and vss takes 0.3 to 0.5 % of a 2 uA
+       unit, so dVBE reads high by 0.5 to 1.2 C, and a model fed by the bare front end never sees it.
+     - serious
+     - 4 uA units, the switches on VBE1 sized against their leakage, and the model fed by VBE1 and VBE2
+       with sw1 and sw2 attached.
+     - Leakage bench (``benches/leakage.sp``), which prints dVBE with and without sw1 and sw2 at the
+       corner's temperature; the model bench at fast_hot (not built yet, listed in signoff/pending).
+   * - 6
+     - The error budget left out the quantization of the reading, and a trim taken from one conversion
+       multiplies it. The worst error after a Kelvin-scaling trim was 2.37 C.
+     - serious
+     - The trim is a constant offset on X = 1/mu - 1, taken from a long count, and the reading's own
+       0.28 C is in the budget.
+     - Model pytest cases with known trims and the model bench's temp_error (not built yet, listed in
+       signoff/pending).
+   * - 7
+     - With a 2 uA unit VBE1 settles in 144 ns at 110 C, longer than the 110 ns phase.
+     - moderate
+     - 4 uA units, and integrator 2 on a half-size unit capacitor.
+     - Front-end bench (``benches/frontend.sp``), settling after a switched load like the real one.
+   * - 8
+     - A 40 MHz GBW at beta 0.26 settles to 0.1 % in 106 to 120 ns.
+     - moderate
+     - GBW of at least 50 MHz into the integrator's load.
+     - ota1 and ota2 benches print the unity-gain frequency.
+   * - 9
+     - Stability checked with the phi2 load alone misses phi1, where beta is 0.7 to 0.8 and the loop
+       crosses over about three times higher.
+     - moderate
+     - The OTA benches measure both phase configurations and print the lower margin.
+     - ota1 and ota2 benches.
+   * - 10
+     - At slow_cold the final supply equals the 1.08 V trigger, which a pin behind any impedance never
+       reaches.
+     - moderate
+     - settle_us counts from the moment the ramp source itself reaches 1.08 V.
+     - Startup bench at every corner.
+   * - 11
+     - A reset that shorts the integration capacitors sets the OTA input to the output CM of 0.55 V,
+       where the PMOS pair is off at slow_cold.
+     - moderate
+     - Differential reset: the outputs are shorted together and the top plates held at vcmi.
+     - Sensor bench at slow_cold.
+   * - 12
+     - The CMFB control node sees only capacitors, so an AC analysis has no operating point there.
+     - moderate
+     - The OTA benches set that node's DC level and say how.
+     - ota1 and ota2 benches.
+
+The readings also found that the plan's other figures hold: the sign of bs, loop stability for mu from
+0.1 to 0.9, integrator swings within 0.40 V differential, the current budget, the 13-bit count and the
+CI time.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - Every transistor run used matched devices, so a chopper that cancels nothing (a control wired
+       static, say) passes every row, while 5 mV of load mismatch shifts mu by about 0.03 on silicon.
+     - serious
+     - The sensor bench's copy of the first OTA has its input pair and both current-source pairs
+       skewed, each by about 5 mV of input offset of the same sign, and mu_error keeps its limits.
+     - Sensor bench at every corner.
+   * - 2
+     - done stayed high through the next conversion, so a reader waiting for done took the previous
+       frame's count.
+     - serious
+     - ardtherm_ctrl clears done when it accepts a start and sets it when the new count is loaded. count
+       holds its old value during the conversion.
+     - The controller's self-checking bench (not built yet, listed in signoff/pending).
+   * - 3
+     - The trim was to come from conversions without reset, which the controller cannot make, so 16
+       conversions of 2048 clocks give the same count and the trim keeps up to 0.28 C of quantization.
+     - serious
+     - len = 7 runs one conversion of 32768 clocks with one reset and one chop inversion at its middle,
+       and count is 16 bits wide. The trim uses that length.
+     - The controller's self-checking bench and the model's trim (not built yet, listed in
+       signoff/pending).
+   * - 4
+     - The model took capacitor ratios from the netlist, where all units are equal, so no mismatch
+       sample held a capacitor mismatch and temp_error_c could not see a poorly matched array.
+     - serious
+     - The model bench takes the VBE, dVBE and integration capacitances of each sample from a short
+       fixed-seed mismatch run of caps1.
+     - The model bench's temp_error (not built yet, listed in signoff/pending).

@@ -1,0 +1,103 @@
+"""Figures of the sensor bench, taken from ngspice's wrdata output."""
+
+import math
+
+import numpy as np
+
+from .loop import ideal_mu
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_wrdata(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    if not header or not rows:
+        raise MeasureError(f"{path} holds no data")
+    if any(len(row) != len(header) for row in rows):
+        raise MeasureError(f"{path} has rows whose length differs from its header of {len(header)} columns")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path} holds a value that is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds nan or inf")
+    columns = {name.lower(): table[:, index] for index, name in enumerate(header)}
+    missing = [name for name in ("time", *names) if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    if np.any(np.diff(columns["time"]) < 0):
+        raise MeasureError(f"time runs backwards in {path}")
+    return {name: columns[name.lower()] for name in ("time", *names)}
+
+
+def falling_edges(time, wave, threshold):
+    """Times where the wave falls through the threshold, linearly interpolated."""
+    above = wave >= threshold
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
+    return t0 + (v0 - threshold) * (t1 - t0) / (v0 - v1)
+
+
+def rising_edges(time, wave, threshold):
+    return falling_edges(time, -wave, -threshold)
+
+
+def sample(time, wave, at):
+    return np.interp(at, time, wave)
+
+
+def edges_in(edges, start, stop):
+    return edges[(edges > start) & (edges <= stop)]
+
+
+def reference_mu(time, vbe1, vbe2, phase1_early, phase2_early, start, stop, alpha, threshold, cycles):
+    """mu from VBE1 and VBE2 sampled where the capacitors take them: the falling edges of phi1e and phi2e.
+
+    Every cycle of the window must show exactly one falling edge of each early phase, and the two must
+    alternate, phi1e first.
+    """
+    if not alpha > 0:
+        raise MeasureError(f"alpha must be positive, not {alpha}")
+    first = edges_in(falling_edges(time, phase1_early, threshold), start, stop)
+    second = edges_in(falling_edges(time, phase2_early, threshold), start, stop)
+    if len(first) != cycles or len(second) != cycles:
+        raise MeasureError(f"expected {cycles} falling edges of each early phase in the window, "
+                           f"found {len(first)} of phi1e and {len(second)} of phi2e")
+    if np.any(first >= second) or np.any(second[:-1] >= first[1:]):
+        raise MeasureError("the falling edges of phi1e and phi2e do not alternate, phi1e first")
+    at = np.concatenate([first, second])
+    low, high = sample(time, vbe1, at).mean(), sample(time, vbe2, at).mean()
+    if not 0 < low < high:
+        raise MeasureError(f"sampled VBE1 {low} and VBE2 {high} are not 0 < VBE1 < VBE2")
+    return ideal_mu(low, high, alpha), low, high
+
+
+def mean_over(time, wave, start, stop):
+    """Time average of a wave over [start, stop], trapezoidal."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start} to {stop} lies outside the run ({time[0]} to {time[-1]})")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.concatenate([[np.interp(start, time, wave)], wave[inside], [np.interp(stop, time, wave)]])
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def count_from_levels(levels, high):
+    """Unsigned count from bit voltages, least significant first; every bit must sit near a rail."""
+    count = 0
+    for position, level in enumerate(levels):
+        if not math.isfinite(level):
+            raise MeasureError(f"bit {position} of the count is not a number")
+        share = level / high
+        if 0.1 < share < 0.9 or share < -0.1 or share > 1.1:
+            raise MeasureError(f"bit {position} of the count sits at {level} V, not at a rail")
+        count += int(share > 0.5) << position
+    return count

@@ -1,0 +1,70 @@
+"""Capacitor arrays read from a SPICE netlist, so the model sees the capacitors under test."""
+
+import re
+from collections import defaultdict
+
+from .loop import Integrator
+
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)", re.I)
+SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+# top and bottom nets of each capacitor group, per side P
+GROUPS = {
+    "vbe_sampling": ("tp", "bsp"),
+    "dvbe_sampling": ("tp", "bdp"),
+    "integration": ("vgp", "outn"),
+    "output_sampling": ("tp", "bop"),
+}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def value(word):
+    word = word.strip()
+    match = NUMBER.match(word)
+    if not match or not (match.end() == len(word) or word[match.end():].isalpha()):
+        raise NetlistError(f"not a number: {word!r}")
+    return float(match[1]) * SCALE[match[2].lower()]
+
+
+def subcircuit(text, name):
+    """Ports and element lines of one .subckt, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s+([^\n]*)\n(.*?)^\.ends", joined)
+    if not match:
+        raise NetlistError(f"no .subckt {name} in the netlist")
+    ports = [word for word in match[1].split() if "=" not in word]
+    lines = [line.strip() for line in match[2].split("\n") if line.strip() and not line.lstrip().startswith("*")]
+    return ports, lines
+
+
+def capacitor_areas(text, cell):
+    """Summed cap_cmim area (square metres) between each (top, bottom) pair of nets of the cell."""
+    ports, lines = subcircuit(text, cell)
+    areas = defaultdict(float)
+    for line in lines:
+        words = line.split()
+        if len(words) < 4 or words[3].lower() != "cap_cmim":
+            continue
+        settings = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
+        if "w" not in settings or "l" not in settings:
+            raise NetlistError(f"cap_cmim without w and l: {line}")
+        if value(settings.get("m", "1")) != 1:
+            raise NetlistError(f"unit capacitor with m other than 1: {line}")
+        areas[(words[1].lower(), words[2].lower())] += value(settings["w"]) * value(settings["l"])
+    if not areas:
+        raise NetlistError(f"{cell} has no cap_cmim")
+    return ports, areas
+
+
+def integrator(text, cell):
+    """The P-side capacitor groups of caps1 or caps2 as an Integrator (areas stand for capacitance)."""
+    _, areas = capacitor_areas(text, cell)
+    sizes = {group: areas.get(nets, 0.0) for group, nets in GROUPS.items()}
+    missing = [group for group in ("vbe_sampling", "dvbe_sampling", "integration") if not sizes[group]]
+    if missing:
+        raise NetlistError(f"{cell} has no {', '.join(missing)} capacitor")
+    return Integrator(**sizes)
