@@ -48,7 +48,7 @@ def offset_levels(cells_text, folder):
 def sensor_deck(header, cells, vdd, controller, levels):
     stop = START + (CYCLES + 3) * PERIOD
     bits = " ".join(f"c{bit}" for bit in reversed(range(COUNT_BITS)))
-    levels = " ".join(f"a{bit}" for bit in reversed(range(COUNT_BITS)))
+    outputs = " ".join(f"a{bit}" for bit in reversed(range(COUNT_BITS)))
     return f"""ardtherm sensor run
 .include {header}
 .include {cells}
@@ -75,7 +75,7 @@ abridge_in [clk rstn_level start_level len_level len_level len_level bs] [dclk d
 .model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2}
 actrl [dclk drstn dstart dlen2 dlen1 dlen0 dbs] [drst dchop {bits} ddone] controller
 .model controller d_cosim simulation="ivlng" sim_args=["{controller}"]
-abridge_out [drst dchop {bits} ddone] [rst_drive chop_drive {levels} done] to_analog
+abridge_out [drst dchop {bits} ddone] [rst_drive chop_drive {outputs} done] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * controller outputs reach the macro through a wire
