@@ -36,17 +36,17 @@ def includes(header, cells):
 
 def simulate(folder, name, deck):
     """Run one deck in batch mode; returns its log and the CPU seconds it took."""
-    path = folder / f"{name}.sp"
+    path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(deck)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    with open(log_path, "w") as log_file:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    log = log_path.read_text(errors="replace")
     trouble = re.search(r"(?im)^.*(error|timestep too small|singular matrix|aborted).*$", log)
     if done.returncode != 0 or trouble:
         reason = trouble[0].strip() if trouble else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed on {name}: {reason}; see {folder / (name + '.log')}")
+        raise BenchError(f"ngspice failed on {name}: {reason}; see {log_path}")
     return log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
