@@ -44,6 +44,8 @@ ecm sc 0 vol='v(cmref) + 10 * ((v(outp) + v(outn)) / 2 - vcmo_val)'
 lsp sp gp 1e12
 lsn sn gn 1e12
 lsc sc cmcr 1e12
+* the servo loops lose their operating point at slow_cold unless newton starts near it
+.nodeset v(outp)={vcmo} v(outn)={vcmo} v(gp)={vcmi} v(gn)={vcmi} v(fp)={vcmi} v(fn)={vcmi}
 
 * integration capacitors 5 Cu2, top plate on the virtual ground
 xcip gp outn cap_cmim w=3.5u l=3.5u m=5
