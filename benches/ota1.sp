@@ -3,6 +3,7 @@ ota1 loop gain of the first-integrator ota with its switched-capacitor load
 .include ../build/netlist/ota.spice
 .include ../build/netlist/cmfb.spice
 
+* levels and assumed switch resistances
 .param vcmi=0.30 vcmo=0.55 vbe=0.65 ron=1k rtg=2k roff=1e12
 
 * supplies and levels

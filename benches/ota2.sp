@@ -3,6 +3,7 @@ ota2 loop gain of the second-integrator ota with its switched-capacitor load
 .include ../build/netlist/ota.spice
 .include ../build/netlist/cmfb.spice
 
+* levels and assumed switch resistances
 .param vcmi=0.30 vcmo=0.45 vbe=0.65 ron=1k rtg=2k roff=1e12
 
 * supplies and levels
