@@ -12,8 +12,8 @@ vmid mid 0 {vmid}
 
 * on-resistance rigs, drives tied to the rails
 * phi1 with rs: sa, sc, t1 and rs closed
-vbea bea 0 0.80
-vbeb beb 0 0.80
+vbea bea 0 0.75
+vbeb beb 0 0.75
 vtbsp tbsp 0 {dv}
 vtbsn tbsn bea {dv}
 vtbdp tbdp beb {dv}
@@ -27,7 +27,7 @@ vtvg tvg vcmi {dv}
 xb vdd 0 bea beb vcmi nb_bsp nb_bsn nb_bdp nb_bdn tvg nb_tn vcmi vcmi mid mid
 + 0 vdd 0 vdd vdd 0 vdd 0 0 vdd 0 vdd sw1
 * integrator 2 in phi1 and phi2: output sampling and the bottom-plate short
-vbec bec 0 0.80
+vbec bec 0 0.75
 vtbdp2 tbdp2 bec {dv}
 vtbo1 tbo1 mid {dv}
 xc vdd 0 bea bec vcmi nc_bsp nc_bsn tbdp2 nc_bdn nc_tp nc_tn vcmi vcmi mid mid
@@ -77,11 +77,11 @@ op
 let r = 1e-3*0.01/abs(i(vtbsp))
 echo "ron_vss_kohm = $&r"
 let r = 1e-3*0.01/abs(i(vtbsn))
-echo "ron_vbe_hi_kohm = $&r"
+echo "ron_vbe_075_kohm = $&r"
 let r = 1e-3*0.01/abs(i(vtbdp))
-echo "ron_dvbe1_hi_kohm = $&r"
+echo "ron_dvbe1_075_kohm = $&r"
 let r = 1e-3*0.01/abs(i(vtbdp2))
-echo "ron_dvbe2_hi_kohm = $&r"
+echo "ron_dvbe2_075_kohm = $&r"
 let r = 1e-3*0.01/abs(i(vttp))
 echo "ron_top_kohm = $&r"
 let r = 1e-3*0.01/abs(i(vtvg))
@@ -102,11 +102,11 @@ alter vbeb dc=0.55
 alter vbec dc=0.55
 op
 let r = 1e-3*0.01/abs(i(vtbsn))
-echo "ron_vbe_lo_kohm = $&r"
+echo "ron_vbe_055_kohm = $&r"
 let r = 1e-3*0.01/abs(i(vtbdp))
-echo "ron_dvbe1_lo_kohm = $&r"
+echo "ron_dvbe1_055_kohm = $&r"
 let r = 1e-3*0.01/abs(i(vtbdp2))
-echo "ron_dvbe2_lo_kohm = $&r"
+echo "ron_dvbe2_055_kohm = $&r"
 
 * leakage in each settled switch state, worst of both vbe levels
 set leak1 = 0
