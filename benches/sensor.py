@@ -13,7 +13,7 @@ from model import loop, measure, netlist  # noqa: E402
 CYCLES = 256
 PERIOD = 250e-9
 RAMP = 10e-6
-START = 30e-6
+START = 22e-6
 COUNT_BITS = 16
 # width factors on one half of the first OTA's input pair and of both current-source pairs, each worth
 # about 5 mV of input offset of the same sign, so that only a working chopper keeps mu_error in its limit
@@ -86,7 +86,7 @@ cchop chop 0 20f
 
 .control
 save {" ".join(SAVED)} {" ".join(f"v(a{bit})" for bit in range(COUNT_BITS))}
-tran 0.5n {stop}
+tran 5n {stop} 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata sensor.txt {" ".join(SAVED)}
