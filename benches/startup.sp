@@ -1,0 +1,78 @@
+bias start-up from a 10 us supply ramp
+
+.include ../build/netlist/bias.spice
+.include ../build/netlist/frontend.spice
+
+* supply ramp
+vramp ramp 0 pwl(0 0 1u 0 11u {vdd})
+rsource ramp vdd 1
+vbias vdd vdd_bias 0
+
+xdut vdd_bias 0 ibo1 ibo2 vbp vbpc vcmi vcmo1 vcmo2 bias
+xfrontend vdd 0 vbp vbpc vbe1 vbe2 frontend
+
+* ota bias pins
+vsense1 vdd ib1 0
+xload1 ibo1 ibo1 ib1 vdd sg13_lv_pmos w=4u l=1u ng=1
+xload2 ibo2 ibo2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+
+.control
+save v(ramp) i(vsense1) i(vbias) v(vcmi) v(vcmo1) v(vcmo2)
+tran 10n 50u 0 10n
+
+let current = i(vsense1)
+let points = length(time)
+let tail = current[points - 101, points - 1]
+let final = mean(tail)
+let supply = i(vbias)
+let bias_final = mean(supply[points - 101, points - 1])
+
+* trigger: the ramp source itself at 1.08 V
+let start = -1
+let index = 0
+while index < points
+  if v(ramp)[index] >= 1.08 - 1e-6
+    let start = time[index]
+    break
+  end
+  let index = index + 1
+end
+
+* last sample outside 5 % of the final current
+let settled = -1
+let index = points - 1
+while index >= 0
+  if abs(current[index] - final) > 0.05 * abs(final)
+    let settled = time[index]
+    break
+  end
+  let index = index - 1
+end
+
+if start < 0
+  echo error: the ramp source never reached 1.08 V
+else
+  if final < 1u
+    echo error: the bias did not start
+  else
+    if settled > time[points - 1] - 10u
+      echo error: the bias current had not settled by the end of the run
+    else
+      let settle_us = (settled - start) / 1u
+      let ibo1_ua = final / 1u
+      let bias_ua = bias_final / 1u
+      let vcmi_mv = v(vcmi)[points - 1] / 1m
+      let vcmo1_mv = v(vcmo1)[points - 1] / 1m
+      let vcmo2_mv = v(vcmo2)[points - 1] / 1m
+      echo "settle_us = $&settle_us"
+      echo "ibo1_ua = $&ibo1_ua"
+      echo "bias_ua = $&bias_ua"
+      echo "vcmi_mv = $&vcmi_mv"
+      echo "vcmo1_mv = $&vcmo1_mv"
+      echo "vcmo2_mv = $&vcmo2_mv"
+    end
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,250 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -1000 -800 0 0 {name=p_bsp lab=bsp}
+C {iopin.sym} -1000 -770 0 0 {name=p_bsn lab=bsn}
+C {iopin.sym} -1000 -740 0 0 {name=p_bdp lab=bdp}
+C {iopin.sym} -1000 -710 0 0 {name=p_bdn lab=bdn}
+C {iopin.sym} -1000 -680 0 0 {name=p_tp lab=tp}
+C {iopin.sym} -1000 -650 0 0 {name=p_tn lab=tn}
+C {iopin.sym} -1000 -620 0 0 {name=p_vgp lab=vgp}
+C {iopin.sym} -1000 -590 0 0 {name=p_vgn lab=vgn}
+C {iopin.sym} -1000 -560 0 0 {name=p_outp lab=outp}
+C {iopin.sym} -1000 -530 0 0 {name=p_outn lab=outn}
+C {iopin.sym} -1000 -500 0 0 {name=p_vss lab=vss}
+T {cs_p: vbe sampling} -700 -890 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -700 -800 0 0 {name=CSP0 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -700 -830 0 0 {name=l1 lab=tp}
+C {lab_pin.sym} -700 -770 0 0 {name=l2 lab=bsp}
+T {unit 5u x 5u, bottom plate c1 on the driven side} -630 -820 0 0 0.2 0.2 {}
+T {cd_p: dvbe sampling} -700 -690 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -700 -600 0 0 {name=CDP0 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -700 -630 0 0 {name=l3 lab=tp}
+C {lab_pin.sym} -700 -570 0 0 {name=l4 lab=bdp}
+C {sg13g2_pr/cap_cmim.sym} -580 -600 0 0 {name=CDP1 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -580 -630 0 0 {name=l5 lab=tp}
+C {lab_pin.sym} -580 -570 0 0 {name=l6 lab=bdp}
+C {sg13g2_pr/cap_cmim.sym} -460 -600 0 0 {name=CDP2 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -460 -630 0 0 {name=l7 lab=tp}
+C {lab_pin.sym} -460 -570 0 0 {name=l8 lab=bdp}
+C {sg13g2_pr/cap_cmim.sym} -340 -600 0 0 {name=CDP3 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -340 -630 0 0 {name=l9 lab=tp}
+C {lab_pin.sym} -340 -570 0 0 {name=l10 lab=bdp}
+C {sg13g2_pr/cap_cmim.sym} -220 -600 0 0 {name=CDP4 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -220 -630 0 0 {name=l11 lab=tp}
+C {lab_pin.sym} -220 -570 0 0 {name=l12 lab=bdp}
+C {sg13g2_pr/cap_cmim.sym} -100 -600 0 0 {name=CDP5 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -100 -630 0 0 {name=l13 lab=tp}
+C {lab_pin.sym} -100 -570 0 0 {name=l14 lab=bdp}
+C {sg13g2_pr/cap_cmim.sym} 20 -600 0 0 {name=CDP6 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 20 -630 0 0 {name=l15 lab=tp}
+C {lab_pin.sym} 20 -570 0 0 {name=l16 lab=bdp}
+C {sg13g2_pr/cap_cmim.sym} 140 -600 0 0 {name=CDP7 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 140 -630 0 0 {name=l17 lab=tp}
+C {lab_pin.sym} 140 -570 0 0 {name=l18 lab=bdp}
+C {sg13g2_pr/cap_cmim.sym} 260 -600 0 0 {name=CDP8 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 260 -630 0 0 {name=l19 lab=tp}
+C {lab_pin.sym} 260 -570 0 0 {name=l20 lab=bdp}
+C {sg13g2_pr/cap_cmim.sym} 380 -600 0 0 {name=CDP9 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 380 -630 0 0 {name=l21 lab=tp}
+C {lab_pin.sym} 380 -570 0 0 {name=l22 lab=bdp}
+C {sg13g2_pr/cap_cmim.sym} 500 -600 0 0 {name=CDP10 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 500 -630 0 0 {name=l23 lab=tp}
+C {lab_pin.sym} 500 -570 0 0 {name=l24 lab=bdp}
+C {sg13g2_pr/cap_cmim.sym} 620 -600 0 0 {name=CDP11 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 620 -630 0 0 {name=l25 lab=tp}
+C {lab_pin.sym} 620 -570 0 0 {name=l26 lab=bdp}
+T {ci_p: integration} -700 -490 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -700 -400 0 0 {name=CIP0 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -700 -430 0 0 {name=l27 lab=vgp}
+C {lab_pin.sym} -700 -370 0 0 {name=l28 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} -580 -400 0 0 {name=CIP1 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -580 -430 0 0 {name=l29 lab=vgp}
+C {lab_pin.sym} -580 -370 0 0 {name=l30 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} -460 -400 0 0 {name=CIP2 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -460 -430 0 0 {name=l31 lab=vgp}
+C {lab_pin.sym} -460 -370 0 0 {name=l32 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} -340 -400 0 0 {name=CIP3 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -340 -430 0 0 {name=l33 lab=vgp}
+C {lab_pin.sym} -340 -370 0 0 {name=l34 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} -220 -400 0 0 {name=CIP4 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -220 -430 0 0 {name=l35 lab=vgp}
+C {lab_pin.sym} -220 -370 0 0 {name=l36 lab=outn}
+T {cs_n: vbe sampling} -700 -290 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -700 -200 0 0 {name=CSN0 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -700 -230 0 0 {name=l37 lab=tn}
+C {lab_pin.sym} -700 -170 0 0 {name=l38 lab=bsn}
+T {cd_n: dvbe sampling} -700 -90 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -700 0 0 0 {name=CDN0 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -700 -30 0 0 {name=l39 lab=tn}
+C {lab_pin.sym} -700 30 0 0 {name=l40 lab=bdn}
+C {sg13g2_pr/cap_cmim.sym} -580 0 0 0 {name=CDN1 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -580 -30 0 0 {name=l41 lab=tn}
+C {lab_pin.sym} -580 30 0 0 {name=l42 lab=bdn}
+C {sg13g2_pr/cap_cmim.sym} -460 0 0 0 {name=CDN2 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -460 -30 0 0 {name=l43 lab=tn}
+C {lab_pin.sym} -460 30 0 0 {name=l44 lab=bdn}
+C {sg13g2_pr/cap_cmim.sym} -340 0 0 0 {name=CDN3 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -340 -30 0 0 {name=l45 lab=tn}
+C {lab_pin.sym} -340 30 0 0 {name=l46 lab=bdn}
+C {sg13g2_pr/cap_cmim.sym} -220 0 0 0 {name=CDN4 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -220 -30 0 0 {name=l47 lab=tn}
+C {lab_pin.sym} -220 30 0 0 {name=l48 lab=bdn}
+C {sg13g2_pr/cap_cmim.sym} -100 0 0 0 {name=CDN5 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -100 -30 0 0 {name=l49 lab=tn}
+C {lab_pin.sym} -100 30 0 0 {name=l50 lab=bdn}
+C {sg13g2_pr/cap_cmim.sym} 20 0 0 0 {name=CDN6 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l51 lab=tn}
+C {lab_pin.sym} 20 30 0 0 {name=l52 lab=bdn}
+C {sg13g2_pr/cap_cmim.sym} 140 0 0 0 {name=CDN7 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 140 -30 0 0 {name=l53 lab=tn}
+C {lab_pin.sym} 140 30 0 0 {name=l54 lab=bdn}
+C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=CDN8 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 260 -30 0 0 {name=l55 lab=tn}
+C {lab_pin.sym} 260 30 0 0 {name=l56 lab=bdn}
+C {sg13g2_pr/cap_cmim.sym} 380 0 0 0 {name=CDN9 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 380 -30 0 0 {name=l57 lab=tn}
+C {lab_pin.sym} 380 30 0 0 {name=l58 lab=bdn}
+C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CDN10 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 500 -30 0 0 {name=l59 lab=tn}
+C {lab_pin.sym} 500 30 0 0 {name=l60 lab=bdn}
+C {sg13g2_pr/cap_cmim.sym} 620 0 0 0 {name=CDN11 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l61 lab=tn}
+C {lab_pin.sym} 620 30 0 0 {name=l62 lab=bdn}
+T {ci_n: integration} -700 110 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -700 200 0 0 {name=CIN0 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -700 170 0 0 {name=l63 lab=vgn}
+C {lab_pin.sym} -700 230 0 0 {name=l64 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} -580 200 0 0 {name=CIN1 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -580 170 0 0 {name=l65 lab=vgn}
+C {lab_pin.sym} -580 230 0 0 {name=l66 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} -460 200 0 0 {name=CIN2 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -460 170 0 0 {name=l67 lab=vgn}
+C {lab_pin.sym} -460 230 0 0 {name=l68 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} -340 200 0 0 {name=CIN3 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -340 170 0 0 {name=l69 lab=vgn}
+C {lab_pin.sym} -340 230 0 0 {name=l70 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} -220 200 0 0 {name=CIN4 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -220 170 0 0 {name=l71 lab=vgn}
+C {lab_pin.sym} -220 230 0 0 {name=l72 lab=outp}
+T {dummies, common-centroid 6 x 6 core with a ring of 28 in layout} -700 310 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -700 400 0 0 {name=CX0 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -700 370 0 0 {name=l73 lab=vss}
+C {lab_pin.sym} -700 430 0 0 {name=l74 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -580 400 0 0 {name=CX1 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -580 370 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} -580 430 0 0 {name=l76 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -460 400 0 0 {name=CX2 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -460 370 0 0 {name=l77 lab=vss}
+C {lab_pin.sym} -460 430 0 0 {name=l78 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -340 400 0 0 {name=CX3 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -340 370 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} -340 430 0 0 {name=l80 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -220 400 0 0 {name=CX4 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -220 370 0 0 {name=l81 lab=vss}
+C {lab_pin.sym} -220 430 0 0 {name=l82 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -100 400 0 0 {name=CX5 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -100 370 0 0 {name=l83 lab=vss}
+C {lab_pin.sym} -100 430 0 0 {name=l84 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 20 400 0 0 {name=CX6 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l85 lab=vss}
+C {lab_pin.sym} 20 430 0 0 {name=l86 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 140 400 0 0 {name=CX7 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 140 370 0 0 {name=l87 lab=vss}
+C {lab_pin.sym} 140 430 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 260 400 0 0 {name=CX8 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 260 370 0 0 {name=l89 lab=vss}
+C {lab_pin.sym} 260 430 0 0 {name=l90 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 380 400 0 0 {name=CX9 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 380 370 0 0 {name=l91 lab=vss}
+C {lab_pin.sym} 380 430 0 0 {name=l92 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 500 400 0 0 {name=CX10 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 500 370 0 0 {name=l93 lab=vss}
+C {lab_pin.sym} 500 430 0 0 {name=l94 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 620 400 0 0 {name=CX11 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 620 370 0 0 {name=l95 lab=vss}
+C {lab_pin.sym} 620 430 0 0 {name=l96 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 740 400 0 0 {name=CX12 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 740 370 0 0 {name=l97 lab=vss}
+C {lab_pin.sym} 740 430 0 0 {name=l98 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 860 400 0 0 {name=CX13 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 860 370 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 860 430 0 0 {name=l100 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -700 600 0 0 {name=CX14 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -700 570 0 0 {name=l101 lab=vss}
+C {lab_pin.sym} -700 630 0 0 {name=l102 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -580 600 0 0 {name=CX15 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -580 570 0 0 {name=l103 lab=vss}
+C {lab_pin.sym} -580 630 0 0 {name=l104 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -460 600 0 0 {name=CX16 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -460 570 0 0 {name=l105 lab=vss}
+C {lab_pin.sym} -460 630 0 0 {name=l106 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -340 600 0 0 {name=CX17 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -340 570 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} -340 630 0 0 {name=l108 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -220 600 0 0 {name=CX18 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -220 570 0 0 {name=l109 lab=vss}
+C {lab_pin.sym} -220 630 0 0 {name=l110 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -100 600 0 0 {name=CX19 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -100 570 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} -100 630 0 0 {name=l112 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 20 600 0 0 {name=CX20 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l113 lab=vss}
+C {lab_pin.sym} 20 630 0 0 {name=l114 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 140 600 0 0 {name=CX21 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 140 570 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 140 630 0 0 {name=l116 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 260 600 0 0 {name=CX22 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 260 570 0 0 {name=l117 lab=vss}
+C {lab_pin.sym} 260 630 0 0 {name=l118 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 380 600 0 0 {name=CX23 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 380 570 0 0 {name=l119 lab=vss}
+C {lab_pin.sym} 380 630 0 0 {name=l120 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 500 600 0 0 {name=CX24 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 500 570 0 0 {name=l121 lab=vss}
+C {lab_pin.sym} 500 630 0 0 {name=l122 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 620 600 0 0 {name=CX25 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 620 570 0 0 {name=l123 lab=vss}
+C {lab_pin.sym} 620 630 0 0 {name=l124 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 740 600 0 0 {name=CX26 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 740 570 0 0 {name=l125 lab=vss}
+C {lab_pin.sym} 740 630 0 0 {name=l126 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 860 600 0 0 {name=CX27 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 860 570 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} 860 630 0 0 {name=l128 lab=vss}
+T {plate parasitics} -700 810 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} -700 900 0 0 {name=CP0 C=6.0f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} -700 870 0 0 {name=l129 lab=bsp}
+C {lab_pin.sym} -700 930 0 0 {name=l130 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -580 900 0 0 {name=CP1 C=6.9f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} -580 870 0 0 {name=l131 lab=tp}
+C {lab_pin.sym} -580 930 0 0 {name=l132 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -460 900 0 0 {name=CP2 C=17.0f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} -460 870 0 0 {name=l133 lab=bdp}
+C {lab_pin.sym} -460 930 0 0 {name=l134 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -340 900 0 0 {name=CP3 C=10.0f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} -340 870 0 0 {name=l135 lab=outn}
+C {lab_pin.sym} -340 930 0 0 {name=l136 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -220 900 0 0 {name=CP4 C=4.5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} -220 870 0 0 {name=l137 lab=vgp}
+C {lab_pin.sym} -220 930 0 0 {name=l138 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -100 900 0 0 {name=CP5 C=6.0f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} -100 870 0 0 {name=l139 lab=bsn}
+C {lab_pin.sym} -100 930 0 0 {name=l140 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 20 900 0 0 {name=CP6 C=6.9f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 20 870 0 0 {name=l141 lab=tn}
+C {lab_pin.sym} 20 930 0 0 {name=l142 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 140 900 0 0 {name=CP7 C=17.0f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 140 870 0 0 {name=l143 lab=bdn}
+C {lab_pin.sym} 140 930 0 0 {name=l144 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 260 900 0 0 {name=CP8 C=10.0f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 260 870 0 0 {name=l145 lab=outp}
+C {lab_pin.sym} 260 930 0 0 {name=l146 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 380 900 0 0 {name=CP9 C=4.5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 380 870 0 0 {name=l147 lab=vgn}
+C {lab_pin.sym} 380 930 0 0 {name=l148 lab=vss}
+T {bottom plate: 1.0 fF a unit (metal5 under the plate, 7.1 aF/um2 and 27.5 aF/um fringe) and 5 fF of metal2 route} -700 970 0 0 0.2 0.2 {}
+T {top plate: 0.30 fF a unit (topmetal1 strap, mostly shielded by the bottom plate) and 3 fF of route} -700 1000 0 0 0.2 0.2 {}
