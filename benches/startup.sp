@@ -38,7 +38,7 @@ while index < points
   let index = index + 1
 end
 
-* last sample outside 5 % of the final current
+* last sample outside 5 % of the final current; a current already settled at the trigger counts as 0
 let settled = -1
 let index = points - 1
 while index >= 0
@@ -59,6 +59,9 @@ else
       echo error: the bias current had not settled by the end of the run
     else
       let settle_us = (settled - start) / 1u
+      if settle_us < 0
+        let settle_us = 0
+      end
       let ibo1_ua = final / 1u
       let bias_ua = bias_final / 1u
       let vcmi_mv = v(vcmi)[points - 1] / 1m

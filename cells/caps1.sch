@@ -15,12 +15,12 @@ C {iopin.sym} -1000 -590 0 0 {name=p_vgn lab=vgn}
 C {iopin.sym} -1000 -560 0 0 {name=p_outp lab=outp}
 C {iopin.sym} -1000 -530 0 0 {name=p_outn lab=outn}
 C {iopin.sym} -1000 -500 0 0 {name=p_vss lab=vss}
-T {cs_p: vbe sampling} -700 -890 0 0 0.25 0.25 {}
+T {units of 5 x 5 um, bottom plate c1 on the driven side} -700 -1000 0 0 0.25 0.25 {}
+T {cs_p, vbe sampling} -700 -890 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -700 -800 0 0 {name=CSP0 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} -700 -830 0 0 {name=l1 lab=tp}
 C {lab_pin.sym} -700 -770 0 0 {name=l2 lab=bsp}
-T {unit 5u x 5u, bottom plate c1 on the driven side} -630 -820 0 0 0.2 0.2 {}
-T {cd_p: dvbe sampling} -700 -690 0 0 0.25 0.25 {}
+T {cd_p, dvbe sampling} -700 -690 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -700 -600 0 0 {name=CDP0 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} -700 -630 0 0 {name=l3 lab=tp}
 C {lab_pin.sym} -700 -570 0 0 {name=l4 lab=bdp}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 500 -570 0 0 {name=l24 lab=bdp}
 C {sg13g2_pr/cap_cmim.sym} 620 -600 0 0 {name=CDP11 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 620 -630 0 0 {name=l25 lab=tp}
 C {lab_pin.sym} 620 -570 0 0 {name=l26 lab=bdp}
-T {ci_p: integration} -700 -490 0 0 0.25 0.25 {}
+T {ci_p, integration} -700 -490 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -700 -400 0 0 {name=CIP0 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} -700 -430 0 0 {name=l27 lab=vgp}
 C {lab_pin.sym} -700 -370 0 0 {name=l28 lab=outn}
@@ -73,11 +73,11 @@ C {lab_pin.sym} -340 -370 0 0 {name=l34 lab=outn}
 C {sg13g2_pr/cap_cmim.sym} -220 -400 0 0 {name=CIP4 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} -220 -430 0 0 {name=l35 lab=vgp}
 C {lab_pin.sym} -220 -370 0 0 {name=l36 lab=outn}
-T {cs_n: vbe sampling} -700 -290 0 0 0.25 0.25 {}
+T {cs_n, vbe sampling} -700 -290 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -700 -200 0 0 {name=CSN0 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} -700 -230 0 0 {name=l37 lab=tn}
 C {lab_pin.sym} -700 -170 0 0 {name=l38 lab=bsn}
-T {cd_n: dvbe sampling} -700 -90 0 0 0.25 0.25 {}
+T {cd_n, dvbe sampling} -700 -90 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -700 0 0 0 {name=CDN0 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} -700 -30 0 0 {name=l39 lab=tn}
 C {lab_pin.sym} -700 30 0 0 {name=l40 lab=bdn}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 500 30 0 0 {name=l60 lab=bdn}
 C {sg13g2_pr/cap_cmim.sym} 620 0 0 0 {name=CDN11 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l61 lab=tn}
 C {lab_pin.sym} 620 30 0 0 {name=l62 lab=bdn}
-T {ci_n: integration} -700 110 0 0 0.25 0.25 {}
+T {ci_n, integration} -700 110 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -700 200 0 0 {name=CIN0 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} -700 170 0 0 {name=l63 lab=vgn}
 C {lab_pin.sym} -700 230 0 0 {name=l64 lab=outp}
@@ -246,5 +246,5 @@ C {lab_pin.sym} 260 930 0 0 {name=l146 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 380 900 0 0 {name=CP9 C=4.5f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 380 870 0 0 {name=l147 lab=vgn}
 C {lab_pin.sym} 380 930 0 0 {name=l148 lab=vss}
-T {bottom plate: 1.0 fF a unit (metal5 under the plate, 7.1 aF/um2 and 27.5 aF/um fringe) and 5 fF of metal2 route} -700 970 0 0 0.2 0.2 {}
-T {top plate: 0.30 fF a unit (topmetal1 strap, mostly shielded by the bottom plate) and 3 fF of route} -700 1000 0 0 0.2 0.2 {}
+T {bottom plate 1.0 fF a unit (metal5 under the plate, 7.1 aF/um2 and 27.5 aF/um fringe) and 5 fF of metal2 route} -700 970 0 0 0.2 0.2 {}
+T {top plate 0.30 fF a unit (topmetal1 strap, mostly shielded by the bottom plate) and 3 fF of route} -700 1000 0 0 0.2 0.2 {}

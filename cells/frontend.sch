@@ -4,26 +4,26 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -900 -700 0 0 {name=p_vdd lab=vdd}
-C {iopin.sym} -900 -670 0 0 {name=p_vss lab=vss}
-C {ipin.sym} -900 -640 0 0 {name=p_vbp lab=vbp}
-C {ipin.sym} -900 -610 0 0 {name=p_vbpc lab=vbpc}
-C {opin.sym} -900 -580 0 0 {name=p_vbe1 lab=vbe1}
-C {opin.sym} -900 -550 0 0 {name=p_vbe2 lab=vbe2}
-T {unit current sources, one to q1 and five to q2} -600 -800 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 -600 0 0 {name=MS0 w=18u l=2u ng=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -580 -630 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -620 -600 0 0 {name=l2 lab=vbp}
-C {lab_pin.sym} -580 -570 0 0 {name=l3 lab=node0}
-C {lab_pin.sym} -580 -600 0 0 {name=l4 lab=vdd}
-T {twice mp2 of bias for 4 uA, 72 um2 for matching} -530 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 -400 0 0 {name=MC0 w=16u l=0.5u ng=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -580 -430 0 0 {name=l5 lab=node0}
-C {lab_pin.sym} -620 -400 0 0 {name=l6 lab=vbpc}
-C {lab_pin.sym} -580 -370 0 0 {name=l7 lab=vbe1}
-C {lab_pin.sym} -580 -400 0 0 {name=l8 lab=vdd}
-T {wide so it saturates with vbe2 at 0.76 V and vdd at 1.08 V} -530 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -600 0 0 {name=MS1 w=18u l=2u ng=2 model=sg13_lv_pmos spiceprefix=X}
+C {iopin.sym} -1700 -700 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -1700 -670 0 0 {name=p_vss lab=vss}
+C {ipin.sym} -1700 -640 0 0 {name=p_vbp lab=vbp}
+C {ipin.sym} -1700 -610 0 0 {name=p_vbpc lab=vbpc}
+C {opin.sym} -1700 -580 0 0 {name=p_vbe1 lab=vbe1}
+C {opin.sym} -1700 -550 0 0 {name=p_vbe2 lab=vbe2}
+T {unit current sources, one to q1 and five to q2} -1300 -800 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -600 0 0 {name=MS0 w=21u l=2u ng=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1280 -630 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -1320 -600 0 0 {name=l2 lab=vbp}
+C {lab_pin.sym} -1280 -570 0 0 {name=l3 lab=node0}
+C {lab_pin.sym} -1280 -600 0 0 {name=l4 lab=vdd}
+T {2.6 x mp2 of bias for 4.5 uA (2.9 uA at slow_cold), 84 um2 for matching} -1230 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -400 0 0 {name=MC0 w=16u l=0.5u ng=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1280 -430 0 0 {name=l5 lab=node0}
+C {lab_pin.sym} -1320 -400 0 0 {name=l6 lab=vbpc}
+C {lab_pin.sym} -1280 -370 0 0 {name=l7 lab=vbe1}
+C {lab_pin.sym} -1280 -400 0 0 {name=l8 lab=vdd}
+T {wide, saturates with vbe2 at 0.77 V and vdd at 1.08 V} -1230 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -600 0 0 {name=MS1 w=21u l=2u ng=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -630 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} -320 -600 0 0 {name=l10 lab=vbp}
 C {lab_pin.sym} -280 -570 0 0 {name=l11 lab=node1}
@@ -33,7 +33,7 @@ C {lab_pin.sym} -280 -430 0 0 {name=l13 lab=node1}
 C {lab_pin.sym} -320 -400 0 0 {name=l14 lab=vbpc}
 C {lab_pin.sym} -280 -370 0 0 {name=l15 lab=vbe2}
 C {lab_pin.sym} -280 -400 0 0 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MS2 w=18u l=2u ng=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MS2 w=21u l=2u ng=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} -20 -600 0 0 {name=l18 lab=vbp}
 C {lab_pin.sym} 20 -570 0 0 {name=l19 lab=node2}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 20 -430 0 0 {name=l21 lab=node2}
 C {lab_pin.sym} -20 -400 0 0 {name=l22 lab=vbpc}
 C {lab_pin.sym} 20 -370 0 0 {name=l23 lab=vbe2}
 C {lab_pin.sym} 20 -400 0 0 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=MS3 w=18u l=2u ng=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=MS3 w=21u l=2u ng=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -630 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 280 -600 0 0 {name=l26 lab=vbp}
 C {lab_pin.sym} 320 -570 0 0 {name=l27 lab=node3}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 320 -430 0 0 {name=l29 lab=node3}
 C {lab_pin.sym} 280 -400 0 0 {name=l30 lab=vbpc}
 C {lab_pin.sym} 320 -370 0 0 {name=l31 lab=vbe2}
 C {lab_pin.sym} 320 -400 0 0 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MS4 w=18u l=2u ng=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MS4 w=21u l=2u ng=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -630 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 580 -600 0 0 {name=l34 lab=vbp}
 C {lab_pin.sym} 620 -570 0 0 {name=l35 lab=node4}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 620 -430 0 0 {name=l37 lab=node4}
 C {lab_pin.sym} 580 -400 0 0 {name=l38 lab=vbpc}
 C {lab_pin.sym} 620 -370 0 0 {name=l39 lab=vbe2}
 C {lab_pin.sym} 620 -400 0 0 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=MS5 w=18u l=2u ng=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=MS5 w=21u l=2u ng=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -630 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 880 -600 0 0 {name=l42 lab=vbp}
 C {lab_pin.sym} 920 -570 0 0 {name=l43 lab=node5}
