@@ -27,6 +27,7 @@ rtop top_source top 10
 xcaps1 bsp1 bsn1 bdp1 bdn1 top top top top top top 0 caps1
 xcaps2 bsp2 bsn2 bdp2 bdn2 top top top top top top top top 0 caps2
 
+* stand-ins for the switches of sw1 and sw2
 .subckt pass a b en en_n vdd vss
 xn a en b vss sg13_lv_nmos w=2u l=0.13u ng=1
 xp a en_n b vdd sg13_lv_pmos w=4u l=0.13u ng=1
@@ -53,7 +54,8 @@ xdp2b bdp2 vbe1 sd sd_n vdd 0 pass
 xdn2 bdn2 vbe1 sc sc_n vdd 0 pass
 xdn2b bdn2 vbe2 sd sd_n vdd 0 pass
 
-* switch drives: eight clocks with bs alternating, then a vbe packet held for 1 us and phi1 held for 1 us
+* switch drives: eight clocks with bs alternating, then four events held 1 us each:
+* a vbe packet, phi1, a dvbe packet, phi1
 vsa sa 0 pwl(0.0n 0 20002.0n 0 20002.5n {vdd} 20125.0n {vdd} 20125.5n 0 20252.0n 0 20252.5n {vdd} 
 + 20625.0n {vdd} 20625.5n 0 20752.0n 0 20752.5n {vdd} 21125.0n {vdd} 21125.5n 0 21252.0n 0 
 + 21252.5n {vdd} 21625.0n {vdd} 21625.5n 0 21752.0n 0 21752.5n {vdd} 22125.0n {vdd} 22125.5n 0 
@@ -63,10 +65,11 @@ vsb sb 0 pwl(0.0n 0 20127.0n 0 20127.5n {vdd} 20250.0n {vdd} 20250.5n 0 20627.0n
 + 21627.5n {vdd} 21750.0n {vdd} 21750.5n 0 22127.0n 0 22127.5n {vdd} 23125.0n {vdd} 23125.5n 0)
 vsc sc 0 pwl(0.0n 0 20002.0n 0 20002.5n {vdd} 20375.0n {vdd} 20375.5n 0 20502.0n 0 20502.5n {vdd} 
 + 20875.0n {vdd} 20875.5n 0 21002.0n 0 21002.5n {vdd} 21375.0n {vdd} 21375.5n 0 21502.0n 0 
-+ 21502.5n {vdd} 21875.0n {vdd} 21875.5n 0 22002.0n 0 22002.5n {vdd})
++ 21502.5n {vdd} 21875.0n {vdd} 21875.5n 0 22002.0n 0 22002.5n {vdd} 24125.0n {vdd} 24125.5n 0 
++ 25127.0n 0 25127.5n {vdd})
 vsd sd 0 pwl(0.0n 0 20377.0n 0 20377.5n {vdd} 20500.0n {vdd} 20500.5n 0 20877.0n 0 20877.5n {vdd} 
 + 21000.0n {vdd} 21000.5n 0 21377.0n 0 21377.5n {vdd} 21500.0n {vdd} 21500.5n 0 21877.0n 0 
-+ 21877.5n {vdd} 22000.0n {vdd} 22000.5n 0)
++ 21877.5n {vdd} 22000.0n {vdd} 22000.5n 0 24127.0n 0 24127.5n {vdd} 25125.0n {vdd} 25125.5n 0)
 bsa_n sa_n 0 v={vdd}-v(sa)
 bsb_n sb_n 0 v={vdd}-v(sb)
 bsc_n sc_n 0 v={vdd}-v(sc)
@@ -79,40 +82,28 @@ bideal ideal 0 v=8.617333e-5*(temper+273.15)*ln(5)
 option reltol=1e-5
 save v(vbe1) v(vbe2) v(ideal) i(vsense1) i(vsense2) i(vfrontend)
 save @n.xdut.xmc0.nsg13_lv_pmos[ids] @n.xdut.xmc1.nsg13_lv_pmos[ids]
-tran 0.1n 24.125u 0 0.5n
+tran 0.1n 26.125u 0 0.5n
 
-* walk back from the end: settling after event b (back to phi1) and event a (vbe packet),
-* then the levels before the first switch event; the band is 0.05 % of kT/q ln 5
-let event_a = 22125n
-let event_b = 23125n
+* event windows, from the first edge of each event to 5 ns before the next
+let first = vector(4)
+let first[0] = 22125n
+let first[1] = 23125n
+let first[2] = 24125n
+let first[3] = 25125n
 let quiet = 19.9u
 let points = length(time)
-let final_b = v(vbe1)[points - 1]
-let settled_b = -1
-let final_a = -1
-let settled_a = -1
-let vbe1_dc = -1
-let index = points - 1
 let band = 0.0005 * v(ideal)[points - 1]
+let final1 = vector(4) * 0 - 1
+let final2 = vector(4) * 0 - 1
+let settled1 = vector(4) * 0 - 1
+let settled2 = vector(4) * 0 - 1
+let vbe1_dc = -1
+
+* walk back from the end; the band is 0.05 % of kT/q ln 5
+let index = points - 1
 while index > 0
-  if time[index] > event_b
-    if settled_b < 0
-      if abs(v(vbe1)[index] - final_b) > band
-        let settled_b = time[index] - event_b
-      end
-    end
-  end
-  if time[index] > event_a and time[index] < event_b - 5n
-    if final_a < 0
-      let final_a = v(vbe1)[index]
-    end
-    if settled_a < 0
-      if abs(v(vbe1)[index] - final_a) > band
-        let settled_a = time[index] - event_a
-      end
-    end
-  end
-  if time[index] <= quiet
+  let now = time[index]
+  if now <= quiet
     let vbe1_dc = v(vbe1)[index]
     let vbe2_dc = v(vbe2)[index]
     let ideal_dc = v(ideal)[index]
@@ -123,11 +114,42 @@ while index > 0
     let unit2_dc = @n.xdut.xmc1.nsg13_lv_pmos[ids][index]
     break
   end
+  let event = 3
+  while event >= 0
+    if now > first[event]
+      break
+    end
+    let event = event - 1
+  end
+  if event >= 0
+    let inside = 1
+    if event < 3
+      if now > first[event + 1] - 5n
+        let inside = 0
+      end
+    end
+    if inside > 0
+      if final1[event] < 0
+        let final1[event] = v(vbe1)[index]
+        let final2[event] = v(vbe2)[index]
+      end
+      if settled1[event] < 0
+        if abs(v(vbe1)[index] - final1[event]) > band
+          let settled1[event] = now - first[event]
+        end
+      end
+      if settled2[event] < 0
+        if abs(v(vbe2)[index] - final2[event]) > band
+          let settled2[event] = now - first[event]
+        end
+      end
+    end
+  end
   let index = index - 1
 end
 let dvbe = vbe2_dc - vbe1_dc
 
-if settled_a < 0 or settled_b < 0 or vbe1_dc < 0 or dvbe < 10m
+if vecmin(settled1) < 0 or vecmin(settled2) < 0 or vbe1_dc < 0 or dvbe < 10m
   echo error: settling or levels were not measured
 else
   let vbe1_mv = vbe1_dc / 1m
@@ -139,12 +161,8 @@ else
   let frontend_ua = frontend_dc / 1u
   let ibo1_ua = ibo1_dc / 1u
   let ibo2_ua = ibo2_dc / 1u
-  let settle_packet_ns = settled_a / 1n
-  let settle_phi1_ns = settled_b / 1n
-  let settle_ns = settle_packet_ns
-  if settle_phi1_ns > settle_ns
-    let settle_ns = settle_phi1_ns
-  end
+  let settle_ns = vecmax(settled1) / 1n
+  let settle_vbe2_ns = vecmax(settled2) / 1n
   echo "vbe1_mv = $&vbe1_mv"
   echo "vbe2_mv = $&vbe2_mv"
   echo "dvbe_mv = $&dvbe_mv"
@@ -154,9 +172,8 @@ else
   echo "frontend_ua = $&frontend_ua"
   echo "ibo1_ua = $&ibo1_ua"
   echo "ibo2_ua = $&ibo2_ua"
-  echo "settle_packet_ns = $&settle_packet_ns"
-  echo "settle_phi1_ns = $&settle_phi1_ns"
   echo "settle_ns = $&settle_ns"
+  echo "settle_vbe2_ns = $&settle_vbe2_ns"
 end
 .endc
 

@@ -246,5 +246,5 @@ C {lab_pin.sym} 260 930 0 0 {name=l146 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 380 900 0 0 {name=CP9 C=4.5f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 380 870 0 0 {name=l147 lab=vgn}
 C {lab_pin.sym} 380 930 0 0 {name=l148 lab=vss}
-T {bottom plate 1.0 fF a unit (metal5 under the plate, 7.1 aF/um2 and 27.5 aF/um fringe) and 5 fF of metal2 route} -700 970 0 0 0.2 0.2 {}
+T {bottom plate 1.0 fF a unit (metal5 plate to substrate, 7.1 aF/um2 and 27.5 aF/um fringe in the kit extraction rules) and 5 fF of metal2 route} -700 970 0 0 0.2 0.2 {}
 T {top plate 0.30 fF a unit (topmetal1 strap, mostly shielded by the bottom plate) and 3 fF of route} -700 1000 0 0 0.2 0.2 {}

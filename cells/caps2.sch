@@ -274,5 +274,5 @@ C {lab_pin.sym} 500 1530 0 0 {name=l162 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 620 1500 0 0 {name=CP11 C=6.4f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 620 1470 0 0 {name=l163 lab=bon}
 C {lab_pin.sym} 620 1530 0 0 {name=l164 lab=vss}
-T {bottom plate 0.7 fF a unit (metal5 under the plate, 7.1 aF/um2 and 27.5 aF/um fringe) and 5 fF of metal2 route} -700 1570 0 0 0.2 0.2 {}
+T {bottom plate 0.7 fF a unit (metal5 plate to substrate, 7.1 aF/um2 and 27.5 aF/um fringe in the kit extraction rules) and 5 fF of metal2 route} -700 1570 0 0 0.2 0.2 {}
 T {top plate 0.25 fF a unit (topmetal1 strap, mostly shielded by the bottom plate) and 3 fF of route} -700 1600 0 0 0.2 0.2 {}
