@@ -66,7 +66,7 @@ T {frontend cascode bias} -400 0 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -400 100 0 0 {name=RC w=0.5u l=120u b=0 m=1 body=vss model=rppd spiceprefix=X}
 C {lab_pin.sym} -400 70 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} -400 130 0 0 {name=l32 lab=vcs}
-T {copy of r1, so the unit sources keep a drop of i r1 (0.09 to 0.19 V)} -330 80 0 0 0.2 0.2 {}
+T {copy of r1, so the unit sources keep a drop of i r1 (0.08 to 0.18 V)} -330 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 300 0 0 {name=MPC w=8u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 270 0 0 {name=l33 lab=vcs}
 C {lab_pin.sym} -420 300 0 0 {name=l34 lab=vbpc}
