@@ -17,7 +17,7 @@ xload1 ibo1 ibo1 ib1 vdd sg13_lv_pmos w=4u l=1u ng=1
 xload2 ibo2 ibo2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 
 .control
-save v(ramp) i(vsense1) i(vbias) v(vcmi) v(vcmo1) v(vcmo2)
+save v(ramp) i(vsense1) i(vbias) v(vcmi) v(vcmo1) v(vcmo2) @n.xdut.xms1.nsg13_lv_nmos[ids]
 tran 10n 50u 0 10n
 
 let current = i(vsense1)
@@ -26,6 +26,8 @@ let tail = current[points - 101, points - 1]
 let final = mean(tail)
 let supply = i(vbias)
 let bias_final = mean(supply[points - 101, points - 1])
+let injector = @n.xdut.xms1.nsg13_lv_nmos[ids]
+let injector_final = mean(injector[points - 101, points - 1])
 
 * trigger: the ramp source itself at 1.08 V
 let start = -1
@@ -70,6 +72,8 @@ else
       echo "settle_us = $&settle_us"
       echo "ibo1_ua = $&ibo1_ua"
       echo "bias_ua = $&bias_ua"
+      let startup_na = injector_final / 1n
+      echo "startup_na = $&startup_na"
       echo "vcmi_mv = $&vcmi_mv"
       echo "vcmo1_mv = $&vcmo1_mv"
       echo "vcmo2_mv = $&vcmo2_mv"
