@@ -16,8 +16,9 @@ RAMP = 10e-6
 START = 22e-6
 COUNT_BITS = 16
 # width factors on one half of the first OTA's input pair and of both current-source pairs, each worth
-# about 5 mV of input offset of the same sign, so that only a working chopper keeps mu_error in its limit
-OFFSET_WIDTHS = {}
+# about +5 mV of input offset at tt (14.6 mV together, flipping sign with chop), so that only a working
+# chopper keeps mu_error in its limit
+OFFSET_WIDTHS = {"xmpa": 1.107, "xmnsa": 0.9667, "xmpla": 1.10}
 SAVED = ["v(xdut.vbe1)", "v(xdut.vbe2)", "v(xdut.p1e)", "v(xdut.p2e)", "v(rst)", "v(done)", "i(vsupply)"]
 
 
