@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists controller check-env test sensor clean
+.PHONY: all netlists controller check-env test sensor fit leakage packet clean
 .DELETE_ON_ERROR:
 
 all: netlists controller
@@ -37,6 +37,19 @@ build/ardtherm_ctrl.vvp: rtl/ardtherm_ctrl.sv | check-env
 # one conversion of the whole circuit at typical
 sensor: all
 	signoff sim signoff/ardtherm.toml sensor --corner tt
+
+# T = f(X), fitted once at typical and committed with this target as its generator
+fit: all
+	signoff sim signoff/ardtherm.toml fit --corner tt
+	cp build/signoff/ardtherm.sim.fit/spec/fit/tt/temperature_fit.json model/temperature_fit.json
+
+# dVBE with and without the switches attached, at the hot corner
+leakage: all
+	signoff sim signoff/ardtherm.toml leakage --corner fast_hot
+
+# one VBE and one dVBE step of integrator 1
+packet: all
+	signoff sim signoff/ardtherm.toml packet --corner tt
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,108 @@
+Design notes
+============
+
+Each note records a failure met while the first cut was designed, its cause and its fix.
+
+Bias
+----
+
+Core current far too high
+   A 20 um rppd resistor gave about 30 uA per branch. A strong-inversion beta multiplier needs about
+   62 kOhm for 2 uA, so the resistor is now rppd 0.5 um x 120 um.
+
+Start-up branch leaked at fast_hot
+   The injector, gated by a 0.60 V ladder tap with L = 1 um, drew 188 nA once the core ran and raised the
+   core current, because vn is only 0.18 V below that tap there. The injector is now gated by vcmo2 with
+   L = 4 um, which leaves 0.09 nA at tt and 9 nA at fast_hot.
+
+Start-up slow at slow_cold
+   Injecting into vn took 13.5 us, because the injected current passes through the diode that sets vn
+   while vbp carries about 3 pF of front-end gates. The injector now pulls vbp directly (W = 2 um), and
+   start-up takes 9.5 us.
+
+Front end
+---------
+
+Settling missed 100 ns at slow_cold
+   VBE1 took 102.8 ns to settle to 0.05 % of dVBE, because the core current falls to 0.66 times its
+   typical value there. The units were widened to 4.4 uA at tt, which gives 92.8 ns.
+
+Large dVBE mismatch
+   One Nx = 4 device a side gave a dVBE sigma of 4.3 mV, because the kit draws a 10 % area mismatch per
+   instance whatever Nx is. Four separate Nx = 1 devices a side halve it (2.05 mV). The rest is PTAT and
+   is removed by the one-point trim, which must cover about 15 % of dVBE.
+
+Transient stalled at -20 C
+   The whole-circuit run stopped with a timestep too small in Q2 at 11 us, after the model's thermal
+   limiting function received NaN while the diode current was still near zero on the supply ramp.
+   Self-heating is switched off on the eight npn13G2 instances (selft = 0), where it is negligible at
+   4 uA.
+
+OTA
+---
+
+Gain of 39.5 dB
+   A plain folded cascode reached only 39.5 dB at tt, because the NMOS devices give only 15 to 30
+   gm/gds at 0.2 to 0.3 V, and longer devices reached only 46 dB. The NMOS cascodes are now gain boosted.
+
+PMOS cascode bias at 0.085 V
+   The long 0.5 um / 4 um bias device was far too weak and was resized to 2 um / 1 um.
+
+Swing lost with a one-transistor booster
+   A single-transistor booster gave 69 dB but held the folding nodes at 0.30 V at slow_cold, so around
+   0.45 V the gain fell to 31 dB beyond 0.16 V a side. The boosters now have PMOS inputs referenced to
+   about 0.17 V from an rppd resistor.
+
+Booster input pair in triode
+   The booster pair had 0.04 to 0.11 V across it, because its source-gate voltage equalled the cascode's
+   gate-source voltage. Its bulk is now tied to vdd and its channels are 0.5 um long, for a higher
+   threshold.
+
+Chopper left up to 0.9 mV
+   Booster offset moves the two folding nodes apart, and the sinks turn that into a current that
+   chopping does not cancel. A larger booster pair and mirror leave a sigma of 0.22 mV after chopping.
+
+Output common mode 26 mV high
+   The cmref replica sink had 0.77 V across it against 0.16 V on the real sinks, so it ran 26 % high.
+   Replica cascodes biased one gate-source voltage above the reference bring the error within 5 mV.
+
+Operating point failed at slow_cold in the ota2 bench
+   Both gmin and source stepping failed, and a .nodeset on the outputs and inputs was added to the bench.
+
+Clocks, switches and latch
+--------------------------
+
+Non-overlap of 2.3 ns
+   The smallest gap is a late phase falling to the other phase's early copy rising, which only the gap
+   delay sets. The MOS capacitor of that delay was enlarged from 1.5 um x 1.5 um to 2.5 um x 2.5 um, which
+   gives 4.4 ns at tt and 3.4 ns at the fast and cold crossing.
+
+Longer channels leak more
+   At ff and 110 C with 0.6 V across it, a 1 um NMOS with L = 0.5 um leaks 20 nA against 2.6 nA at
+   0.13 um, most likely through halo doping. The vss switches on the VBE bottom plates are a stack of two
+   0.3 um / 0.13 um NMOS (0.28 nA), and the VBE switches are PMOS only, because the NMOS half of a
+   transmission gate would sit at zero gate-source voltage whenever its plate is at vss.
+
+SR latch load imbalance
+   The NOR3 of one output had 0.9 um PMOS and the NOR2 of the other 0.6 um, which would have given the
+   latch a systematic offset. Both are 0.9 um.
+
+Benches
+-------
+
+Measurements lost between analyses
+   Each ngspice analysis starts a new plot, so vectors and .meas results of an earlier operating point
+   vanished from later lines. The benches echo each figure right after its analysis, or read vectors
+   with their plot prefix.
+
+Supply value taken from the wrong plot
+   Inside an AC loop the ota1 bench read v(vdd) from the AC plot, where it is zero, so both chop states
+   were driven wrong. The supply is now kept in a variable from the operating-point plot.
+
+Settling window past the next event
+   The first settling figure of the front-end bench read 999.9 ns because its window ran into the next
+   switch event. Windows now start at each event's first edge and end 5 ns before the next.
+
+Sensor deck with a shadowed name
+   The sensor bench first wrote the list of count outputs where its level file belonged, and ngspice
+   stopped on a missing include. The two are now separate names.
