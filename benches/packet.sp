@@ -2,7 +2,9 @@ ardtherm integrator 1 packet steps
 .include $ROOT/spice/reference.spice
 .include $ROOT/spice/integrator1.spice
 
-vdd vdd 0 {vdd}
+* supply ramp, so the operating point is the trivial one at 0 V
+vsupply ramp 0 pwl(0 0 10u {vdd})
+rsupply ramp vdd 0.5
 xref vdd 0 ibo1 ibo2 vcmi vcmo1 vcmo2 vbe1 vbe2 reference
 xload2 ibo2 ibo2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 

@@ -13,7 +13,8 @@ from model import loop, measure, netlist  # noqa: E402
 CYCLES = 256
 PERIOD = 250e-9
 RAMP = 10e-6
-START = 22e-6
+CLOCK = 16e-6
+START = 20e-6
 COUNT_BITS = 16
 # width factors on one half of the first OTA's input pair and of both current-source pairs, each worth
 # about +5 mV of input offset at tt (14.6 mV together, flipping sign with chop), so that only a working
@@ -61,14 +62,14 @@ def sensor_deck(header, cells, vdd, controller, levels):
 vsupply ramp 0 pwl(0 0 {RAMP} {vdd})
 rsupply ramp vdd 0.5
 
-* 4 MHz clock with 0.5 ns edges through 200 ohm
-vclock clock_source 0 pulse(0 {vdd} 0 0.5n 0.5n 124.5n {PERIOD})
+* 4 MHz clock with 0.5 ns edges through 200 ohm, started once the supply is up
+vclock clock_source 0 pulse(0 {vdd} {CLOCK} 0.5n 0.5n 124.5n {PERIOD})
 rclock clock_source clk 200
 
 xdut vdd 0 clk rst chop bs ardtherm
 
 * controller stimulus: reset released, one start, len = 0
-vrstn rstn_level 0 pwl(0 0 {START - 10e-6} 0 {START - 10e-6 + 1e-9} {vdd})
+vrstn rstn_level 0 pwl(0 0 {START - 3e-6} 0 {START - 3e-6 + 1e-9} {vdd})
 vstart start_level 0 pwl(0 0 {START + 0.1e-6} 0 {START + 0.1e-6 + 1e-9} {vdd} {START + 0.4e-6} {vdd} {START + 0.4e-6 + 1e-9} 0)
 vlen len_level 0 0
 
@@ -84,6 +85,10 @@ rrst rst_drive rst 200
 rchop chop_drive chop 200
 crst rst 0 20f
 cchop chop 0 20f
+
+* d_cosim brings XSPICE event nodes, and with them ngspice holds trtol at 1, which doubles the timepoints
+* of every edge. The charge tolerance is raised to 1 pC instead, so that one run stays within 10 minutes.
+.option chgtol=1e-12
 
 .control
 save {" ".join(SAVED)} {" ".join(f"v(a{bit})" for bit in range(COUNT_BITS))}
