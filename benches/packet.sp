@@ -8,7 +8,7 @@ rsupply ramp vdd 0.5
 xref vdd 0 ibo1 ibo2 vcmi vcmo1 vcmo2 vbe1 vbe2 reference
 xload2 ibo2 ibo2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 
-vclock clock_source 0 pulse(0 {vdd} 0 0.5n 0.5n 124.5n 250n)
+vclock clock_source 0 pulse(0 {vdd} 16u 0.5n 0.5n 124.5n 250n)
 rclock clock_source clk 200
 xclk vdd 0 clk p1 p1e p2 p2e clkgen
 xlogic vdd 0 p1 p1e p2 p2e bs rst chop t1 t2 sa sa_n sb sb_n sc sc_n sd sd_n rs rs_n
