@@ -13,6 +13,7 @@ from benches.runner import REFERENCE, BenchError, environment, includes, simulat
 from model import netlist, temperature  # noqa: E402
 
 LOW, HIGH, STEP = -30, 120, 5
+ORDER = 4
 
 
 def sweep_deck(header, cells):
@@ -37,7 +38,7 @@ def main():
     expected = np.arange(LOW, HIGH + STEP / 2, STEP)
     if table.ndim != 2 or table.shape[1] != 3 or not np.allclose(table[:, 0], expected):
         raise BenchError("the temperature sweep did not cover every point")
-    coefficients, residual = temperature.fit(table[:, 0], table[:, 1], table[:, 2], alpha)
+    coefficients, residual = temperature.fit(table[:, 0], table[:, 1], table[:, 2], alpha, ORDER)
     result = {
         "generated_by": "make fit (benches/fit.py at the typical corner); do not edit",
         "alpha": alpha,

@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path.cwd()))
 
 from benches.runner import REFERENCE, ROOT, BenchError, environment, includes, printed, simulate  # noqa: E402
-from model import loop, measure, netlist  # noqa: E402
+from model import loop, measure, netlist, temperature  # noqa: E402
 
 CYCLES = 256
 PERIOD = 250e-9
@@ -151,6 +151,7 @@ def main():
         "mu": mu,
         "mu_ref": mu_ref,
         "mu_error": abs(mu - mu_ref),
+        "temp_c": temperature.celsius(mu, temperature.load()),
         "vbe1_mv": vbe1 * 1e3,
         "dvbe_mv": (vbe2 - vbe1) * 1e3,
         "alpha": first.alpha,
