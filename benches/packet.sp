@@ -29,9 +29,9 @@ rbs bs_source bs 200
 vchop chop 0 0
 
 .tran 0.5n 20.6u
-.meas tran before find v(outp,outn) at=20.10u
-.meas tran after_vbe find v(outp,outn) at=20.35u
-.meas tran after_dvbe find v(outp,outn) at=20.49u
+.meas tran before find par('v(outp)-v(outn)') at=20.10u
+.meas tran after_vbe find par('v(outp)-v(outn)') at=20.35u
+.meas tran after_dvbe find par('v(outp)-v(outn)') at=20.49u
 .meas tran vbe1_v find v(vbe1) at=20.24u
 .meas tran vbe2_v find v(vbe2) at=20.24u
 .meas tran vbe_step_mv param='(after_vbe - before) * 1e3'
