@@ -124,10 +124,4 @@ C {lab_pin.sym} -600 530 0 0 {name=l82 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -400 500 0 0 {name=CW2 C=30f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} -400 470 0 0 {name=l83 lab=vbe2}
 C {lab_pin.sym} -400 530 0 0 {name=l84 lab=vss}
-T {about 1 pF on each output: a packet then dips vbe by tens of mV, not hundreds, and recovers in 7 tau of about 6 ns} -600 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -600 700 0 0 {name=CD1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -600 670 0 0 {name=l85 lab=vbe1}
-C {lab_pin.sym} -600 730 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -400 700 0 0 {name=CD2 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -400 670 0 0 {name=l87 lab=vbe2}
-C {lab_pin.sym} -400 730 0 0 {name=l88 lab=vss}
+T {no decoupling on vbe1 and vbe2, because a larger node capacitance only slows the settling of each packet} -600 600 0 0 0.2 0.2 {}
