@@ -38,6 +38,11 @@ Transient stalled at -20 C
    Self-heating is switched off on the eight npn13G2 instances (selft = 0), where it is negligible at
    4 uA.
 
+Decoupling on vbe1 and vbe2 tried and removed
+   About 1 pF of cap_cmim on each output was tried against a convergence failure in the sensor run. It
+   did not cure that failure (see the sensor bench below) and slowed the settling of vbe1 at slow_cold
+   from 92.8 ns to 144 ns, so the outputs carry only their wiring again.
+
 OTA
 ---
 
@@ -102,6 +107,21 @@ Supply value taken from the wrong plot
 Settling window past the next event
    The first settling figure of the front-end bench read 999.9 ns because its window ran into the next
    switch event. Windows now start at each event's first edge and end 5 ns before the next.
+
+Sensor run of 25 minutes and more
+   The first whole-circuit runs had not finished after 25 minutes. Every clock edge started a burst of
+   about 450 timepoints of 37 ps, and each point costs about 9 ms on this circuit. The d_cosim bridges
+   doubled the count, because with XSPICE event nodes present ngspice holds trtol at 1 (a run without
+   them and with trtol = 1 gave the same 3591 points per microsecond). The charge tolerance, not
+   reltol, bounded the step: chgtol = 1e-12 cut the points to 691 per microsecond. The sensor deck sets
+   that tolerance, starts the clock at 16 us after the supply ramp, and a run at the default chgtol
+   is the reference for the figures it gives.
+
+Timestep too small in the npn13G2 with the looser charge tolerance
+   With self-heating off, the thermal node inside the kit's npn13G2 subcircuit has no DC path. At
+   chgtol = 1e-12 the run then stopped at the first clock edges with a timestep too small in Q1.
+   A 1 Tohm shunt on every node (rshunt) lets it run. Keeping self-heating on instead gave the NaN of the
+   thermal limiting function at the same instant.
 
 Sensor deck with a shadowed name
    The sensor bench first wrote the list of count outputs where its level file belonged, and ngspice
