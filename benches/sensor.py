@@ -87,10 +87,10 @@ crst rst 0 20f
 cchop chop 0 20f
 
 * d_cosim brings XSPICE event nodes, and with them ngspice holds trtol at 1, which doubles the timepoints
-* of every edge. The charge tolerance is raised to 1 pC instead, so that one run stays within 10 minutes.
-* With self-heating off, the npn13G2 thermal node has no DC path, and at this tolerance the steps around
-* it fail to converge unless every node has a 1 Tohm shunt.
-.option chgtol=1e-12 rshunt=1e12
+* of every edge. The charge tolerance is raised to 1 pC instead, so that one run stays within 10 minutes,
+* and the integration is first order, because the second-order steps failed to converge in the npn13G2
+* at this tolerance.
+.option chgtol=1e-12 maxord=1
 
 .control
 save {" ".join(SAVED)} {" ".join(f"v(a{bit})" for bit in range(COUNT_BITS))}

@@ -74,45 +74,44 @@ C {lab_pin.sym} 880 -400 0 0 {name=l46 lab=vbpc}
 C {lab_pin.sym} 920 -370 0 0 {name=l47 lab=vbe2}
 C {lab_pin.sym} 920 -400 0 0 {name=l48 lab=vdd}
 T {sensing transistors} -600 -200 0 0 0.25 0.25 {}
-T {self-heating off: negligible at 4 uA, and its thermal node stalls the transient at zero current in the cold} -600 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -600 -100 0 0 {name=Q1A Nx=1 model=npn13G2 spiceprefix=X format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} -600 -100 0 0 {name=Q1A Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} -580 -130 0 0 {name=l49 lab=vbe1}
 C {lab_pin.sym} -620 -100 0 0 {name=l50 lab=vbe1}
 C {lab_pin.sym} -580 -70 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} -580 -100 0 0 {name=l52 lab=vss}
 T {four separate nx = 1 devices, so the 10 % area mismatch of the model averages to 5 %} -530 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 400 -100 0 0 {name=Q2A Nx=1 model=npn13G2 spiceprefix=X format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 400 -100 0 0 {name=Q2A Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 0 {name=l53 lab=vbe2}
 C {lab_pin.sym} 380 -100 0 0 {name=l54 lab=vbe2}
 C {lab_pin.sym} 420 -70 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 420 -100 0 0 {name=l56 lab=vss}
 T {same as q1, the ratio comes from the currents only} 470 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -600 0 0 0 {name=Q1B Nx=1 model=npn13G2 spiceprefix=X format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} -600 0 0 0 {name=Q1B Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} -580 -30 0 0 {name=l57 lab=vbe1}
 C {lab_pin.sym} -620 0 0 0 {name=l58 lab=vbe1}
 C {lab_pin.sym} -580 30 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} -580 0 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q2B Nx=1 model=npn13G2 spiceprefix=X format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q2B Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l61 lab=vbe2}
 C {lab_pin.sym} 380 0 0 0 {name=l62 lab=vbe2}
 C {lab_pin.sym} 420 30 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/npn13G2.sym} -600 100 0 0 {name=Q1C Nx=1 model=npn13G2 spiceprefix=X format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} -600 100 0 0 {name=Q1C Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} -580 70 0 0 {name=l65 lab=vbe1}
 C {lab_pin.sym} -620 100 0 0 {name=l66 lab=vbe1}
 C {lab_pin.sym} -580 130 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} -580 100 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 400 100 0 0 {name=Q2C Nx=1 model=npn13G2 spiceprefix=X format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 400 100 0 0 {name=Q2C Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 420 70 0 0 {name=l69 lab=vbe2}
 C {lab_pin.sym} 380 100 0 0 {name=l70 lab=vbe2}
 C {lab_pin.sym} 420 130 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 420 100 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/npn13G2.sym} -600 200 0 0 {name=Q1D Nx=1 model=npn13G2 spiceprefix=X format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} -600 200 0 0 {name=Q1D Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} -580 170 0 0 {name=l73 lab=vbe1}
 C {lab_pin.sym} -620 200 0 0 {name=l74 lab=vbe1}
 C {lab_pin.sym} -580 230 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} -580 200 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 400 200 0 0 {name=Q2D Nx=1 model=npn13G2 spiceprefix=X format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 400 200 0 0 {name=Q2D Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l77 lab=vbe2}
 C {lab_pin.sym} 380 200 0 0 {name=l78 lab=vbe2}
 C {lab_pin.sym} 420 230 0 0 {name=l79 lab=vss}
