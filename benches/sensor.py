@@ -87,10 +87,9 @@ crst rst 0 20f
 cchop chop 0 20f
 
 * d_cosim brings XSPICE event nodes, and with them ngspice holds trtol at 1, which doubles the timepoints
-* of every edge. The charge tolerance is raised to 1 pC instead, so that one run stays within 10 minutes,
-* and the integration is first order, because the second-order steps failed to converge in the npn13G2
-* at this tolerance.
-.option chgtol=1e-12 maxord=1
+* of every edge. The charge tolerance is raised to 0.1 pC to win part of that back; at 1 pC the steps
+* failed to converge in the npn13G2 at the first clock edges.
+.option chgtol=1e-13
 
 .control
 save {" ".join(SAVED)} {" ".join(f"v(a{bit})" for bit in range(COUNT_BITS))}
