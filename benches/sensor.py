@@ -86,10 +86,9 @@ rchop chop_drive chop 200
 crst rst 0 20f
 cchop chop 0 20f
 
-* d_cosim brings XSPICE event nodes, and with them ngspice holds trtol at 1, which doubles the timepoints
-* of every edge. The charge tolerance is raised to 0.1 pC to win part of that back; at 1 pC the steps
-* failed to converge in the npn13G2 at the first clock edges.
-.option chgtol=1e-13
+* d_cosim brings XSPICE event nodes, and with them ngspice holds trtol at 1, so every clock edge takes
+* about twice the timepoints of a plain deck. A looser charge tolerance was faster, but the steps then
+* failed to converge in the npn13G2, so the run keeps the configured tolerances.
 
 .control
 save {" ".join(SAVED)} {" ".join(f"v(a{bit})" for bit in range(COUNT_BITS))}

@@ -109,19 +109,23 @@ Settling window past the next event
    switch event. Windows now start at each event's first edge and end 5 ns before the next.
 
 Sensor run of 25 minutes and more
-   The first whole-circuit runs had not finished after 25 minutes. Every clock edge started a burst of
+   The first whole-circuit runs had not finished after 25 minutes. Every clock edge starts a burst of
    about 450 timepoints of 37 ps, and each point costs about 9 ms on this circuit. The d_cosim bridges
-   doubled the count, because with XSPICE event nodes present ngspice holds trtol at 1 (a run without
-   them and with trtol = 1 gave the same 3591 points per microsecond). The charge tolerance, not
-   reltol, bounded the step: chgtol = 1e-12 cut the points to 691 per microsecond. The sensor deck sets
-   that tolerance, starts the clock at 16 us after the supply ramp, and a run at the default chgtol
-   is the reference for the figures it gives.
+   double the count, because with XSPICE event nodes present ngspice holds trtol at 1 (a run without
+   them and with trtol = 1 gave the same 3591 points per microsecond). The charge tolerance, not reltol,
+   bounds the step: chgtol = 1e-13 gave 1677 points per microsecond and 1e-12 gave 691. The sensor deck
+   now starts the clock at 16 us, after the supply ramp, which removes 16 us of clocked simulation.
 
-Timestep too small in the npn13G2 with the looser charge tolerance
-   With self-heating off, the thermal node inside the kit's npn13G2 subcircuit has no DC path. At
-   chgtol = 1e-12 the run then stopped at the first clock edges with a timestep too small in Q1.
-   A 1 Tohm shunt on every node (rshunt) lets it run. Keeping self-heating on instead gave the NaN of the
-   thermal limiting function at the same instant.
+Timestep too small in the npn13G2 with a looser charge tolerance
+   At chgtol = 1e-12 the runs stopped with a timestep too small in a Q1 or Q2 device within the first
+   microseconds of clocking, and at 1e-13 three of five corner runs still did. Switching self-heating
+   off (with or without a 1 Tohm shunt on every node for the thermal node left without a DC path),
+   first-order gear, the five-terminal device with its thermal node tied, and 1 pF on vbe1 and vbe2 each
+   moved or hid the failure but did not remove it. The cause is that vbe1 and vbe2 are high-impedance
+   nodes coupled to the switching top plates through 13 units a side, so they swing by up to 80 mV at
+   every phase edge even in reset. The sensor run therefore keeps the configured tolerances and takes
+   longer than the plan's 10 minutes (signoff/pending lists it). A buffered or decoupled front end that
+   still settles in 100 ns at slow_cold is the fix, and is not built yet.
 
 Sensor deck with a shadowed name
    The sensor bench first wrote the list of count outputs where its level file belonged, and ngspice
