@@ -74,48 +74,8 @@ C {lab_pin.sym} 880 -400 0 0 {name=l46 lab=vbpc}
 C {lab_pin.sym} 920 -370 0 0 {name=l47 lab=vbe2}
 C {lab_pin.sym} 920 -400 0 0 {name=l48 lab=vdd}
 T {sensing transistors} -600 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} -600 -100 0 0 {name=Q1A Nx=1 model=npn13G2 spiceprefix=X}
-C {lab_pin.sym} -580 -130 0 0 {name=l49 lab=vbe1}
-C {lab_pin.sym} -620 -100 0 0 {name=l50 lab=vbe1}
-C {lab_pin.sym} -580 -70 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} -580 -100 0 0 {name=l52 lab=vss}
 T {four separate nx = 1 devices, so the 10 % area mismatch of the model averages to 5 %} -530 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 400 -100 0 0 {name=Q2A Nx=1 model=npn13G2 spiceprefix=X}
-C {lab_pin.sym} 420 -130 0 0 {name=l53 lab=vbe2}
-C {lab_pin.sym} 380 -100 0 0 {name=l54 lab=vbe2}
-C {lab_pin.sym} 420 -70 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 420 -100 0 0 {name=l56 lab=vss}
 T {same as q1, the ratio comes from the currents only} 470 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -600 0 0 0 {name=Q1B Nx=1 model=npn13G2 spiceprefix=X}
-C {lab_pin.sym} -580 -30 0 0 {name=l57 lab=vbe1}
-C {lab_pin.sym} -620 0 0 0 {name=l58 lab=vbe1}
-C {lab_pin.sym} -580 30 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} -580 0 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q2B Nx=1 model=npn13G2 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l61 lab=vbe2}
-C {lab_pin.sym} 380 0 0 0 {name=l62 lab=vbe2}
-C {lab_pin.sym} 420 30 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 420 0 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/npn13G2.sym} -600 100 0 0 {name=Q1C Nx=1 model=npn13G2 spiceprefix=X}
-C {lab_pin.sym} -580 70 0 0 {name=l65 lab=vbe1}
-C {lab_pin.sym} -620 100 0 0 {name=l66 lab=vbe1}
-C {lab_pin.sym} -580 130 0 0 {name=l67 lab=vss}
-C {lab_pin.sym} -580 100 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 400 100 0 0 {name=Q2C Nx=1 model=npn13G2 spiceprefix=X}
-C {lab_pin.sym} 420 70 0 0 {name=l69 lab=vbe2}
-C {lab_pin.sym} 380 100 0 0 {name=l70 lab=vbe2}
-C {lab_pin.sym} 420 130 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 420 100 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/npn13G2.sym} -600 200 0 0 {name=Q1D Nx=1 model=npn13G2 spiceprefix=X}
-C {lab_pin.sym} -580 170 0 0 {name=l73 lab=vbe1}
-C {lab_pin.sym} -620 200 0 0 {name=l74 lab=vbe1}
-C {lab_pin.sym} -580 230 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} -580 200 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 400 200 0 0 {name=Q2D Nx=1 model=npn13G2 spiceprefix=X}
-C {lab_pin.sym} 420 170 0 0 {name=l77 lab=vbe2}
-C {lab_pin.sym} 380 200 0 0 {name=l78 lab=vbe2}
-C {lab_pin.sym} 420 230 0 0 {name=l79 lab=vss}
-C {lab_pin.sym} 420 200 0 0 {name=l80 lab=vss}
 T {wire loads, 300 um to both integrators at about 0.1 fF/um} -600 400 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} -600 500 0 0 {name=CW1 C=30f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} -600 470 0 0 {name=l81 lab=vbe1}
@@ -124,3 +84,52 @@ C {sg13g2_pr/cap_cpara.sym} -400 500 0 0 {name=CW2 C=30f model=cparasitic spicep
 C {lab_pin.sym} -400 470 0 0 {name=l83 lab=vbe2}
 C {lab_pin.sym} -400 530 0 0 {name=l84 lab=vss}
 T {no decoupling on vbe1 and vbe2, because a larger node capacitance only slows the settling of each packet} -600 600 0 0 0.2 0.2 {}
+T {thermal node of each device tied to vss: self-heating is about 0.04 K at these currents, and the model's own thermal node returned NaN in the cold} -200 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2_5t.sym} -200 1000 0 0 {name=Q1A Nx=1 model=npn13G2_5t spiceprefix=X}
+C {lab_pin.sym} -180 950 0 0 {name=l200 lab=vbe1}
+C {lab_pin.sym} -240 1000 0 0 {name=l201 lab=vbe1}
+C {lab_pin.sym} -180 1050 0 0 {name=l202 lab=vss}
+C {lab_pin.sym} -150 1050 0 0 {name=l203 lab=vss}
+C {lab_pin.sym} -130 1000 0 0 {name=l204 lab=vss}
+C {sg13g2_pr/npn13G2_5t.sym} 0 1000 0 0 {name=Q2A Nx=1 model=npn13G2_5t spiceprefix=X}
+C {lab_pin.sym} 20 950 0 0 {name=l205 lab=vbe2}
+C {lab_pin.sym} -40 1000 0 0 {name=l206 lab=vbe2}
+C {lab_pin.sym} 20 1050 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} 50 1050 0 0 {name=l208 lab=vss}
+C {lab_pin.sym} 70 1000 0 0 {name=l209 lab=vss}
+C {sg13g2_pr/npn13G2_5t.sym} 200 1000 0 0 {name=Q1B Nx=1 model=npn13G2_5t spiceprefix=X}
+C {lab_pin.sym} 220 950 0 0 {name=l210 lab=vbe1}
+C {lab_pin.sym} 160 1000 0 0 {name=l211 lab=vbe1}
+C {lab_pin.sym} 220 1050 0 0 {name=l212 lab=vss}
+C {lab_pin.sym} 250 1050 0 0 {name=l213 lab=vss}
+C {lab_pin.sym} 270 1000 0 0 {name=l214 lab=vss}
+C {sg13g2_pr/npn13G2_5t.sym} 400 1000 0 0 {name=Q2B Nx=1 model=npn13G2_5t spiceprefix=X}
+C {lab_pin.sym} 420 950 0 0 {name=l215 lab=vbe2}
+C {lab_pin.sym} 360 1000 0 0 {name=l216 lab=vbe2}
+C {lab_pin.sym} 420 1050 0 0 {name=l217 lab=vss}
+C {lab_pin.sym} 450 1050 0 0 {name=l218 lab=vss}
+C {lab_pin.sym} 470 1000 0 0 {name=l219 lab=vss}
+C {sg13g2_pr/npn13G2_5t.sym} 600 1000 0 0 {name=Q1C Nx=1 model=npn13G2_5t spiceprefix=X}
+C {lab_pin.sym} 620 950 0 0 {name=l220 lab=vbe1}
+C {lab_pin.sym} 560 1000 0 0 {name=l221 lab=vbe1}
+C {lab_pin.sym} 620 1050 0 0 {name=l222 lab=vss}
+C {lab_pin.sym} 650 1050 0 0 {name=l223 lab=vss}
+C {lab_pin.sym} 670 1000 0 0 {name=l224 lab=vss}
+C {sg13g2_pr/npn13G2_5t.sym} 800 1000 0 0 {name=Q2C Nx=1 model=npn13G2_5t spiceprefix=X}
+C {lab_pin.sym} 820 950 0 0 {name=l225 lab=vbe2}
+C {lab_pin.sym} 760 1000 0 0 {name=l226 lab=vbe2}
+C {lab_pin.sym} 820 1050 0 0 {name=l227 lab=vss}
+C {lab_pin.sym} 850 1050 0 0 {name=l228 lab=vss}
+C {lab_pin.sym} 870 1000 0 0 {name=l229 lab=vss}
+C {sg13g2_pr/npn13G2_5t.sym} 1000 1000 0 0 {name=Q1D Nx=1 model=npn13G2_5t spiceprefix=X}
+C {lab_pin.sym} 1020 950 0 0 {name=l230 lab=vbe1}
+C {lab_pin.sym} 960 1000 0 0 {name=l231 lab=vbe1}
+C {lab_pin.sym} 1020 1050 0 0 {name=l232 lab=vss}
+C {lab_pin.sym} 1050 1050 0 0 {name=l233 lab=vss}
+C {lab_pin.sym} 1070 1000 0 0 {name=l234 lab=vss}
+C {sg13g2_pr/npn13G2_5t.sym} 1200 1000 0 0 {name=Q2D Nx=1 model=npn13G2_5t spiceprefix=X}
+C {lab_pin.sym} 1220 950 0 0 {name=l235 lab=vbe2}
+C {lab_pin.sym} 1160 1000 0 0 {name=l236 lab=vbe2}
+C {lab_pin.sym} 1220 1050 0 0 {name=l237 lab=vss}
+C {lab_pin.sym} 1250 1050 0 0 {name=l238 lab=vss}
+C {lab_pin.sym} 1270 1000 0 0 {name=l239 lab=vss}

@@ -32,11 +32,13 @@ Large dVBE mismatch
    instance whatever Nx is. Four separate Nx = 1 devices a side halve it (2.05 mV). The rest is PTAT and
    is removed by the one-point trim, which must cover about 15 % of dVBE.
 
-Transient stalled at -20 C
-   The whole-circuit run stopped with a timestep too small in Q2 at 11 us, after the model's thermal
-   limiting function received NaN while the diode current was still near zero on the supply ramp.
-   Self-heating is switched off on the eight npn13G2 instances (selft = 0), where it is negligible at
-   4 uA.
+Transient stalled in the cold
+   The whole-circuit run stopped with a timestep too small in Q2, after the model's thermal limiting
+   function received NaN, first at 11 us of a -20 C run while the diode current was still near zero on
+   the supply ramp, and later at 43 us of a slow_cold conversion. Switching self-heating off with
+   selft = 0 leaves the thermal node inside the kit's subcircuit without a DC path. Q1 and Q2 are now
+   the five-terminal npn13G2_5t with the thermal node tied to vss, which holds every device at the
+   ambient temperature. Self-heating is about 0.04 K at these currents.
 
 Decoupling on vbe1 and vbe2 tried and removed
    About 1 pF of cap_cmim on each output was tried against a convergence failure in the sensor run. It
