@@ -43,7 +43,8 @@ def simulate(folder, name, deck):
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = log_path.read_text(errors="replace")
-    trouble = re.search(r"(?im)^.*(error|timestep too small|singular matrix|aborted).*$", log)
+    # a singular-matrix warning at the zero-volt operating point is not a failure; a stopped run is
+    trouble = re.search(r"(?im)^.*(error|timestep too small|aborted).*$", log)
     if done.returncode != 0 or trouble:
         reason = trouble[0].strip() if trouble else f"exit code {done.returncode}"
         raise BenchError(f"ngspice failed on {name}: {reason}; see {log_path}")

@@ -48,7 +48,8 @@ def offset_levels(cells_text, folder):
 
 
 def sensor_deck(header, cells, vdd, controller, levels):
-    stop = START + (CYCLES + 3) * PERIOD
+    # start at START + 0.1 us, two reset clocks, then CYCLES counted clocks; done follows the last edge
+    stop = START + (CYCLES + 6) * PERIOD
     bits = " ".join(f"c{bit}" for bit in reversed(range(COUNT_BITS)))
     outputs = " ".join(f"a{bit}" for bit in reversed(range(COUNT_BITS)))
     return f"""ardtherm sensor run
