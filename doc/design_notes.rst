@@ -129,6 +129,15 @@ Timestep too small in the npn13G2 with a looser charge tolerance
    longer than the plan's 10 minutes (signoff/pending lists it). A buffered or decoupled front end that
    still settles in 100 ns at slow_cold is the fix, and is not built yet.
 
+Sensor run ended on the done edge
+   The transient stopped at exactly the clock edge that loads the count, so the bench saw no done edge
+   and gave no figure. The run now lasts three clocks past that edge.
+
+Singular matrix at the zero-volt operating point
+   At fast_hot ngspice warns of a singular matrix at the ladder of the bias block while every source is
+   at 0 V, and then runs normally. The bench took the warning for a failure; it now fails on errors,
+   a timestep too small or an aborted analysis only.
+
 Sensor deck with a shadowed name
    The sensor bench first wrote the list of count outputs where its level file belonged, and ngspice
    stopped on a missing include. The two are now separate names.
