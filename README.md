@@ -65,7 +65,41 @@ during a conversion is ignored.
 
 ## Results
 
-RESULTS_TABLE
+The first table comes from runs of the block benches on the schematic (no layout is drawn yet). The
+OTA figures come from the CI run of commit 2e562a6 (`.ci/run` on a clean clone); the start-up and
+packet figures from `signoff sim signoff/ardtherm.toml BENCH --corner CORNER` at commit 0a87b9a, after
+the front end changed to npn13G2_5t.
+
+| Figure | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| OTA 1 DC gain (dB) | 66.8 | 64.3 | 63.8 | at least 55 |
+| OTA 1 phase margin, worst of phi1, phi2 and both chop states (deg) | 75.8 | 73.1 | 70.9 | at least 60 |
+| OTA 1 common-mode phase margin (deg) | 76.9 | 74.7 | 77.4 | at least 45 |
+| OTA 1 loop crossover in phi2 (MHz) | 24.8 | 25.6 | 22.2 | |
+| OTA 2 phase margin (deg) | 71.8 | 70.4 | 67.5 | at least 60 |
+| OTA 2 common-mode phase margin (deg) | 70.3 | 68.0 | 72.1 | at least 45 |
+| Bias start-up after a 10 us ramp (us) | 0.60 | 9.54 | 0.87 | at most 20 |
+| vcmi (mV) | 300 | 270 | 330 | 300 +- 80 |
+| VBE packet step over 2 VBE1 Cs/Ci | 0.998 | 0.998 | 0.997 | 0.95 to 1.05 (own row) |
+| dVBE packet step over -2 alpha dVBE Cs/Ci | 1.000 | 1.001 | 0.999 | 0.95 to 1.05 (own row) |
+| dVBE shift with sw1 and sw2 attached (ppm) | | | -39 | |
+
+The whole-circuit figures come from the sensor bench (schematic, whole circuit, ardtherm_ctrl in the
+loop, first OTA skewed by about 15 mV of input offset), run as
+`signoff sim signoff/ardtherm.toml sensor --corner CORNER` at commit 0a87b9a, one thread each.
+
+| Run | count | mu | mu_ref | mu_error | mu_diff | temp_c | idd_ua | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| tt, -20 C | 95 | 0.3711 | 0.3711 | 0.0000 | 0.0000 | -20.0 | 147 | 2837 |
+| tt, 27 C | 111 | 0.4336 | 0.4345 | 0.0009 | 0.0000 | 26.4 | 175 | 2853 |
+| tt, 110 C | 139 | 0.5430 | 0.5425 | 0.0005 | 0.0000 | 110.4 | 236 | 2817 |
+| slow_cold | 95 | 0.3711 | 0.3705 | 0.0006 | 0.0000 | -20.0 | 116 | 2872 |
+| fast_hot | 139 | 0.5430 | 0.5429 | 0.0001 | 0.0000 | 110.4 | 299 | 2753 |
+
+Limits: mu_error at most 0.010 at tt at -20 C and 110 C (function_tt) and 0.015 at every corner (function), mu_diff at most 0.015 (model_agreement), idd_ua at most 400 at tt, 27 C (supply_current). The plan allows 600 s of CPU for one sensor run.
+
+The model rows (temperature error, resolution) and the controller's bench and flow are not built yet;
+`signoff/pending` lists them with every other open item.
 
 ## Use
 
