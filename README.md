@@ -98,6 +98,11 @@ loop, first OTA skewed by about 15 mV of input offset), run as
 
 Limits: mu_error at most 0.010 at tt at -20 C and 110 C (function_tt) and 0.015 at every corner (function), mu_diff at most 0.015 (model_agreement), idd_ua at most 400 at tt, 27 C (supply_current). The plan allows 600 s of CPU for one sensor run.
 
+Only SIGNOFF PASS is signed off. The whole `.ci/run` was last run to its end on a clean clone of commit
+2e562a6, where it gave SIGNOFF FAIL on the sensor rows (the run ended on the done edge, and the cold
+runs stopped on the npn13G2 self-heating); both causes are fixed since and recorded in
+doc/design_notes.rst, and the figures above come from the fixed bench.
+
 The model rows (temperature error, resolution) and the controller's bench and flow are not built yet;
 `signoff/pending` lists them with every other open item.
 
