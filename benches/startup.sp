@@ -1,10 +1,11 @@
-bias start-up from a 10 us supply ramp
+bias start-up from a 10 us supply ramp and with the supply already up
 
 .include ../build/netlist/bias.spice
 .include ../build/netlist/frontend.spice
 
-* supply ramp
-vramp ramp 0 pwl(0 0 1u 0 11u {vdd})
+* supply ramp; vinit holds the supply at its final value from t = 0 in the second run
+.param vinit=0
+vramp ramp 0 pwl(0 {vinit} 1u {vinit} 11u {vdd})
 rsource ramp vdd 1
 vbias vdd vdd_bias 0
 
@@ -18,6 +19,7 @@ xload2 ibo2 ibo2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 
 .control
 save v(ramp) i(vsense1) i(vbias) v(vcmi) v(vcmo1) v(vcmo2) @n.xdut.xms1.nsg13_lv_nmos[ids]
++ @n.xdut.xms2.nsg13_lv_pmos[ids]
 tran 10n 50u 0 10n
 
 let current = i(vsense1)
@@ -28,6 +30,8 @@ let supply = i(vbias)
 let bias_final = mean(supply[points - 101, points - 1])
 let injector = @n.xdut.xms1.nsg13_lv_nmos[ids]
 let injector_final = mean(injector[points - 101, points - 1])
+let pullup = @n.xdut.xms2.nsg13_lv_pmos[ids]
+let pullup_final = mean(pullup[points - 101, points - 1])
 
 * trigger: the ramp source itself at 1.08 V
 let start = -1
@@ -74,10 +78,47 @@ else
       echo "bias_ua = $&bias_ua"
       let startup_na = injector_final / 1n
       echo "startup_na = $&startup_na"
+      let pullup_na = pullup_final / 1n
+      echo "pullup_na = $&pullup_na"
       echo "vcmi_mv = $&vcmi_mv"
       echo "vcmo1_mv = $&vcmo1_mv"
       echo "vcmo2_mv = $&vcmo2_mv"
     end
+  end
+end
+
+* supply already up: uic starts every node at 0 V, so the supply arrives as a step through rsource
+let supply_final = v(ramp)[points - 1]
+alterparam vinit = $&supply_final
+reset
+tran 10n 30u 0 10n uic
+
+let current = i(vsense1)
+let points = length(time)
+let final = mean(current[points - 101, points - 1])
+let settled = -1
+let index = points - 1
+while index >= 0
+  if abs(current[index] - final) > 0.05 * abs(final)
+    let settled = time[index]
+    break
+  end
+  let index = index - 1
+end
+
+if final < 1u
+  echo error: the bias did not start from zero state
+else
+  if settled > time[points - 1] - 10u
+    echo error: the bias current from zero state had not settled by the end of the run
+  else
+    let settle_zero_us = settled / 1u
+    if settle_zero_us < 0
+      let settle_zero_us = 0
+    end
+    let ibo1_zero_ua = final / 1u
+    echo "settle_zero_us = $&settle_zero_us"
+    echo "ibo1_zero_ua = $&ibo1_zero_ua"
   end
 end
 .endc

@@ -42,13 +42,25 @@ C {sg13g2_pr/rppd.sym} -1400 100 0 0 {name=R1 w=0.5u l=120u b=0 m=1 body=vss mod
 C {lab_pin.sym} -1400 70 0 0 {name=l17 lab=vr}
 C {lab_pin.sym} -1400 130 0 0 {name=l18 lab=vss}
 T {about 62 kohm for 2 uA at tt} -1330 80 0 0 0.2 0.2 {}
-T {start-up} -400 -900 0 0 0.25 0.25 {}
+T {start-up} -400 -1500 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -1300 0 0 {name=MS2 w=0.15u l=60u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 -1330 0 0 {name=l109 lab=vdd}
+C {lab_pin.sym} -420 -1300 0 0 {name=l110 lab=vss}
+C {lab_pin.sym} -380 -1270 0 0 {name=l111 lab=su}
+C {lab_pin.sym} -380 -1300 0 0 {name=l112 lab=vdd}
+T {pull-up of 50 to 110 nA, long so it costs about 1 % of the core current} -330 -1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -1000 0 0 {name=MS3 w=0.15u l=4u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 -1030 0 0 {name=l113 lab=su}
+C {lab_pin.sym} -420 -1000 0 0 {name=l114 lab=vn}
+C {lab_pin.sym} -380 -970 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} -380 -1000 0 0 {name=l116 lab=vss}
+T {narrow copy of mn1, outruns the pull-up only once the core carries a third of its current} -330 -1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -700 0 0 {name=MS1 w=2u l=4u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -730 0 0 {name=l19 lab=vbp}
-C {lab_pin.sym} -420 -700 0 0 {name=l20 lab=vcmo2}
+C {lab_pin.sym} -420 -700 0 0 {name=l20 lab=su}
 C {lab_pin.sym} -380 -670 0 0 {name=l21 lab=vn}
 C {lab_pin.sym} -380 -700 0 0 {name=l22 lab=vss}
-T {pulls vbp down and vn up while vn is below vcmo2 - vt, then cut off by vn itself so it draws only leakage} -330 -720 0 0 0.2 0.2 {}
+T {pulls vbp down and vn up with the full supply on its gate while the core is off; once it runs, su sits about 0.4 V below vn} -330 -720 0 0 0.2 0.2 {}
 T {ota bias outputs} -400 -500 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -400 0 0 {name=MO1 w=5u l=4u ng=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -430 0 0 {name=l23 lab=ibo1}
