@@ -48,13 +48,13 @@ C {lab_pin.sym} -380 -1330 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} -420 -1300 0 0 {name=l110 lab=vss}
 C {lab_pin.sym} -380 -1270 0 0 {name=l111 lab=su}
 C {lab_pin.sym} -380 -1300 0 0 {name=l112 lab=vdd}
-T {pull-up of 50 to 110 nA, long so it costs about 1 % of the core current} -330 -1320 0 0 0.2 0.2 {}
+T {pull-up of 45 to 110 nA, long so it costs under 1 % of the bias supply current} -330 -1320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -1000 0 0 {name=MS3 w=0.15u l=4u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -1030 0 0 {name=l113 lab=su}
 C {lab_pin.sym} -420 -1000 0 0 {name=l114 lab=vn}
 C {lab_pin.sym} -380 -970 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} -380 -1000 0 0 {name=l116 lab=vss}
-T {narrow copy of mn1, outruns the pull-up only once the core carries a third of its current} -330 -1020 0 0 0.2 0.2 {}
+T {narrow copy of mn1, so su falls only once the core carries 15 to 75 % of its final current} -330 -1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -700 0 0 {name=MS1 w=2u l=4u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -730 0 0 {name=l19 lab=vbp}
 C {lab_pin.sym} -420 -700 0 0 {name=l20 lab=su}
