@@ -31,7 +31,7 @@ C {lab_pin.sym} -1380 -330 0 0 {name=l9 lab=vn}
 C {lab_pin.sym} -1420 -300 0 0 {name=l10 lab=vn}
 C {lab_pin.sym} -1380 -270 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} -1380 -300 0 0 {name=l12 lab=vss}
-T {strong inversion keeps vn near 0.45 V for the start-up window} -1330 -320 0 0 0.2 0.2 {}
+T {strong inversion, vn near 0.45 V} -1330 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1400 -100 0 0 {name=MN2 w=4u l=4u ng=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1380 -130 0 0 {name=l13 lab=vbp}
 C {lab_pin.sym} -1420 -100 0 0 {name=l14 lab=vn}
