@@ -14,7 +14,8 @@ vtn2 tn2 0 0
 vgp2 vgp2 0 0
 vgn2 vgn2 0 0
 
-* bottom plates, one group driven at a time; the integration capacitors ride with the vbe group
+* bottom plates, one group driven at a time. The integration capacitors share no plate with the
+* vbe group, so they are driven with it.
 vbsp1 bsp1 0 dc 0 ac {drive_sampling}
 vbsn1 bsn1 0 dc 0 ac {drive_sampling}
 vbdp1 bdp1 0 dc 0 ac {drive_dvbe}

@@ -79,7 +79,7 @@ let vd = v(vdd)[0]
 let half = 0.5*vd
 let failed = 0
 
-* phase edges with bs high (125 and 250 ns) and low (375 and 500 ns); _n drives are active low
+* phase edges with bs high (125 and 250 ns) and low (375 and 500 ns), _n drives active low
 let gap = 1
 foreach edge 125 250 375 500
   let tfrom = ($edge - 2)*1e-9

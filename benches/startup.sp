@@ -3,7 +3,7 @@ bias start-up from a 10 us supply ramp and with the supply already up
 .include ../build/netlist/bias.spice
 .include ../build/netlist/frontend.spice
 
-* supply ramp; vinit holds the supply at its final value from t = 0 in the second run
+* supply ramp, or the supply at its final value from t = 0 once vinit is set to it
 .param vinit=0
 vramp ramp 0 pwl(0 {vinit} 1u {vinit} 11u {vdd})
 rsource ramp vdd 1
