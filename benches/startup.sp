@@ -3,9 +3,9 @@ bias start-up from a 10 us supply ramp and with the supply already up
 .include ../build/netlist/bias.spice
 .include ../build/netlist/frontend.spice
 
-* supply ramp, or the supply at its final value from t = 0 once vinit is set to it
-.param vinit=0
-vramp ramp 0 pwl(0 {vinit} 1u {vinit} 11u {vdd})
+* supply ramp, later a 1 ns step at t = 0
+.param ramp_start=1u ramp_time=10u
+vramp ramp 0 pwl(0 0 {ramp_start} 0 {ramp_start + ramp_time} {vdd})
 rsource ramp vdd 1
 vbias vdd vdd_bias 0
 
@@ -87,11 +87,11 @@ else
   end
 end
 
-* supply already up: uic starts every node at 0 V, so the supply arrives as a step through rsource
-let supply_final = v(ramp)[points - 1]
-alterparam vinit = $&supply_final
+* supply already up: every node at 0 V and a 1 ns step through rsource, timed from t = 0
+alterparam ramp_start = 1n
+alterparam ramp_time = 1n
 reset
-tran 10n 30u 0 10n uic
+tran 10n 30u 0 10n
 
 let current = i(vsense1)
 let points = length(time)
