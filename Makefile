@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists controller check-env test sensor fit leakage packet clean
+.PHONY: all netlists controller check-env test sensor fit leakage packet crossings clean
 .DELETE_ON_ERROR:
 
 all: netlists controller
@@ -50,6 +50,10 @@ leakage: all
 # one VBE and one dVBE step of integrator 1
 packet: all
 	signoff sim signoff/ardtherm.toml packet --corner tt
+
+# each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.rst
+crossings: all
+	$(PYTHON) benches/crossings.py 4
 
 test: all
 	$(PYTHON) -m pytest -q tests

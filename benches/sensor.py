@@ -151,6 +151,7 @@ def main():
         "count": count,
         "mu": mu,
         "mu_ref": mu_ref,
+        "mu_static": loop.ideal_mu(static_vbe1, static_vbe2, first.alpha),
         "mu_error": abs(mu - mu_ref),
         "temp_c": temperature.celsius(mu, temperature.load()),
         "vbe1_mv": vbe1 * 1e3,

@@ -37,7 +37,7 @@ C {lab_pin.sym} -1380 -130 0 0 {name=l13 lab=vbp}
 C {lab_pin.sym} -1420 -100 0 0 {name=l14 lab=vn}
 C {lab_pin.sym} -1380 -70 0 0 {name=l15 lab=vr}
 C {lab_pin.sym} -1380 -100 0 0 {name=l16 lab=vss}
-T {k = 4, four fingers like mn1} -1330 -120 0 0 0.2 0.2 {}
+T {k = 4, four fingers each the size of mn1} -1330 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -1400 100 0 0 {name=R1 w=0.5u l=120u b=0 m=1 body=vss model=rppd spiceprefix=X}
 C {lab_pin.sym} -1400 70 0 0 {name=l17 lab=vr}
 C {lab_pin.sym} -1400 130 0 0 {name=l18 lab=vss}
@@ -91,7 +91,7 @@ C {lab_pin.sym} -420 500 0 0 {name=l38 lab=vn}
 C {lab_pin.sym} -380 530 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} -380 500 0 0 {name=l40 lab=vss}
 T {copy of mn1} -330 480 0 0 0.2 0.2 {}
-T {reference ladder of 24 units (12.5 kohm, 4 uA), every tap below 60 kohm} 600 -900 0 0 0.25 0.25 {}
+T {reference ladder of 24 units (12.5 kohm, 4 uA); the taps see 56 kohm (vcmi), 70 kohm (vcmo2) and 74 kohm (vcmo1)} 600 -900 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 600 700 0 0 {name=RL0 w=0.5u l=24u b=0 m=1 body=vss model=rppd spiceprefix=X}
 C {lab_pin.sym} 600 670 0 0 {name=l41 lab=ladder1}
 C {lab_pin.sym} 600 730 0 0 {name=l42 lab=vss}

@@ -20,6 +20,24 @@ Start-up slow at slow_cold
    while vbp carries about 3 pF of front-end gates. The injector now pulls vbp directly (W = 2 um), and
    start-up takes 9.5 us.
 
+Start-up still on sub-threshold injection at slow_cold
+   With vcmo2 (about 0.405 V at 1.08 V) on its gate the injector ran below threshold at ss and -20 C:
+   9.5 us from the ramp and 12.0 us from a supply step, and at the hot crossings it never cut off
+   fully (30 nA and 5.2 % more core current at ff with bcs HBT and wcs passives). Its gate is now the
+   node su, which a long PMOS pulls to the supply while the core is off and a narrow copy of mn1 pulls
+   to about 30 mV once the core runs. The startup bench then gives 0 to 0.65 us from the ramp and 1.1
+   to 1.4 us from a supply step at the three corners and the five crossings.
+
+Start-up stalled with a full-size pull-down
+   The first pull-down of su was a full copy of mn1, which sank the whole 70 nA pull-up once the core
+   reached 5 % of its current. su then stuck at 0.56 V and a supply step at slow_cold took 2.4 us. A
+   0.15 um wide pull-down keeps su high until the core carries 15 to 75 % of its final current.
+
+su below ground on a supply step
+   A 1 ns supply step pulls su to -0.67 V through the channel charge of the long pull-up. It recovers
+   within 0.1 us, so the zero-state start-up case steps the supply from the 0 V operating point
+   instead of starting from uic.
+
 Front end
 ---------
 

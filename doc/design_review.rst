@@ -146,3 +146,84 @@ Cases from the second reading
      - The model bench takes the VBE, dVBE and integration capacitances of each sample from a short
        fixed-seed mismatch run of caps1.
      - The model bench's temp_error (not built yet, listed in signoff/pending).
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as a whole: its netlists, benches, design notes and the results of its CI
+run, with a few short runs on the landed netlists. The findings changed the plan where the table says
+so. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 13
+     - The kit draws a 10 % area mismatch for every npn13G2 instance, so with four devices a side dVBE
+       has a ratio error of 4.3 to 4.9 % per sigma. That is a scale error on X, which an offset trim at
+       30 C leaves at about 4.3 C at 110 C per sigma. A scale trim would remove it but leaves the HBT's
+       IS corner against the resistor's corner (1.5 to 1.9 C), so neither one-parameter trim holds.
+     - serious
+     - Dynamic element matching in the front end: the two BJT groups swap roles when chop inverts at
+       mid-conversion, and the 1x current role rotates over the six units in every conversion. The
+       trim stays an offset on X.
+     - The frontend mismatch bench (ratio error per sample with the swap held and averaged); the
+       model's temp_error per sample (not built yet, listed in signoff/pending).
+   * - 14
+     - Offset paths outside the OTA's three choppers (gain boosters, PMOS cascodes, charge injection at
+       the virtual ground) are not cancelled. 0.22 mV sigma after chopping moves mu by about 1.2e-3,
+       about 0.5 C at 110 C per sigma after the trim, and the sensor bench's skew touched only chopped
+       devices.
+     - serious
+     - An OTA1 mismatch bench prints the offset before chopping and the residual after it per sample,
+       and the model takes the residual. Longer PMOS loads and headroom for the NMOS sinks.
+     - ota1_offset bench and its rows.
+   * - 15
+     - The OTA benches biased the OTA from an ideal 10 uA at fixed levels and loaded it with assumed
+       switch resistors, while the real bias current runs 0.66 to 1.6 times typical over the corners.
+       At ff, 1.08 V and 110 C OTA2 keeps only about 75 mV below its output common mode.
+     - serious
+     - The OTA benches take bias and levels from the bias cell and their load from the real sw1/sw2
+       and caps1/caps2 cells held in each phase, and print the gain at both ends of the swing.
+     - ota1 and ota2 benches; the crossings run.
+   * - 16
+     - One sensor run took about 2850 s of CPU alone and 5780 to 5870 s beside four others, so a
+       clean-clone CI run on 8 cores reached the bench's time limit at three of five sensor runs.
+     - serious
+     - xtrtol = 7 in the sensor deck, a start-up that settles before the clock starts, and every trial
+       of looser tolerances recorded in the design notes.
+     - The sensor bench prints cpu_s at every corner; the README gives the CI run's time.
+   * - 17
+     - dVBE at tt is 1.9 % above (k/q) T ln 5 at -20 C and 4.2 % above at 110 C, a series drop of
+       about 190 to 350 ohm per device that moves with the bias current over the corners.
+     - moderate
+     - The model takes VBE1 and VBE2 from block runs at each corner.
+     - The frontend bench per corner; the model (not built yet).
+   * - 18
+     - Start-up at slow_cold rested on sub-threshold injection from a gate at vcmo2, near threshold at
+       ss and -20 C (9.5 us against 0.6 us at tt).
+     - moderate
+     - The injector's gate is a node that the idle core leaves at the supply and the running core pulls
+       to about 30 mV, and a start-up case with the supply already up is simulated.
+     - startup bench at every corner and at the crossings: rows bias_startup, bias_startup_zero,
+       bias_startup_off and their mismatch rows.
+   * - 19
+     - The error budget did not add up once the trim changed: the HBT's IS corner and the trim's own
+       error were missing, and leakage had two targets.
+     - moderate
+     - The budget books the front end's residue after element matching, the trim's own error and one
+       leakage target (net leakage into VBE1 below 3 nA at 110 C).
+     - The model's temp_error per corner and sample (not built yet); the leakage bench.
+   * - 20
+     - The crossing of passives against transistors paired the HBT with the passives, so wcs HBT with
+       bcs passives, where the HBT's IS shift and the bias current's shift add, never ran.
+     - moderate
+     - The crossings pair MOS and HBT against the passives: ss with wcs HBT and bcs passives, ff with
+       bcs HBT and wcs passives.
+     - ``make crossings`` (configuration ``crossings/crossings.toml``); the model's run there is not
+       built yet.
