@@ -63,6 +63,36 @@ Decoupling on vbe1 and vbe2 tried and removed
    did not cure that failure (see the sensor bench below) and slowed the settling of vbe1 at slow_cold
    from 92.8 ns to 144 ns, so the outputs carry only their wiring again.
 
+Element matching in the front end
+   The six units are each steered by two cascodes to group A or group B, the groups swap roles with
+   chop, and a rotator of three flip-flops (a Johnson counter cleared by rst and stepped by the rising
+   clock) moves the 1x role over the six units. Four npn13G2 a group were kept: eight lowered dVBE only
+   from 1.9 % to 1.7 % above (k/q) T ln 5 at slow_cold and settled 2 to 4 ns slower, while element
+   matching already leaves about 0.02 % sigma of ratio error (frontend_mismatch, 8 samples at each
+   corner).
+
+vbpc kicked by the steering gates
+   Each rotation step moves two cascode gates between vdd and vbpc (about 50 fC), which kicked vbpc by
+   130 mV, put the unit sources into triode and left VBE1 unsettled for 115 to 125 ns. 10 pF of
+   cap_cmim from vbpc to vdd turns the kick into a 4 mV step.
+
+Drift left by the vbpc decoupling
+   The charge pumped at every step raises vbpc by about 15 mV once the rotation runs, with a time
+   constant near 650 ns, so VBE1 drifts by 50 to 100 uV a cycle in the first microseconds after rst.
+   This drift sets the settling misses that remain (frontend bench: 92 to 115 ns for VBE1 against
+   100 ns at the three corners) and is not mended yet. A lower vbpc impedance in the bias cell, or
+   cascodes of half the gate area, are the candidates.
+
+Slow steering gates split a unit
+   A 0.3 um / 2 um pass with a 0.3 um / 4 um pull-up left a unit shared between the groups for tens of
+   ns, so dVBE in phi1 read 0.1 % high. The pass is a minimum-length PMOS to vbpc and the pull-up to
+   vdd a weak long PMOS, so a unit's new cascode conducts before its old one opens.
+
+Sampling instant of the settling bench
+   Timing the sample at 50 % of the falling early phase counted the sampling switch's own charge
+   injection as unsettled. The settling bench takes the sample at 90 % of that edge, where the top
+   plates start to open.
+
 OTA
 ---
 
@@ -159,3 +189,77 @@ Singular matrix at the zero-volt operating point
 Sensor deck with a shadowed name
    The sensor bench first wrote the list of count outputs where its level file belonged, and ngspice
    stopped on a missing include. The two are now separate names.
+
+Looser tolerances still stop in the 1x transistors
+   Every trial below ran the sensor deck outside signoff, full length (85.5 us), on the first-cut front
+   end (the tt trials with the first start-up, the others with the new one), one thread each, and stopped with a timestep too small in the first
+   device of the 1x group (Q1A, or QA0 in the front end with element matching), with every VBIC
+   quantity of that device NaN at the stop:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Settings beside method = gear
+        - Stopped at (us), corner
+        - CPU to the stop (s)
+      * - xtrtol 7, reltol 1e-3, chgtol 1e-13
+        - 22.76 tt; 17.13 tt at -20 C; 18.00 slow_cold; 26.38 fast_hot
+        - 52; 24; 35; 83
+      * - the same, itl4 = 100
+        - 22.76 tt
+        - 62
+      * - the same, gmin = 1e-10
+        - 27.01 tt
+        - 92
+      * - the same, abstol = 1e-11, and with rshunt = 1e11
+        - 17.75 and 16.25 slow_cold
+        - 29 and 19
+      * - the same, abstol = 1e-10
+        - 16.25 slow_cold
+        - 20
+      * - the same, method = trap
+        - 16.64 slow_cold
+        - 21
+      * - the same, tmax 1 ns
+        - 21.13 tt
+        - 109
+      * - the same, cshunt = 1e-15 or 1e-16
+        - 18.00 slow_cold, 22.01 tt
+        - 33, 49
+      * - xtrtol 7, reltol 1e-3 (chgtol default)
+        - 19.13 tt
+        - 65
+      * - xtrtol 7, reltol 1e-3, chgtol 1e-15
+        - 18.88 slow_cold
+        - 80
+      * - xtrtol 3, reltol 1e-3
+        - 17.52 slow_cold
+        - 46
+      * - xtrtol 1, reltol 1e-3
+        - 30.38 slow_cold
+        - 328
+      * - xtrtol 7, reltol 5e-4, tmax 1 ns
+        - 30.51 tt
+        - 331
+      * - xtrtol 7, reltol 3e-4
+        - 29.63 slow_cold; 45.88 tt at -20 C
+        - 305; 620
+      * - xtrtol 7, reltol 1e-4 (the configured tolerance)
+        - 56.13 slow_cold; tt at -20 C ran to the end
+        - 1094; 1760
+      * - xtrtol 7, reltol 1e-3, chgtol 1e-13, 2 pF on vbe1 and vbe2
+        - 17.88 slow_cold, 22.51 tt
+        - 28, 50
+      * - the same, two Q1 devices in place of four
+        - 16.25 slow_cold, 23.01 tt, 18.13 tt at -20 C
+        - 18, 64, 32
+      * - the same, Q1's base 0.1 V below its collector
+        - 17.14 slow_cold, 19.26 tt
+        - 29, 33
+
+   Neither a smaller kick on vbe1 (2 pF), a higher current per device, a reverse-biased base-collector
+   junction, nor a device limit in the kit model's parameters (ikp = 0 is guarded in ngspice's VBIC)
+   removed the stop, so the cause is still open. On a 6 us clocked window at tt the loosest of these
+   settings took 44 s of CPU against 150 s at xtrtol 7 and reltol 1e-4, so a cure would make the run
+   about three times faster. Only the configured tolerances with trtol held at 1 have run every
+   corner to the end, and the sensor deck keeps them. signoff/pending lists the run time.
