@@ -1,131 +1,115 @@
-ota2 loop gain of the second-integrator ota with its switched-capacitor load
+ota2 loop gain of the second-integrator ota in both integrators' context
 
+.include ../build/netlist/bias.spice
+.include ../build/netlist/frontend.spice
 .include ../build/netlist/ota.spice
 .include ../build/netlist/cmfb.spice
-
-* levels and assumed switch resistances
-.param vcmi=0.30 vcmo=0.45 vbe=0.65 ron=1k rtg=2k roff=1e12
-
-* supplies and levels
-vdd vdd 0 {vdd}
-vsense vdd vdd_ota 0
-vcmi vcmi 0 {vcmi}
-vcmo vcmo 0 {vcmo}
-vbe vbe 0 {vbe}
-iref ib 0 10u
-
-* phase drives set per configuration below, chopper held in its straight state
-vq1 q1 0 0
-vq1n q1_n 0 {vdd}
-vq2 q2 0 {vdd}
-vq2n q2_n 0 0
-vcha cha 0 {vdd}
-vchan cha_n 0 0
-vchb chb 0 0
-vchbn chb_n 0 {vdd}
-
-xdut vdd_ota 0 fp fn outp outn ib cmcf cmref cha cha_n chb chb_n ota
-xcmfb vdd 0 outp outn vcmo cmref cmcr q1 q1_n q2 q2_n cmfb
-
-* loop probes, tian's method (voltage source plus current source at each break)
-vprp fp gp dc 0 ac 0
-iprp 0 fp dc 0 ac 0
-vprn fn gn dc 0 ac 0
-iprn 0 fn dc 0 ac 0
-vprc cmcf cmcr dc 0 ac 0
-iprc 0 cmcf dc 0 ac 0
-
-* dc operating point
-* the inputs and cmc see only capacitors, so servos set their dc level through 1e12 H chokes,
-* which are open at every frequency the figures use (6e13 ohm at 10 Hz)
-edp sp 0 vol='vcmi_val - (v(outp) - v(outn))'
-edn sn 0 vol='vcmi_val + (v(outp) - v(outn))'
-ecm sc 0 vol='v(cmref) + 10 * ((v(outp) + v(outn)) / 2 - vcmo_val)'
-.param vcmi_val={vcmi} vcmo_val={vcmo}
-lsp sp gp 1e12
-lsn sn gn 1e12
-lsc sc cmcr 1e12
-* the servo loops lose their operating point at slow_cold unless newton starts near it
-.nodeset v(outp)={vcmo} v(outn)={vcmo} v(gp)={vcmi} v(gn)={vcmi} v(fp)={vcmi} v(fn)={vcmi}
-
-* integration capacitors 5 Cu2, top plate on the virtual ground
-xcip gp outn cap_cmim w=3.5u l=3.5u m=5
-xcin gn outp cap_cmim w=3.5u l=3.5u m=5
-cbip outn 0 5f
-cbin outp 0 5f
-ctip gp 0 6f
-ctin gn 0 6f
-
-* input capacitors 15 Cu2 (vbe, dvbe and integrator-1 output), bottom plates on low-impedance sources
-xcsp tsp bsp cap_cmim w=3.5u l=3.5u m=15
-xcsn tsn bsn cap_cmim w=3.5u l=3.5u m=15
-rbsp bsp vbe {ron}
-rbsn bsn vbe {ron}
-ctsp tsp 0 8f
-ctsn tsn 0 8f
-rt2p tsp gp {roff}
-rt2n tsn gn {roff}
-rt1p tsp vcmi {ron}
-rt1n tsn vcmi {ron}
-
-* latch input and wiring
-clp outp 0 10f
-cln outn 0 10f
-cwp outp 0 10f
-cwn outn 0 10f
+.include ../build/netlist/sw1.spice
+.include ../build/netlist/sw2.spice
+.include ../build/netlist/caps1.spice
+.include ../build/netlist/caps2.spice
+.include ../build/netlist/latch.spice
+.include $ROOT/benches/ota_context.inc
 
 .control
+set num_threads=1
+* without a shunt on every node no operating point is found at slow_cold; 1e12 ohm is negligible
+* against every impedance the figures see
+option rshunt=1e12
 op
-let idd_ua = i(vsense) * 1e6
-echo "idd_ua = $&idd_ua"
 let supply = v(vdd)
 set vs = $&supply
+let idd_ua = i(vsense2) * 1e6
+let vcmi_mv = v(vcmi) * 1e3
+let vcmo_mv = v(vcmo2) * 1e3
+echo "idd_ua = $&idd_ua"
+echo "vcmi_mv = $&vcmi_mv"
+echo "vcmo_mv = $&vcmo_mv"
 set oplot = $curplot
+
 let gain_min = 1e9
 let pm_min = 1e9
 let cm_pm_min = 1e9
-let ugf_phi2 = 1e12
+let ugf_min = 1e15
+let gbw_min = 1e15
+let fails = 0
 
-foreach phase 1 2
-  if $phase = 1
+* states: 1 phi1, 2 phi2 with the vbe packet selected, 3 phi2 with the dvbe packet selected
+foreach state 1 2 3
+  if $state = 1
+    alter vt1 dc = $vs
+    alter vt2 dc = 0
     alter vq1 dc = $vs
     alter vq1n dc = 0
     alter vq2 dc = 0
     alter vq2n dc = $vs
-    alter rt2p = 1e12
-    alter rt2n = 1e12
-    alter rt1p = 1k
-    alter rt1n = 1k
   else
+    alter vt1 dc = 0
+    alter vt2 dc = $vs
     alter vq1 dc = 0
     alter vq1n dc = $vs
     alter vq2 dc = $vs
     alter vq2n dc = 0
-    alter rt2p = 1k
-    alter rt2n = 1k
-    alter rt1p = 1e12
-    alter rt1n = 1e12
   end
+  if $state = 2
+    alter vsa dc = 0
+    alter vsan dc = $vs
+    alter vsb dc = $vs
+    alter vsbn dc = 0
+  else
+    alter vsa dc = $vs
+    alter vsan dc = 0
+    alter vsb dc = 0
+    alter vsbn dc = $vs
+  end
+  if $state = 3
+    alter vsc dc = 0
+    alter vscn dc = $vs
+    alter vsd dc = $vs
+    alter vsdn dc = 0
+  else
+    alter vsc dc = $vs
+    alter vscn dc = 0
+    alter vsd dc = 0
+    alter vsdn dc = $vs
+  end
+
+
+  * operating point held by the servos
+  op
+  let vod = v(o2p) - v(o2n)
+  let vocm = (v(o2p) + v(o2n)) / 2 - v(vcmo2)
+  set vodv = $&vod
+  set vocmv = $&vocm
+  set pplot = $curplot
+  setplot $oplot
+  destroy $pplot
+  if abs($vodv) > 1e-3 | abs($vocmv) > 20e-3
+    echo "error: state $state operating point off, vod $vodv V, output cm $vocmv V from vcmo"
+    let fails = fails + 1
+  end
+
   * differential loop, voltage injection
-  alter @vprp[acmag] = 1
-  alter @vprn[acmag] = 1
-  alter @vprn[acphase] = 180
+  alter @vpr2p[acmag] = 1
+  alter @vpr2n[acmag] = 1
+  alter @vpr2n[acphase] = 180
   ac dec 20 10 10g
-  let tv = -v(gp) / v(fp)
-  let adm = (v(outp) - v(outn)) / (v(fp) - v(fn))
+  let tv = -v(g2p) / v(f2p)
+  let adm = (v(o2p) - v(o2n)) / (v(f2p) - v(f2n))
   let adb = db(adm)
+  let amag = abs(adm)
   meas ac gain find adb at=10
-  set gplot = $curplot
+  meas ac gbw when amag=1 fall=1
   set vplot = $curplot
+  alter @vpr2p[acmag] = 0
+  alter @vpr2n[acmag] = 0
 
   * differential loop, current injection
-  alter @vprp[acmag] = 0
-  alter @vprn[acmag] = 0
-  alter @iprp[acmag] = 1
-  alter @iprn[acmag] = 1
-  alter @iprn[acphase] = 180
+  alter @ipr2p[acmag] = 1
+  alter @ipr2n[acmag] = 1
+  alter @ipr2n[acphase] = 180
   ac dec 20 10 10g
-  let ti = i(vprp) / (1 - i(vprp))
+  let ti = i(vpr2p) / (1 - i(vpr2p))
   let tv = {$vplot}.tv
   let t = (tv * ti - 1) / (tv + ti + 2)
   let tmag = abs(t)
@@ -134,19 +118,19 @@ foreach phase 1 2
   meas ac phase_ugf find tph at=ugf
   let pm = 180 + phase_ugf
   set dplot = $curplot
-  alter @iprp[acmag] = 0
-  alter @iprn[acmag] = 0
+  alter @ipr2p[acmag] = 0
+  alter @ipr2n[acmag] = 0
 
   * common-mode loop, broken at cmc
-  alter @vprc[acmag] = 1
+  alter @vpr2c[acmag] = 1
   ac dec 20 10 10g
-  let tvc = -v(cmcr) / v(cmcf)
-  set vplot = $curplot
-  alter @vprc[acmag] = 0
-  alter @iprc[acmag] = 1
+  let tvc = -v(c2r) / v(c2f)
+  set cvplot = $curplot
+  alter @vpr2c[acmag] = 0
+  alter @ipr2c[acmag] = 1
   ac dec 20 10 10g
-  let tic = i(vprc) / (1 - i(vprc))
-  let tvc = {$vplot}.tvc
+  let tic = i(vpr2c) / (1 - i(vpr2c))
+  let tvc = {$cvplot}.tvc
   let tc = (tvc * tic - 1) / (tvc + tic + 2)
   let tcmag = abs(tc)
   let tcph = 180 / pi * cph(tc)
@@ -154,17 +138,30 @@ foreach phase 1 2
   meas ac cm_phase_ugf find tcph at=cm_ugf
   let cm_pm = 180 + cm_phase_ugf
   set cplot = $curplot
-  alter @iprc[acmag] = 0
+  alter @ipr2c[acmag] = 0
 
+  * a failed measure leaves no vector, so every figure starts from a sentinel
   setplot $oplot
-  let gain = {$gplot}.gain
+  let gain = 1e30
+  let gbw = 1e30
+  let ugf = 1e30
+  let pm = 1e30
+  let cm_ugf = 1e30
+  let cm_pm = 1e30
+  let gain = {$vplot}.gain
+  let gbw = {$vplot}.gbw
   let ugf = {$dplot}.ugf
   let pm = {$dplot}.pm
   let cm_ugf = {$cplot}.cm_ugf
   let cm_pm = {$cplot}.cm_pm
+  if gain > 1e29 | gbw > 1e29 | ugf > 1e29 | pm > 1e29 | cm_ugf > 1e29 | cm_pm > 1e29 | gain < 20
+    echo "error: state $state missing a measure"
+    let fails = fails + 1
+  end
   let ugf_mhz = ugf / 1e6
+  let gbw_mhz = gbw / 1e6
   let cm_ugf_mhz = cm_ugf / 1e6
-  echo "phi$phase: gain $&gain dB, ugf $&ugf_mhz MHz, pm $&pm deg, cm ugf $&cm_ugf_mhz MHz, cm pm $&cm_pm deg"
+  echo "state $state: gain $&gain dB, gbw $&gbw_mhz MHz, loop ugf $&ugf_mhz MHz, pm $&pm deg, cm ugf $&cm_ugf_mhz MHz, cm pm $&cm_pm deg"
   if gain < gain_min
     let gain_min = gain
   end
@@ -174,18 +171,88 @@ foreach phase 1 2
   if cm_pm < cm_pm_min
     let cm_pm_min = cm_pm
   end
-  if $phase = 2
-    if ugf < ugf_phi2
-      let ugf_phi2 = ugf
+  if gbw < gbw_min
+    let gbw_min = gbw
+  end
+  if $state > 1
+    if ugf < ugf_min
+      let ugf_min = ugf
     end
   end
+  destroy $vplot $dplot $cvplot $cplot
 end
 
-let ugf_phi2_mhz = ugf_phi2 / 1e6
+* dc gain at the ends of the swing, phi2 with the vbe packet
+let swing_min = 1e9
+alter vsa dc = 0
+alter vsan dc = $vs
+alter vsb dc = $vs
+alter vsbn dc = 0
+alter vsc dc = $vs
+alter vscn dc = 0
+alter vsd dc = 0
+alter vsdn dc = $vs
+* the target moves in 0.2 V steps and no alter comes between op and ac, because a newton start
+* from a distant or reset solution can end on an invalid point
+alter @vpr2p[acmag] = 1
+alter @vpr2n[acmag] = 1
+alter @vpr2n[acphase] = 180
+foreach level -0.2 -0.4 -0.2 0 0.2 0.4
+  alter vtarget2 dc = $level
+  op
+  let vod = v(o2p) - v(o2n)
+  set vodv = $&vod
+  set pplot = $curplot
+  setplot $oplot
+  destroy $pplot
+  if abs(($vodv) - ($level)) > 1e-3
+    echo "error: target $level V not reached, vod $vodv V"
+    let fails = fails + 1
+  end
+  if abs($level) > 0.3
+    ac dec 1 10 100
+    let adb = db((v(o2p) - v(o2n)) / (v(f2p) - v(f2n)))
+    let gain_end = adb[0]
+    set splot = $curplot
+    * dynamic gmin stepping can end on a point with nodes beyond the rails (fast_hot), so an
+    * implausible gain is taken again from source stepping
+    if gain_end < 20
+      option gminsteps=0
+      ac dec 1 10 100
+      let adb = db((v(o2p) - v(o2n)) / (v(f2p) - v(f2n)))
+      let gain_end = adb[0]
+      set splot = $curplot
+      option gminsteps=1
+    end
+    setplot $oplot
+    let gain_end = 1e30
+    let gain_end = {$splot}.gain_end
+    if gain_end > 1e29 | gain_end < 20
+      echo "error: no plausible gain at $level V, operating point suspect"
+      let fails = fails + 1
+    end
+    echo "swing end $level V: gain $&gain_end dB"
+    if gain_end < swing_min
+      let swing_min = gain_end
+    end
+    destroy $splot
+  end
+end
+alter vtarget2 dc = 0
+alter @vpr2p[acmag] = 0
+alter @vpr2n[acmag] = 0
+
+let ugf_mhz = ugf_min / 1e6
+let gbw_mhz = gbw_min / 1e6
 echo "gain_db = $&gain_min"
 echo "pm_deg = $&pm_min"
 echo "cm_pm_deg = $&cm_pm_min"
-echo "ugf_mhz = $&ugf_phi2_mhz"
+echo "ugf_mhz = $&ugf_mhz"
+echo "gbw_mhz = $&gbw_mhz"
+echo "gain_swing_db = $&swing_min"
+if fails > 0
+  echo "error: $&fails configurations failed"
+end
 .endc
 
 .end
