@@ -35,7 +35,7 @@ C {lab_pin.sym} 820 200 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 860 230 0 0 {name=l11 lab=vbn}
 C {lab_pin.sym} 860 200 0 0 {name=l12 lab=vdd}
 T {4 uA into the sink replica} 885 185 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 200 0 0 {name=MNBS l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 200 0 0 {name=MNBS l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 170 0 0 {name=l13 lab=xs}
 C {lab_pin.sym} 1240 200 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 1280 230 0 0 {name=l15 lab=vss}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 1660 200 0 0 {name=l18 lab=vcr}
 C {lab_pin.sym} 1700 230 0 0 {name=l19 lab=xs}
 C {lab_pin.sym} 1700 200 0 0 {name=l20 lab=vss}
 T {holds the replica drain at the folding-node level} 1725 185 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=MNBP l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=MNBP l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 0 {name=l21 lab=vcp}
 C {lab_pin.sym} 2080 200 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} 2120 230 0 0 {name=l23 lab=vss}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 400 420 0 0 {name=l30 lab=vcp}
 C {lab_pin.sym} 440 450 0 0 {name=l31 lab=vcp}
 C {lab_pin.sym} 440 420 0 0 {name=l32 lab=vdd}
 T {pmos cascode diode, two cascode fingers} 465 405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 420 0 0 {name=MNBR l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 420 0 0 {name=MNBR l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 390 0 0 {name=l33 lab=xr}
 C {lab_pin.sym} 820 420 0 0 {name=l34 lab=vbn}
 C {lab_pin.sym} 860 450 0 0 {name=l35 lab=vss}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 1240 420 0 0 {name=l38 lab=vcr}
 C {lab_pin.sym} 1280 450 0 0 {name=l39 lab=xr}
 C {lab_pin.sym} 1280 420 0 0 {name=l40 lab=vss}
 T {holds the replica drain at the folding-node level} 1305 405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 420 0 0 {name=MPRL l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 420 0 0 {name=MPRL l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 390 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 1660 420 0 0 {name=l42 lab=cmref}
 C {lab_pin.sym} 1700 450 0 0 {name=l43 lab=zr}
@@ -113,10 +113,10 @@ C {lab_pin.sym} 1280 640 0 0 {name=l62 lab=vdd}
 T {booster tail 4 uA, keeps the booster faster than the loop} 1305 625 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 640 0 0 {name=MPXA1 l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 610 0 0 {name=l63 lab=xta}
-C {lab_pin.sym} 1660 640 0 0 {name=l64 lab=fa}
-C {lab_pin.sym} 1700 670 0 0 {name=l65 lab=gca}
+C {lab_pin.sym} 1660 640 0 0 {name=l64 lab=xsa}
+C {lab_pin.sym} 1700 670 0 0 {name=l65 lab=gxa}
 C {lab_pin.sym} 1700 640 0 0 {name=l66 lab=vdd}
-T {booster input on the folding node} 1725 625 0 0 0.2 0.2 {}
+T {booster input on the chopped folding node} 1725 625 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 640 0 0 {name=MPXA2 l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 610 0 0 {name=l67 lab=xta}
 C {lab_pin.sym} 2080 640 0 0 {name=l68 lab=vrf}
@@ -130,11 +130,11 @@ C {lab_pin.sym} 20 890 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} 20 860 0 0 {name=l74 lab=vss}
 T {booster mirror, large for a small offset} 45 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 860 0 0 {name=MNXAO l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 830 0 0 {name=l75 lab=gca}
+C {lab_pin.sym} 440 830 0 0 {name=l75 lab=gxa}
 C {lab_pin.sym} 400 860 0 0 {name=l76 lab=xma}
 C {lab_pin.sym} 440 890 0 0 {name=l77 lab=vss}
 C {lab_pin.sym} 440 860 0 0 {name=l78 lab=vss}
-T {booster mirror output drives the cascode gate} 465 845 0 0 0.2 0.2 {}
+T {booster mirror output, chopped to the cascode gates} 465 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 860 0 0 {name=MPXBT l=1u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 830 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 820 860 0 0 {name=l80 lab=ib}
@@ -143,8 +143,8 @@ C {lab_pin.sym} 860 860 0 0 {name=l82 lab=vdd}
 T {booster b tail, as a} 885 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 860 0 0 {name=MPXB1 l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 830 0 0 {name=l83 lab=xtb}
-C {lab_pin.sym} 1240 860 0 0 {name=l84 lab=fb}
-C {lab_pin.sym} 1280 890 0 0 {name=l85 lab=gcb}
+C {lab_pin.sym} 1240 860 0 0 {name=l84 lab=xsb}
+C {lab_pin.sym} 1280 890 0 0 {name=l85 lab=gxb}
 C {lab_pin.sym} 1280 860 0 0 {name=l86 lab=vdd}
 T {booster b input, as a} 1305 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 860 0 0 {name=MPXB2 l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 2120 890 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 2120 860 0 0 {name=l94 lab=vss}
 T {booster b mirror, as a} 2145 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1080 0 0 {name=MNXBO l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1050 0 0 {name=l95 lab=gcb}
+C {lab_pin.sym} 20 1050 0 0 {name=l95 lab=gxb}
 C {lab_pin.sym} -20 1080 0 0 {name=l96 lab=xmb}
 C {lab_pin.sym} 20 1110 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} 20 1080 0 0 {name=l98 lab=vss}
@@ -201,13 +201,13 @@ C {lab_pin.sym} -20 1300 0 0 {name=l120 lab=gb}
 C {lab_pin.sym} 20 1330 0 0 {name=l121 lab=sb}
 C {lab_pin.sym} 20 1300 0 0 {name=l122 lab=tail}
 T {input half b, as half a} 45 1285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1300 0 0 {name=MNSA l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1300 0 0 {name=MNSA l=2u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1270 0 0 {name=l123 lab=sa}
 C {lab_pin.sym} 400 1300 0 0 {name=l124 lab=vbn}
 C {lab_pin.sym} 440 1330 0 0 {name=l125 lab=vss}
 C {lab_pin.sym} 440 1300 0 0 {name=l126 lab=vss}
-T {sink a, 16 uA in eight 2 uA fingers, long for output resistance} 465 1285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1300 0 0 {name=MNSB l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink a, 16 uA in eight fingers, wide for a low vdsat below the folding node} 465 1285 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1300 0 0 {name=MNSB l=2u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1270 0 0 {name=l127 lab=sb}
 C {lab_pin.sym} 820 1300 0 0 {name=l128 lab=vbn}
 C {lab_pin.sym} 860 1330 0 0 {name=l129 lab=vss}
@@ -285,13 +285,13 @@ C {lab_pin.sym} 820 1740 0 0 {name=l176 lab=chb_n}
 C {lab_pin.sym} 860 1770 0 0 {name=l177 lab=pb}
 C {lab_pin.sym} 860 1740 0 0 {name=l178 lab=vdd}
 T {load chopper, a few mV drop} 885 1725 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1740 0 0 {name=MPLA l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1740 0 0 {name=MPLA l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 1710 0 0 {name=l179 lab=vdd}
 C {lab_pin.sym} 1240 1740 0 0 {name=l180 lab=cmc}
 C {lab_pin.sym} 1280 1770 0 0 {name=l181 lab=pa}
 C {lab_pin.sym} 1280 1740 0 0 {name=l182 lab=vdd}
-T {load a, 8 uA in four fingers for a low vdsat, gate on cmc} 1305 1725 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1740 0 0 {name=MPLB l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load a, 8 uA in four fingers, long against the cascodes' offset, gate on cmc} 1305 1725 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1740 0 0 {name=MPLB l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 1710 0 0 {name=l183 lab=vdd}
 C {lab_pin.sym} 1660 1740 0 0 {name=l184 lab=cmc}
 C {lab_pin.sym} 1700 1770 0 0 {name=l185 lab=pb}
@@ -341,3 +341,51 @@ C {sg13g2_pr/cap_cpara.sym} 1260 2180 0 0 {name=CWIN model=cparasitic C=3f spice
 C {lab_pin.sym} 1260 2150 0 0 {name=l207 lab=inn}
 C {lab_pin.sym} 1260 2210 0 0 {name=l208 lab=vss}
 T {wire estimate} 1305 2165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MNXSA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 0 {name=l209 lab=fa}
+C {lab_pin.sym} -20 2400 0 0 {name=l210 lab=cha}
+C {lab_pin.sym} 20 2430 0 0 {name=l211 lab=xsa}
+C {lab_pin.sym} 20 2400 0 0 {name=l212 lab=vss}
+T {booster sense chopper at the folding node, a few fF} 45 2385 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2400 0 0 {name=MNXSA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2370 0 0 {name=l213 lab=fb}
+C {lab_pin.sym} 400 2400 0 0 {name=l214 lab=chb}
+C {lab_pin.sym} 440 2430 0 0 {name=l215 lab=xsa}
+C {lab_pin.sym} 440 2400 0 0 {name=l216 lab=vss}
+T {booster sense chopper, as the first} 465 2385 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2400 0 0 {name=MNXSB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 2370 0 0 {name=l217 lab=fb}
+C {lab_pin.sym} 820 2400 0 0 {name=l218 lab=cha}
+C {lab_pin.sym} 860 2430 0 0 {name=l219 lab=xsb}
+C {lab_pin.sym} 860 2400 0 0 {name=l220 lab=vss}
+T {booster sense chopper, as the first} 885 2385 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2400 0 0 {name=MNXSB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2370 0 0 {name=l221 lab=fa}
+C {lab_pin.sym} 1240 2400 0 0 {name=l222 lab=chb}
+C {lab_pin.sym} 1280 2430 0 0 {name=l223 lab=xsb}
+C {lab_pin.sym} 1280 2400 0 0 {name=l224 lab=vss}
+T {booster sense chopper, as the first} 1305 2385 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 2400 0 0 {name=MNXOA1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 2370 0 0 {name=l225 lab=gxa}
+C {lab_pin.sym} 1660 2400 0 0 {name=l226 lab=cha}
+C {lab_pin.sym} 1700 2430 0 0 {name=l227 lab=gca}
+C {lab_pin.sym} 1700 2400 0 0 {name=l228 lab=vss}
+T {booster output chopper near 0.5 V, wide for a fast booster loop} 1725 2385 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2400 0 0 {name=MNXOA2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 2370 0 0 {name=l229 lab=gxa}
+C {lab_pin.sym} 2080 2400 0 0 {name=l230 lab=chb}
+C {lab_pin.sym} 2120 2430 0 0 {name=l231 lab=gcb}
+C {lab_pin.sym} 2120 2400 0 0 {name=l232 lab=vss}
+T {booster output chopper, as the first} 2145 2385 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2620 0 0 {name=MNXOB1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2590 0 0 {name=l233 lab=gxb}
+C {lab_pin.sym} -20 2620 0 0 {name=l234 lab=cha}
+C {lab_pin.sym} 20 2650 0 0 {name=l235 lab=gcb}
+C {lab_pin.sym} 20 2620 0 0 {name=l236 lab=vss}
+T {booster output chopper, as the first} 45 2605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2620 0 0 {name=MNXOB2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2590 0 0 {name=l237 lab=gxb}
+C {lab_pin.sym} 400 2620 0 0 {name=l238 lab=chb}
+C {lab_pin.sym} 440 2650 0 0 {name=l239 lab=gca}
+C {lab_pin.sym} 440 2620 0 0 {name=l240 lab=vss}
+T {booster output chopper, as the first} 465 2605 0 0 0.2 0.2 {}
