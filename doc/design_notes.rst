@@ -124,6 +124,29 @@ Output common mode 26 mV high
 Operating point failed at slow_cold in the ota2 bench
    Both gmin and source stepping failed, and a .nodeset on the outputs and inputs was added to the bench.
 
+Residual offset of 0.50 mV after chopping
+   Shifting each device in turn by 1 mV showed that the residual came from the gain boosters (0.089 mV
+   per mV on each booster input device, 0.08 on each mirror device) and less from the PMOS cascodes
+   (0.028). A booster's offset sits on its own folding node in both chop states, and the sinks, with
+   only 22 mV above saturation, turned it into a current that the choppers did not cancel. Each booster
+   now senses and drives the folding node of the other side in the other chop state, so its offset
+   changes sign with chop, the sinks are twice as wide (64 um / 2 um) and the loads twice as long
+   (32 um / 1 um). The residual sigma at tt fell from 0.50 mV to 0.019 mV (ota1_offset, 8 samples), at
+   the cost of about 6.5 deg of phase margin on ota1 and 9 deg on ota2.
+
+Larger boosters and a lower folding reference tried and reverted
+   Boosters of 12 um / 1 um inputs and 8 um / 4 um mirrors left 0.27 mV of residual and took ota1's
+   phase margin to 50 deg. A lower folding-node reference moved OTA2's gain at the ends of its swing
+   at ff, 1.08 V and 110 C only from 45.7 to 45.9 dB, cost phase margin and lost ota1's operating point
+   at slow_cold.
+
+Operating points beyond the rails in the OTA benches
+   With unlimited servos the kit's gmin stepping sometimes ended with vcmi negative or cmc above vdd,
+   and one AC run then read -34 dB of gain. The servos are tanh-limited, every operating point is
+   checked against its targets and repeated by source stepping when it is off, and rshunt = 1e12 gives
+   the operating point at slow_cold. At ss MOS with wcs HBT and bcs passives no operating point is
+   found yet (signoff/pending).
+
 Clocks, switches and latch
 --------------------------
 
@@ -141,6 +164,22 @@ Longer channels leak more
 SR latch load imbalance
    The NOR3 of one output had 0.9 um PMOS and the NOR2 of the other 0.6 um, which would have given the
    latch a systematic offset. Both are 0.9 um.
+
+alpha of caps1 outside 0.1 % on half the samples
+   The VBE capacitor of each side is one 5 um unit, which the kit mismatches by about 0.2 %, so alpha
+   spreads by about 0.13 % (mismatch_caps, 8 samples: 11.979 to 12.020) against the 0.1 % that the
+   0.1 C capacitor budget allows after the offset trim. A VBE capacitor of more units would need about
+   eight times the area. Rotating the VBE role over the units of caps1 within a conversion, as the
+   front end rotates its 1x unit, is the planned fix (signoff/pending).
+
+Latch offset near its share of the swing at fast_hot
+   The latch offset spreads by 15.4 mV sigma at fast_hot (worst sample 27 mV against the 30 mV row).
+   The row is met, and an input pair of four times the area would halve the spread.
+
+Phases bench too slow for a mismatch row
+   benches/phases.sp takes 3 minutes at fast_hot, too long for 24 runs in CI. benches/mismatch_phases.sp
+   runs a 530 ns window of the same circuit at a 100 ps step in 20 s and agrees with it within 5 ps at
+   tt and fast_hot.
 
 Benches
 -------

@@ -172,8 +172,9 @@ so. No limit was eased.
      - Dynamic element matching in the front end: the two BJT groups swap roles when chop inverts at
        mid-conversion, and the 1x current role rotates over the six units in every conversion. The
        trim stays an offset on X.
-     - The frontend mismatch bench (ratio error per sample with the swap held and averaged); the
-       model's temp_error per sample (not built yet, listed in signoff/pending).
+     - ``benches/frontend_mismatch.sp`` (ratio error per sample with the swap held and averaged) on
+       the element-matching front end, which is not in the macro or in CI yet; the model's temp_error
+       per sample (not built yet). Both are listed in signoff/pending.
    * - 14
      - Offset paths outside the OTA's three choppers (gain boosters, PMOS cascodes, charge injection at
        the virtual ground) are not cancelled. 0.22 mV sigma after chopping moves mu by about 1.2e-3,
@@ -182,7 +183,7 @@ so. No limit was eased.
      - serious
      - An OTA1 mismatch bench prints the offset before chopping and the residual after it per sample,
        and the model takes the residual. Longer PMOS loads and headroom for the NMOS sinks.
-     - ota1_offset bench and its rows.
+     - ota1_offset bench and its rows ota1_offset and ota1_residual.
    * - 15
      - The OTA benches biased the OTA from an ideal 10 uA at fixed levels and loaded it with assumed
        switch resistors, while the real bias current runs 0.66 to 1.6 times typical over the corners.
@@ -190,13 +191,15 @@ so. No limit was eased.
      - serious
      - The OTA benches take bias and levels from the bias cell and their load from the real sw1/sw2
        and caps1/caps2 cells held in each phase, and print the gain at both ends of the swing.
-     - ota1 and ota2 benches; the crossings run.
+     - ota1 and ota2 benches and the rows ota1_gain_swing and ota2_gain_swing; the crossings run,
+       where OTA2's swing at ss, 1.08 V, 110 C is still short (signoff/pending).
    * - 16
      - One sensor run took about 2850 s of CPU alone and 5780 to 5870 s beside four others, so a
        clean-clone CI run on 8 cores reached the bench's time limit at three of five sensor runs.
      - serious
-     - xtrtol = 7 in the sensor deck, a start-up that settles before the clock starts, and every trial
-       of looser tolerances recorded in the design notes.
+     - Looser tolerances were tried and every trial is recorded in the design notes. None ran every
+       corner to the end, so the deck keeps the configured tolerances and the run time stays listed in
+       signoff/pending.
      - The sensor bench prints cpu_s at every corner; the README gives the CI run's time.
    * - 17
      - dVBE at tt is 1.9 % above (k/q) T ln 5 at -20 C and 4.2 % above at 110 C, a series drop of

@@ -34,9 +34,9 @@ conversion of 2048 clocks takes 512 us at 4 MHz.
 
 | Cell | View | Contents |
 |---|---|---|
-| bias | xschem | Beta multiplier (rppd), start-up branch, 10 uA sinks for both OTAs, front-end gate biases, vcmi/vcmo1/vcmo2 ladder with decoupling |
+| bias | xschem | Beta multiplier (rppd), start-up injector gated by a node that the running core pulls low, 10 uA sinks for both OTAs, front-end gate biases, vcmi/vcmo1/vcmo2 ladder with decoupling |
 | frontend | xschem | Six cascoded PMOS unit sources (1 to Q1, 5 to Q2), Q1 and Q2 as four npn13G2 each |
-| ota | xschem | Folded cascode with PMOS input pair, gain-boosted NMOS cascodes, choppers at the input, the folding nodes and the PMOS load |
+| ota | xschem | Folded cascode with PMOS input pair, gain-boosted NMOS cascodes, choppers at the input, the folding nodes, the boosters and the PMOS load |
 | cmfb | xschem | Switched-capacitor common-mode feedback |
 | sw1, sw2 | xschem | Bottom-plate, top-plate and reset switches; sw2 also samples integrator 1 |
 | caps1, caps2 | xschem | Unit cap_cmim arrays (5 um and 3.5 um units) with dummies |
