@@ -36,6 +36,7 @@ conversion of 2048 clocks takes 512 us at 4 MHz.
 |---|---|---|
 | bias | xschem | Beta multiplier (rppd), start-up injector gated by a node that the running core pulls low, 10 uA sinks for both OTAs, front-end gate biases, vcmi/vcmo1/vcmo2 ladder with decoupling |
 | frontend | xschem | Six cascoded PMOS unit sources (1 to Q1, 5 to Q2), Q1 and Q2 as four npn13G2 each |
+| frontend_matched, rotator | xschem | Front end with two BJT groups that swap roles with chop and a Johnson counter that rotates the 1x unit over six units; drawn, not yet in the macro |
 | ota | xschem | Folded cascode with PMOS input pair, gain-boosted NMOS cascodes, choppers at the input, the folding nodes, the boosters and the PMOS load |
 | cmfb | xschem | Switched-capacitor common-mode feedback |
 | sw1, sw2 | xschem | Bottom-plate, top-plate and reset switches; sw2 also samples integrator 1 |
@@ -43,7 +44,7 @@ conversion of 2048 clocks takes 512 us at 4 MHz.
 | latch | xschem | StrongARM latch with SR output latch |
 | clkgen | xschem | Non-overlapping phases with early copies |
 | swlogic | xschem | Switch drives gated by bs and rst, break-before-make chopper drives |
-| reference, integrator1, integrator2, ardtherm | SPICE | Levels above the leaf cells (`spice/`) |
+| reference, reference_matched, integrator1, integrator2, ardtherm | SPICE | Levels above the leaf cells (`spice/`) |
 | ardtherm_ctrl | SystemVerilog | Conversion controller (`rtl/`) |
 
 ## Ports
@@ -65,46 +66,105 @@ during a conversion is ignored.
 
 ## Results
 
-The first table comes from runs of the block benches on the schematic (no layout is drawn yet). The
-OTA figures come from the CI run of commit 2e562a6 (`.ci/run` on a clean clone); the start-up and
-packet figures from `signoff sim signoff/ardtherm.toml BENCH --corner CORNER` at commit 0a87b9a, after
-the front end changed to npn13G2_5t.
+Every figure below is on the schematics (no layout is drawn yet) and comes from one CI run: `.ci/run` on
+a clean clone of commit 94f3e30, on an 8-core machine with nothing else running. It ended with SIGNOFF
+OPEN, every failed item on the pending list, in 54 minutes, 52 of them in `signoff run`. Rows with
+samples ran 8 fixed-seed mismatch samples at tt, and the table gives their range.
 
-| Figure | tt | slow_cold | fast_hot | Limit |
+| Row | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| OTA 1 DC gain (dB) | 66.8 | 64.3 | 63.8 | at least 55 |
-| OTA 1 phase margin, worst of phi1, phi2 and both chop states (deg) | 75.8 | 73.1 | 70.9 | at least 60 |
-| OTA 1 common-mode phase margin (deg) | 76.9 | 74.7 | 77.4 | at least 45 |
-| OTA 1 loop crossover in phi2 (MHz) | 24.8 | 25.6 | 22.2 | |
-| OTA 2 phase margin (deg) | 71.8 | 70.4 | 67.5 | at least 60 |
-| OTA 2 common-mode phase margin (deg) | 70.3 | 68.0 | 72.1 | at least 45 |
-| Bias start-up after a 10 us ramp (us) | 0.60 | 9.54 | 0.87 | at most 20 |
-| vcmi (mV) | 300 | 270 | 330 | 300 +- 80 |
-| VBE packet step over 2 VBE1 Cs/Ci | 0.998 | 0.998 | 0.997 | 0.95 to 1.05 (own row) |
-| dVBE packet step over -2 alpha dVBE Cs/Ci | 1.000 | 1.001 | 0.999 | 0.95 to 1.05 (own row) |
-| dVBE shift with sw1 and sw2 attached (ppm) | | | -39 | |
+| supply_current: mean supply current of the running modulator (uA) | 175.6 | | | at most 400 |
+| ota1_gain: OTA 1 DC gain (dB) | 68.09 | 68.38 | 64.41 | at least 55 |
+| ota1_pm: OTA 1 phase margin, worst of phi1, both phi2 packets and both chop states (deg) | 67.12 | 70.79 | 65.01 | at least 60 |
+| ota1_cm_pm: OTA 1 common-mode phase margin (deg) | 81.14 | 80.62 | 81.10 | at least 45 |
+| ota2_pm: OTA 2 phase margin (deg) | 60.93 | 61.07 | 61.37 | at least 60 |
+| ota2_cm_pm: OTA 2 common-mode phase margin (deg) | 75.41 | 73.90 | 75.66 | at least 45 |
+| ota1_gain_swing: OTA 1 gain at +-0.40 V differential (dB) | 67.06 | 67.20 | 62.00 | at least 40 (own row) |
+| ota2_gain_swing: OTA 2 gain at +-0.40 V differential (dB) | 64.40 | 66.76 | 49.90 | at least 40 (own row) |
+| bias_startup: bias start-up after a 10 us ramp (us) | 0.09 | 0 | 0.65 | at most 20 |
+| bias_startup_zero: start-up from a supply step (us) | 1.08 | 1.10 | 1.09 | at most 20 (own row) |
+| bias_startup_off: injector current once settled (nA) | 1.4e-7 | 1.3e-10 | 7.0e-5 | at most 1 (own row) |
+| packet_vbe_step: VBE packet step over 2 VBE1 Cs/Ci | 0.9984 | 0.9985 | 0.9974 | 0.95 to 1.05 (own row) |
+| packet_dvbe_step: dVBE packet step over -2 alpha dVBE Cs/Ci | 1.0001 | 1.0002 | 0.9994 | 0.95 to 1.05 (own row) |
+| function: mu_error, each corner at its temperature | 0.0009 | 0.0006 | 0.0001 | at most 0.015 |
+| function_tt: mu_error at tt, -20 C and 110 C | 0.0000, 0.0004 | | | at most 0.010 |
+| model_agreement: mu_diff | 0 | 0 | 0 | at most 0.015 |
 
-The whole-circuit figures come from the sensor bench (schematic, whole circuit, ardtherm_ctrl in the
-loop, first OTA skewed by about 15 mV of input offset), run as
-`signoff sim signoff/ardtherm.toml sensor --corner CORNER` at commit 0a87b9a, one thread each.
+| Mismatch row (8 samples at tt) | Least | Greatest | Limit |
+|---|---|---|---|
+| bias_startup_mismatch (us) | 0.03 | 0.11 | at most 20 |
+| bias_startup_zero_mismatch (us) | 1.06 | 1.12 | at most 20 |
+| ota1_offset: OTA 1 input offset, chopper held (mV) | -1.81 | 0.73 | -6 to 6 |
+| ota1_residual: OTA 1 offset after chopping, sigma (mV) | 0.0226 | 0.0226 | sigma at most 0.11 |
+| latch_offset (mV) | -12.34 | 15.86 | -30 to 30 |
+| latch_resolve_offset (ns) | 0.77 | 0.81 | at most 60 |
+| alpha_1 | **11.979** | **12.020** | 11.988 to 12.012, missed on 4 samples (signoff/pending) |
+| cs_ci_1 | 0.1995 | 0.2002 | 0.17 to 0.23 |
+| alpha_2 | 11.970 | 12.041 | 10.2 to 13.8 |
+| cs_ci_2 | 0.1995 | 0.2005 | 0.17 to 0.23 |
+| phases_nonoverlap (ns) | 4.27 | 4.46 | at least 2 |
+| phases_early (ns) | 3.92 | 4.09 | at least 0.3 |
+| chop_break_before_make (ns) | 0.486 | 0.524 | at least 0.3 |
 
-| Run | count | mu | mu_ref | mu_error | mu_diff | temp_c | idd_ua | cpu_s |
-|---|---|---|---|---|---|---|---|---|
-| tt, -20 C | 95 | 0.3711 | 0.3711 | 0.0000 | 0.0000 | -20.0 | 147 | 2837 |
-| tt, 27 C | 111 | 0.4336 | 0.4345 | 0.0009 | 0.0000 | 26.4 | 175 | 2853 |
-| tt, 110 C | 139 | 0.5430 | 0.5425 | 0.0005 | 0.0000 | 110.4 | 236 | 2817 |
-| slow_cold | 95 | 0.3711 | 0.3705 | 0.0006 | 0.0000 | -20.0 | 116 | 2872 |
-| fast_hot | 139 | 0.5430 | 0.5429 | 0.0001 | 0.0000 | 110.4 | 299 | 2753 |
+The whole-circuit figures come from the sensor bench in the same run (schematic, whole circuit,
+ardtherm_ctrl in the loop, first OTA skewed by about 15 mV of input offset). mu_static is mu from the
+static VBE1 and VBE2 of the bias and front end at the same corner. cpu_s is the CPU time of each
+sensor run, with all five side by side.
 
-Limits: mu_error at most 0.010 at tt at -20 C and 110 C (function_tt) and 0.015 at every corner (function), mu_diff at most 0.015 (model_agreement), idd_ua at most 400 at tt, 27 C (supply_current). The plan allows 600 s of CPU for one sensor run.
+| Run | count | mu | mu_ref | mu_static | mu_error | mu_diff | temp_c | idd_ua | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, -20 C | 95 | 0.3711 | 0.3711 | 0.3710 | 0.0000 | 0 | -20.0 | 147.8 | 3100 |
+| tt, 27 C | 111 | 0.4336 | 0.4345 | 0.4344 | 0.0009 | 0 | 26.4 | 175.6 | 3056 |
+| tt, 110 C | 139 | 0.5430 | 0.5425 | 0.5425 | 0.0004 | 0 | 110.4 | 240.1 | 3038 |
+| slow_cold | 95 | 0.3711 | 0.3705 | 0.3704 | 0.0006 | 0 | -20.0 | 116.4 | 3106 |
+| fast_hot | 139 | 0.5430 | 0.5430 | 0.5430 | 0.0001 | 0 | 110.4 | 302.5 | 2948 |
 
-Only SIGNOFF PASS is signed off. The whole `.ci/run` was last run to its end on a clean clone of commit
-2e562a6, where it gave SIGNOFF FAIL on the sensor rows (the run ended on the done edge, and the cold
-runs stopped on the npn13G2 self-heating); both causes are fixed since and recorded in
-doc/design_notes.rst, and the figures above come from the fixed bench.
+A sensor run takes about 50 minutes of CPU against the 15 minutes aimed at. Every looser simulator
+tolerance tried so far stopped with a timestep too small in the npn13G2 of the 1x group, and the
+trials are recorded in doc/design_notes.rst.
 
-The model rows (temperature error, resolution) and the controller's bench and flow are not built yet;
-`signoff/pending` lists them with every other open item.
+### Crossings
+
+Each block's shortest bench was run once at the crossings of the specification's ranges on the
+schematics, by `signoff sim crossings/crossings.toml BENCH --corner CORNER -j 1` (the configuration
+`crossings/crossings.toml` adds these corners to the sign-off configuration). These runs were made
+bench by bench: the start-up rows on this commit's bias cell, the OTA rows on this commit's ota cell
+with the previous bias cell, whose injector still passed 8.8 to 30 nA at the hot corners, so the OTA
+bias currents there were 1 to 5 % higher than with this commit's bias cell. `make crossings` runs all of them at
+once and writes doc/crossings.rst, which has not been generated yet (signoff/pending).
+
+| Crossing | Process, supply, temperature, passives, HBT |
+|---|---|
+| ss_low_hot | ss, 1.08 V, 110 C, wcs, wcs |
+| ff_low_hot | ff, 1.08 V, 110 C, bcs, bcs |
+| ff_low_cold | ff, 1.08 V, -20 C, bcs, bcs |
+| ss_wcs_hbt_bcs_passives | ss, 1.08 V, -20 C, bcs, wcs |
+| ff_bcs_hbt_wcs_passives | ff, 1.32 V, 110 C, wcs, bcs |
+
+| Figure | ss_low_hot | ff_low_hot | ff_low_cold | ss_wcs_hbt_bcs_passives | ff_bcs_hbt_wcs_passives | Limit |
+|---|---|---|---|---|---|---|
+| Bias start-up after the ramp (us) | 0 | 0 | 0 | 0 | 0.64 | at most 20 |
+| Bias start-up from a supply step (us) | 1.42 | 1.34 | 1.22 | 1.11 | 1.13 | at most 20 (own row) |
+| Injector current once settled (nA) | 2.9e-6 | 6.1e-5 | 1.9e-8 | 3.0e-11 | 3.4e-4 | at most 1 (own row) |
+| OTA 1 DC gain (dB) | 62.0 | 60.5 | 68.1 | no operating point | 65.2 | at least 55 |
+| OTA 1 phase margin (deg) | 68.9 | 65.4 | 65.4 | no operating point | 68.7 | at least 60 |
+| OTA 1 common-mode phase margin (deg) | 81.8 | 82.1 | 81.6 | no operating point | 80.7 | at least 45 |
+| OTA 1 gain at the ends of the swing (dB) | 55.8 | 46.7 | 66.7 | no operating point | 63.5 | at least 40 (own row) |
+| OTA 2 phase margin (deg) | 61.9 | 62.1 | **59.8** | no operating point | 63.4 | at least 60 |
+| OTA 2 common-mode phase margin (deg) | 75.8 | 76.8 | 76.1 | no operating point | 74.9 | at least 45 |
+| OTA 2 gain at the ends of the swing (dB) | **35.5** | 45.7 | 63.5 | no operating point | 51.1 | at least 40 (own row) |
+| Non-overlap, mismatch_phases (ns) | | | 4.21 | | | at least 2 (own row) |
+| Chopper break-before-make, mismatch_phases (ns) | | | 0.468 | | | at least 0.3 (own row) |
+
+The figures in bold miss their limits, and the OTA benches find no operating point at ss MOS with wcs
+HBT and bcs passives. All three cases stand in signoff/pending. The other blocks' benches (front end,
+switches, packet, latch) have not been run at the crossings on these netlists.
+
+The model rows (temperature error, resolution), the controller's bench and flow, the drawn
+integrator 1 and the planted faults are not built yet. The front end with element matching is drawn
+(cells/frontend_matched.sch, cells/rotator.sch, spice/reference_matched.spice) but is not in the macro,
+because its VBE1 settles in 92 to 115 ns against 100 ns and the whole circuit with it stopped at
+slow_cold. `signoff/pending` lists these with every other open item.
 
 ## Use
 
@@ -121,7 +181,8 @@ configuration:
     make test
 
 Other targets: `make fit` refits T(X) at typical, `make packet` prints one VBE and one dVBE step of
-integrator 1, and `make leakage` prints dVBE with and without the switches attached at fast_hot.
+integrator 1, `make leakage` prints dVBE with and without the switches attached at fast_hot, and
+`make crossings` runs each block's shortest bench at the crossings and writes doc/crossings.rst.
 
 ## Tools
 
