@@ -131,7 +131,8 @@ schematics, by `signoff sim crossings/crossings.toml BENCH --corner CORNER -j 1`
 bench by bench: the start-up rows on this commit's bias cell, the OTA rows on this commit's ota cell
 with the previous bias cell, whose injector still passed 8.8 to 30 nA at the hot corners, so the OTA
 bias currents there were 1 to 5 % higher than with this commit's bias cell. `make crossings` runs all of them at
-once and writes doc/crossings.rst, which has not been generated yet (signoff/pending).
+once on this commit's netlists and wrote doc/crossings.rst, which also has the front end, switches, packet
+and latch benches at every crossing.
 
 | Crossing | Process, supply, temperature, passives, HBT |
 |---|---|
