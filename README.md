@@ -130,7 +130,9 @@ schematics, by `signoff sim crossings/crossings.toml BENCH --corner CORNER -j 1`
 `crossings/crossings.toml` adds these corners to the sign-off configuration). These runs were made
 bench by bench: the start-up rows on this commit's bias cell, the OTA rows on this commit's ota cell
 with the previous bias cell, whose injector still passed 8.8 to 30 nA at the hot corners, so the OTA
-bias currents there were 1 to 5 % higher than with this commit's bias cell. `make crossings` runs all of them at
+bias currents there were 1 to 5 % higher than with this commit's bias cell. Where the table and
+doc/crossings.rst differ (OTA figures at ff_bcs_hbt_wcs_passives by up to 2.7 dB), doc/crossings.rst holds the run on
+this commit's cells. `make crossings` runs all of them at
 once on this commit's netlists and wrote doc/crossings.rst, which also has the front end, switches, packet
 and latch benches at every crossing.
 
