@@ -130,7 +130,7 @@ C {lab_pin.sym} -340 230 0 0 {name=l70 lab=outp}
 C {sg13g2_pr/cap_cmim.sym} -220 200 0 0 {name=CIN4 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} -220 170 0 0 {name=l71 lab=vgn}
 C {lab_pin.sym} -220 230 0 0 {name=l72 lab=outp}
-T {dummies, common-centroid 6 x 6 core with a ring of 28 in layout} -700 310 0 0 0.25 0.25 {}
+T {dummies, the ring of 28 around the common-centroid 6 x 6 core} -700 310 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -700 400 0 0 {name=CX0 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} -700 370 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} -700 430 0 0 {name=l74 lab=vss}
@@ -215,36 +215,4 @@ C {lab_pin.sym} 740 630 0 0 {name=l126 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 860 600 0 0 {name=CX27 w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 860 570 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 860 630 0 0 {name=l128 lab=vss}
-T {plate parasitics} -700 810 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} -700 900 0 0 {name=CP0 C=6.0f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} -700 870 0 0 {name=l129 lab=bsp}
-C {lab_pin.sym} -700 930 0 0 {name=l130 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -580 900 0 0 {name=CP1 C=6.9f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} -580 870 0 0 {name=l131 lab=tp}
-C {lab_pin.sym} -580 930 0 0 {name=l132 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -460 900 0 0 {name=CP2 C=17.0f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} -460 870 0 0 {name=l133 lab=bdp}
-C {lab_pin.sym} -460 930 0 0 {name=l134 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -340 900 0 0 {name=CP3 C=10.0f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} -340 870 0 0 {name=l135 lab=outn}
-C {lab_pin.sym} -340 930 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -220 900 0 0 {name=CP4 C=4.5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} -220 870 0 0 {name=l137 lab=vgp}
-C {lab_pin.sym} -220 930 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -100 900 0 0 {name=CP5 C=6.0f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} -100 870 0 0 {name=l139 lab=bsn}
-C {lab_pin.sym} -100 930 0 0 {name=l140 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 20 900 0 0 {name=CP6 C=6.9f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 20 870 0 0 {name=l141 lab=tn}
-C {lab_pin.sym} 20 930 0 0 {name=l142 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 140 900 0 0 {name=CP7 C=17.0f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 140 870 0 0 {name=l143 lab=bdn}
-C {lab_pin.sym} 140 930 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 900 0 0 {name=CP8 C=10.0f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 260 870 0 0 {name=l145 lab=outp}
-C {lab_pin.sym} 260 930 0 0 {name=l146 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 380 900 0 0 {name=CP9 C=4.5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 380 870 0 0 {name=l147 lab=vgn}
-C {lab_pin.sym} 380 930 0 0 {name=l148 lab=vss}
-T {bottom plate 1.0 fF a unit (metal5 plate to substrate, 7.1 aF/um2 and 27.5 aF/um fringe in the kit extraction rules) and 5 fF of metal2 route} -700 970 0 0 0.2 0.2 {}
-T {top plate 0.30 fF a unit (topmetal1 strap, mostly shielded by the bottom plate) and 3 fF of route} -700 1000 0 0 0.2 0.2 {}
+
