@@ -144,28 +144,4 @@ C {lab_pin.sym} 20 3350 0 0 {name=l70 lab=outp}
 C {lab_pin.sym} -20 3320 0 0 {name=l71 lab=rs_n}
 C {lab_pin.sym} 20 3320 0 0 {name=l72 lab=vdd}
 T {0.55 V mid-rail, both halves weak} 90 3310 0 0 0.2 0.2 {}
-T {wire loads} 0 3600 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3680 0 0 {name=C1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 0 3650 0 0 {name=l73 lab=vbe1}
-C {lab_pin.sym} 0 3710 0 0 {name=l74 lab=vss}
-T {route along the switch row} 90 3670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3840 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 3810 0 0 {name=l75 lab=vbe2}
-C {lab_pin.sym} 0 3870 0 0 {name=l76 lab=vss}
-T {route along the switch row} 90 3830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 4000 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 3970 0 0 {name=l77 lab=vcmi}
-C {lab_pin.sym} 0 4030 0 0 {name=l78 lab=vss}
-T {route along the switch row} 90 3990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 4160 0 0 {name=C4 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 0 4130 0 0 {name=l79 lab=sc_n}
-C {lab_pin.sym} 0 4190 0 0 {name=l80 lab=vss}
-T {gate strap over the dvbe switches} 90 4150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 4320 0 0 {name=C5 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 0 4290 0 0 {name=l81 lab=sd_n}
-C {lab_pin.sym} 0 4350 0 0 {name=l82 lab=vss}
-T {gate strap over the dvbe switches} 90 4310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 4480 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 4450 0 0 {name=l83 lab=t2}
-C {lab_pin.sym} 0 4510 0 0 {name=l84 lab=vss}
-T {gate strap over the top switches} 90 4470 0 0 0.2 0.2 {}
+
