@@ -83,14 +83,6 @@ C {lab_pin.sym} -20 640 0 0 {name=l40 lab=q2_n}
 C {lab_pin.sym} 20 670 0 0 {name=l41 lab=vcmo}
 C {lab_pin.sym} 20 640 0 0 {name=l42 lab=vdd}
 T {tgate pmos, as the nmos} 45 625 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 640 0 0 {name=CPTP model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 420 610 0 0 {name=l43 lab=rtp}
-C {lab_pin.sym} 420 670 0 0 {name=l44 lab=vss}
-T {top plate and wire estimate} 465 625 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 640 0 0 {name=CPBP model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 840 610 0 0 {name=l45 lab=rbp}
-C {lab_pin.sym} 840 670 0 0 {name=l46 lab=vss}
-T {bottom plate estimate} 885 625 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1260 640 0 0 {name=CRN model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 610 0 0 {name=l47 lab=rtn}
 C {lab_pin.sym} 1260 670 0 0 {name=l48 lab=rbn}
@@ -143,15 +135,4 @@ C {lab_pin.sym} 2080 860 0 0 {name=l78 lab=q2_n}
 C {lab_pin.sym} 2120 890 0 0 {name=l79 lab=vcmo}
 C {lab_pin.sym} 2120 860 0 0 {name=l80 lab=vdd}
 T {tgate pmos, as the nmos} 2145 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1080 0 0 {name=CPTN model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 1050 0 0 {name=l81 lab=rtn}
-C {lab_pin.sym} 0 1110 0 0 {name=l82 lab=vss}
-T {top plate and wire estimate} 45 1065 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1080 0 0 {name=CPBN model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 420 1050 0 0 {name=l83 lab=rbn}
-C {lab_pin.sym} 420 1110 0 0 {name=l84 lab=vss}
-T {bottom plate estimate} 465 1065 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1080 0 0 {name=CWCMC model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 840 1050 0 0 {name=l85 lab=cmc}
-C {lab_pin.sym} 840 1110 0 0 {name=l86 lab=vss}
-T {wire estimate} 885 1065 0 0 0.2 0.2 {}
+
