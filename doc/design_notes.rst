@@ -181,6 +181,33 @@ Phases bench too slow for a mismatch row
    runs a 530 ns window of the same circuit at a 100 ps step in 20 s and agrees with it within 5 ps at
    tt and fast_hot.
 
+Layout
+------
+
+alpha of the drawn caps1 0.76 % low
+   The first caps1 array kept 1 um of grounded Metal5 on each side of every top-plate track, and
+   mismatch_caps on its extraction gave alpha_1 = 11.909 at tt. The tp track between rows 1 and 2 runs
+   along the row that holds the VBE unit and the integration units, which are driven together, so the
+   VBE capacitance gained 0.96 fF of wiring against 0.67 fF for each dVBE unit. The two channels beside
+   that row and its mirror now keep 5 um of shield on each side, and the others 1 um. Over 1, 3 and 5 um
+   alpha_1 moved from 11.909 through 11.980 to 12.001, and 12.001 holds at all three corners
+   (signoff sim of mismatch_caps on the extracted caps1).
+
+Via4 refused on a MIM bottom plate
+   Magic's rules keep a Via4 at least 0.81 um from a MIM (MIM.i), so a Via4 on the 0.6 um margin of a
+   unit's bottom plate was refused. Every unit in caps1 and cmfb now has a Metal5 tab outside its
+   MIM for the Via4, which set the caps1 column pitch to 8.2 um.
+
+Layout script drew over its previous cell
+   Magic's load reads an existing CELL.mag, so a second run of a layout script in build/layout drew a
+   new array over the old one and lost the generated unit. Each script deletes its own .mag first.
+
+Gate contact of a 0.3 um finger
+   The kit's generator places the gate contact of a 0.3 um NMOS 0.16 um from the source and drain
+   Metal1, with Via1 on all three, which the KLayout deck refused (M1.b, M1.d, M2.b, V1.b). The four
+   0.3 um devices of sw1 get their gate contact 0.4 um above the diffusion from the layout script,
+   and their contact Metal1 is grown to the minimum area.
+
 Benches
 -------
 
