@@ -22,10 +22,14 @@ file delete -force caps1.mag
 load caps1
 snap internal
 
-# unit plate pitch
+# geometry in um
 set plate 6.2
 set pitch_x 8.2
 set track 2.0
+
+# grounded Metal5 beside each top-plate track, per channel. Channels 2 and 4 run along the rows of the
+# VBE units, so they keep 5 um: with 1 um there the tp track added 0.3 fF more to the VBE unit than to
+# each dVBE unit, and alpha_1 fell by 0.76 %.
 array set shield_margin {0 1.0 1 1.0 2 5.0 4 5.0 5 1.0 6 1.0}
 set channel_mid [expr {2*$track + 1.64 + 2*0.84}]
 set ring 3.0
@@ -78,7 +82,7 @@ for {set row -1} {$row <= 6} {incr row} {
 
 # dummy ring metal5, with shields under the top-plate channels
 rect m5 $left $bottom $right [expr {$y(-1) + $plate}]
-rect m5 $left [expr {$y(6)}] $right $top
+rect m5 $left $y(6) $right $top
 rect m5 $left $bottom [expr {$x(-1) + $plate}] $top
 rect m5 [expr {$x(6)}] $bottom $right $top
 foreach row {0 1 2 4 5 6} {
@@ -176,6 +180,7 @@ for {set row -1} {$row <= 6} {incr row} {
         rect via5 $x1 $y1 $x2 $y2
     }
 }
+
 # substrate tie under the ring corner, so the plates' substrate capacitance returns to vss
 set x1 [expr {$left + 0.5}]
 set y1 [expr {$bottom + 0.4}]
@@ -202,7 +207,6 @@ set trunk_left [list [expr {$x(-1) + 2.6}] [expr {$x(-1) + 3.6}]]
 set trunk_right [list [expr {$x(6) + $plate - 3.6}] [expr {$x(6) + $plate - 2.6}]]
 array set line_low {0 D 1 D 4 D 5 D 2 S 3 i}
 array set line_high {0 d 1 d 4 d 5 d 2 I 3 s}
-set trunk_rows {}
 for {set row 0} {$row <= 5} {incr row} {
     foreach low {1 0} {
         set kind [expr {$low ? $line_low($row) : $line_high($row)}]
