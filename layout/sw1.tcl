@@ -68,9 +68,8 @@ proc level_of {net type} {
 
 # Metal2 strap from a terminal to its level, with the Via2 there
 proc strap {key x from} {
-    global level level_width span
+    global level span
     set y $level($key)
-    set half [expr {[info exists level_width($key)] ? $level_width($key) / 2.0 : 0.2}]
     if {$y < $from} {
         rect m2 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] $from
     } else {
@@ -92,7 +91,6 @@ foreach {name type w nf x first second gate} $devices {
             # The generator's gate contact on a 0.3 um finger sits too close to the source and
             # drain contacts (M1.b, V1.b), so it is drawn here 0.4 um above the diffusion.
             magic::gencell sg13g2::sg13_lv_nmos $name w $w l 0.13 nf $nf topc 0 botc 0
-            set origin [expr {$nmos_top - ($w / 2.0 - 0.095)}]
             rect poly [expr {$x - 0.065}] $nmos_top [expr {$x + 0.065}] [expr {$nmos_top + 0.5}]
             rect poly [expr {$x - 0.15}] [expr {$nmos_top + 0.4}] [expr {$x + 0.15}] [expr {$nmos_top + 0.75}]
             rect pc [expr {$x - 0.08}] [expr {$nmos_top + 0.495}] [expr {$x + 0.08}] [expr {$nmos_top + 0.655}]
