@@ -50,8 +50,8 @@ array set level {
     rtp:n -2.5 rtn:n -2.5 rbp:n -3.3 rbn:n -3.3 outp:n -4.1 outn:n -4.1
     cmref:n -4.9 vcmo:n -5.7 cmc:n -6.5
     q1 1.0 q2 1.8 q2_n 2.6 q1_n 3.4
-    rtp:p 8.4 rtn:p 8.4 rbp:p 9.2 rbn:p 9.2 outp:p 10.0 outn:p 10.8
-    cmref:p 11.6 vcmo:p 12.4 cmc:p 13.2
+    rtp:p 8.4 rtn:p 8.4 rbp:p 9.2 rbn:p 9.2 cmref:p 10.0 outp:p 10.8 outn:p 11.6
+    vcmo:p 12.4 cmc:p 13.2
 }
 
 proc level_of {net type} {
