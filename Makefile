@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists controller layout check-env test sensor fit leakage packet crossings clean
+.PHONY: all netlists controller layout layout-plot check-env test sensor fit leakage packet crossings clean
 .DELETE_ON_ERROR:
 
 all: netlists controller layout
@@ -16,7 +16,7 @@ all: netlists controller layout
 check-env:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set" >&2; exit 1; }
 	@test -f "$(XSCHEMRC)" || { echo "error: no xschemrc at $(XSCHEMRC)" >&2; exit 1; }
-	@for tool in xschem ngspice iverilog; do \
+	@for tool in xschem ngspice iverilog magic; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 1; }; done
 
 netlists: $(NETLISTS)
@@ -37,6 +37,16 @@ build/layout/%.mag: layout/%.tcl | check-env
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	@test -s $@ || { echo "error: magic wrote no $@" >&2; exit 1; }
+
+build/layout/%.gds: build/layout/%.mag
+	cd $(@D) && printf 'load %s\ngds write %s\nquit -noprompt\n' $* $* | magic -dnull -noconsole -rcfile $(MAGICRC) >/dev/null
+	@test -s $@ || { echo "error: magic wrote no $@" >&2; exit 1; }
+
+# picture of the drawn core of integrator 1, committed with this target as its generator
+DRAWN := ota cmfb sw1 caps1
+layout-plot: $(DRAWN:%=build/layout/%.gds)
+	$${PYTHON_EXE:-python3} layout/render.py $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
+	  doc/integrator1_layout.png $^
 
 controller: build/ardtherm_ctrl.vvp
 
@@ -67,6 +77,7 @@ crossings: all
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/integrator1.toml
 	signoff run signoff/ardtherm.toml
 
 clean:
