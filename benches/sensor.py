@@ -18,8 +18,13 @@ START = 20e-6
 COUNT_BITS = 16
 # width factors on one half of the first OTA's input pair and of both current-source pairs, each worth
 # about +5 mV of input offset at tt (14.6 mV together, flipping sign with chop), so that only a working
-# chopper keeps mu_error in its limit
-OFFSET_WIDTHS = {"xmpa": 1.107, "xmnsa": 0.9667, "xmpla": 1.10}
+# chopper keeps mu_error in its limit. Devices are found by model, gate and channel nets, because an
+# extracted OTA names its fingers apart.
+OFFSET_DEVICES = [
+    ("sg13_lv_pmos", "ga", {"sa", "tail"}, 1.107),
+    ("sg13_lv_nmos", "vbn", {"sa", "vss"}, 0.9667),
+    ("sg13_lv_pmos", "cmc", {"pa", "vdd"}, 1.10),
+]
 SAVED = ["v(xdut.vbe1)", "v(xdut.vbe2)", "v(xdut.p1e)", "v(xdut.p2e)", "v(rst)", "v(done)", "i(vsupply)"]
 
 
@@ -30,13 +35,23 @@ def offset_levels(cells_text, folder):
         raise BenchError("the netlist has no .subckt ota")
     text = re.sub(r"(?im)^(\.subckt\s+)ota\b", r"\1ota_offset", ota[0])
     text = re.sub(r"(?im)^(\.ends\s+)ota\b", r"\1ota_offset", text)
-    for name, factor in OFFSET_WIDTHS.items():
-        line = re.search(rf"(?im)^{name}\s.*$", text)
-        width = line and re.search(r"(?i)\bw=(\S+)", line[0])
-        if not width:
-            raise BenchError(f"the ota has no device {name} with a width")
-        skewed = line[0].replace(width[0], f"w={netlist.value(width[1]) * factor:.6g}")
-        text = text.replace(line[0], skewed)
+    lines = text.split("\n")
+    for model, gate, channel, factor in OFFSET_DEVICES:
+        found = 0
+        for index, line in enumerate(lines):
+            words = line.split()
+            if len(words) < 6 or words[5].lower() != model or words[2].lower() != gate:
+                continue
+            if {words[1].lower(), words[3].lower()} != channel:
+                continue
+            width = re.search(r"(?i)\bw=(\S+)", line)
+            if not width:
+                raise BenchError(f"the ota device {words[0]} has no width")
+            lines[index] = line.replace(width[0], f"w={netlist.value(width[1]) * factor:.6g}")
+            found += 1
+        if not found:
+            raise BenchError(f"the ota has no {model} with gate {gate} between {' and '.join(sorted(channel))}")
+    text = "\n".join(lines)
     integrator = (ROOT / "spice" / "integrator1.spice").read_text()
     integrator = re.sub(r"(?m) ota$", " ota_offset", integrator)
     top = (ROOT / "spice" / "ardtherm.spice").read_text()
