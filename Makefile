@@ -2,13 +2,15 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists controller check-env test sensor fit leakage packet crossings clean
+.PHONY: all netlists controller layout check-env test sensor fit leakage packet crossings clean
 .DELETE_ON_ERROR:
 
-all: netlists controller
+all: netlists controller layout
 
 check-env:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set" >&2; exit 1; }
@@ -27,6 +29,13 @@ build/netlist/%.spice: cells/%.sch cells/%.sym | check-env
 	@grep -qi '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
 	@grep -qiE '^x' $@ || { echo "error: $@ has no devices" >&2; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "error: $@ names a missing symbol" >&2; rm -f $@; exit 1; }
+
+layout: $(LAYOUTS:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl | check-env
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	@test -s $@ || { echo "error: magic wrote no $@" >&2; exit 1; }
 
 controller: build/ardtherm_ctrl.vvp
 

@@ -297,50 +297,6 @@ C {lab_pin.sym} 1660 1740 0 0 {name=l184 lab=cmc}
 C {lab_pin.sym} 1700 1770 0 0 {name=l185 lab=pb}
 C {lab_pin.sym} 1700 1740 0 0 {name=l186 lab=vdd}
 T {load b, as load a} 1725 1725 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1740 0 0 {name=CWOP model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 2100 1710 0 0 {name=l187 lab=outp}
-C {lab_pin.sym} 2100 1770 0 0 {name=l188 lab=vss}
-T {wire estimate} 2145 1725 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1960 0 0 {name=CWON model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 0 1930 0 0 {name=l189 lab=outn}
-C {lab_pin.sym} 0 1990 0 0 {name=l190 lab=vss}
-T {wire estimate} 45 1945 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1960 0 0 {name=CWIB model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 420 1930 0 0 {name=l191 lab=ib}
-C {lab_pin.sym} 420 1990 0 0 {name=l192 lab=vss}
-T {wire estimate} 465 1945 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1960 0 0 {name=CWCMC model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 840 1930 0 0 {name=l193 lab=cmc}
-C {lab_pin.sym} 840 1990 0 0 {name=l194 lab=vss}
-T {wire estimate} 885 1945 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1960 0 0 {name=CWCMR model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1260 1930 0 0 {name=l195 lab=cmref}
-C {lab_pin.sym} 1260 1990 0 0 {name=l196 lab=vss}
-T {wire estimate} 1305 1945 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 1960 0 0 {name=CWSA model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1680 1930 0 0 {name=l197 lab=sa}
-C {lab_pin.sym} 1680 1990 0 0 {name=l198 lab=vss}
-T {wire estimate} 1725 1945 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1960 0 0 {name=CWSB model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2100 1930 0 0 {name=l199 lab=sb}
-C {lab_pin.sym} 2100 1990 0 0 {name=l200 lab=vss}
-T {wire estimate} 2145 1945 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2180 0 0 {name=CWFA model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 2150 0 0 {name=l201 lab=fa}
-C {lab_pin.sym} 0 2210 0 0 {name=l202 lab=vss}
-T {wire estimate} 45 2165 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 2180 0 0 {name=CWFB model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 420 2150 0 0 {name=l203 lab=fb}
-C {lab_pin.sym} 420 2210 0 0 {name=l204 lab=vss}
-T {wire estimate} 465 2165 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 2180 0 0 {name=CWIP model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 840 2150 0 0 {name=l205 lab=inp}
-C {lab_pin.sym} 840 2210 0 0 {name=l206 lab=vss}
-T {wire estimate} 885 2165 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 2180 0 0 {name=CWIN model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1260 2150 0 0 {name=l207 lab=inn}
-C {lab_pin.sym} 1260 2210 0 0 {name=l208 lab=vss}
-T {wire estimate} 1305 2165 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MNXSA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=l209 lab=fa}
 C {lab_pin.sym} -20 2400 0 0 {name=l210 lab=cha}
