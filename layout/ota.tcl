@@ -115,6 +115,18 @@ set rows {
         {MNFD nmos 4 0.5 1 vcr vcr vrf}
         {RF rppd 0.5 20 1 vss {} vrf}
     }}
+    {nchop nmos {} {
+        {MNIA1 nmos 1 0.13 1 inp cha ga}
+        {MNIB2 nmos 1 0.13 1 inn chb ga}
+        {MNIB1 nmos 1 0.13 1 inp chb gb}
+        {MNIA2 nmos 1 0.13 1 inn cha gb}
+    }}
+    {nsink nmos {} {
+        {MNSA_1 nmos 8 2 4 sa vbn vss}
+        {MNSB_1 nmos 8 2 4 sb vbn vss}
+        {MNSB_2 nmos 8 2 4 sb vbn vss}
+        {MNSA_2 nmos 8 2 4 sa vbn vss}
+    }}
     {nboost nmos {} {
         {MNXAD nmos 4 2 1 xma xma vss}
         {MNXAO nmos 4 2 1 gxa xma vss}
@@ -129,12 +141,6 @@ set rows {
         {MNXBO nmos 4 2 1 gxb xmb vss}
         {MNXBD nmos 4 2 1 xmb xmb vss}
     }}
-    {nsink nmos {} {
-        {MNSA_1 nmos 8 2 4 sa vbn vss}
-        {MNSB_1 nmos 8 2 4 sb vbn vss}
-        {MNSB_2 nmos 8 2 4 sb vbn vss}
-        {MNSA_2 nmos 8 2 4 sa vbn vss}
-    }}
     {nfold nmos {} {
         {MNFA1 nmos 2 0.13 1 sa cha fa}
         {MNFB2 nmos 2 0.13 1 sb chb fa}
@@ -142,6 +148,22 @@ set rows {
         {MNCB nmos 4 0.5 2 outp gcb fb}
         {MNFB1 nmos 2 0.13 1 sa chb fb}
         {MNFA2 nmos 2 0.13 1 sb cha fb}
+    }}
+    {pinput pmos tail {
+        {MPDL pmos 4 0.5 1 tail tail tail}
+        {MPA_1 pmos 4 0.5 2 sa ga tail}
+        {MPB_1 pmos 4 0.5 2 sb gb tail}
+        {MPB_2 pmos 4 0.5 2 sb gb tail}
+        {MPA_2 pmos 4 0.5 2 sa ga tail}
+        {MPDR pmos 4 0.5 1 tail tail tail}
+    }}
+    {pboost pmos vdd {
+        {MPXAT pmos 1 1 2 xta ib vdd}
+        {MPXA1 pmos 6 0.5 1 gxa xsa xta}
+        {MPXA2 pmos 6 0.5 1 xma vrf xta}
+        {MPXB2 pmos 6 0.5 1 xmb vrf xtb}
+        {MPXB1 pmos 6 0.5 1 gxb xsb xtb}
+        {MPXBT pmos 1 1 2 xtb ib vdd}
     }}
     {pcasc pmos vdd {
         {MPLA1 pmos 2 0.13 1 pa cha_n ca}
@@ -157,14 +179,6 @@ set rows {
         {MPLB_2 pmos 8 1 2 pb cmc vdd}
         {MPLA_2 pmos 8 1 2 pa cmc vdd}
     }}
-    {pboost pmos vdd {
-        {MPXAT pmos 1 1 2 xta ib vdd}
-        {MPXA1 pmos 6 0.5 1 gxa xsa xta}
-        {MPXA2 pmos 6 0.5 1 xma vrf xta}
-        {MPXB2 pmos 6 0.5 1 xmb vrf xtb}
-        {MPXB1 pmos 6 0.5 1 gxb xsb xtb}
-        {MPXBT pmos 1 1 2 xtb ib vdd}
-    }}
     {pbias pmos vdd {
         {MPIB pmos 1 1 5 ib ib vdd}
         {MPBN pmos 1 1 2 vbn ib vdd}
@@ -175,26 +189,30 @@ set rows {
         {MPRL pmos 8 1 2 zr cmref vdd}
         {MPRC pmos 4 0.5 2 cmref vcp zr}
     }}
-    {pinput pmos tail {
-        {MPDL pmos 4 0.5 1 tail tail tail}
-        {MPA_1 pmos 4 0.5 2 sa ga tail}
-        {MPB_1 pmos 4 0.5 2 sb gb tail}
-        {MPB_2 pmos 4 0.5 2 sb gb tail}
-        {MPA_2 pmos 4 0.5 2 sa ga tail}
-        {MPDR pmos 4 0.5 1 tail tail tail}
-    }}
-    {nchop nmos {} {
-        {MNIA1 nmos 1 0.13 1 inp cha ga}
-        {MNIB2 nmos 1 0.13 1 inn chb ga}
-        {MNIB1 nmos 1 0.13 1 inp chb gb}
-        {MNIA2 nmos 1 0.13 1 inn cha gb}
-    }}
 }
 
-# trunk columns, inner to outer, mirrored between the two sides
-set left_nets  {vss vdd sa fa pa ca outn ga inp gca gxa xsa xma xta cha cha_n ib vbn tail vcp}
-set right_nets {vss vdd sb fb pb cb outp gb inn gcb gxb xsb xmb xtb chb chb_n cmc vrf vcr cmref}
+# differential pairs, a side first
+set pairs {
+    {sa sb} {fa fb} {pa pb} {ca cb} {outn outp} {ga gb} {inp inn}
+    {gca gcb} {gxa gxb} {xsa xsb} {xma xmb} {xta xtb} {cha chb} {cha_n chb_n}
+}
 set ports {vdd vss inp inn outp outn ib cmc cmref cha cha_n chb chb_n}
+
+# the two nets of a differential pair take neighbouring tracks, a before b
+proc paired {nets} {
+    global pairs
+    set order {}
+    foreach net $nets {
+        if {$net in $order} { continue }
+        foreach pair $pairs {
+            if {$net in $pair && [lindex $pair 0] in $nets && [lindex $pair 1] in $nets} {
+                set net $pair
+            }
+        }
+        lappend order {*}$net
+    }
+    return $order
+}
 
 # track nets of each channel: gates of the row below, drains, sources and ties of the row above
 set nrows [llength $rows]
@@ -215,8 +233,8 @@ foreach row $rows {
         }
         if {$gate ne "" && $gate ni $up} { lappend up $gate }
     }
-    dict set tracks $r high $down
-    dict set tracks [expr {$r + 1}] low $up
+    dict set tracks $r high [paired $down]
+    dict set tracks [expr {$r + 1}] low [paired $up]
     incr r
 }
 
@@ -303,11 +321,19 @@ foreach row $rows {
         getcell $def child ll
         identify $name
 
+        # the generated devices are symmetric, so a device right of the axis is drawn as the mirror
+        # image of its partner by exchanging drain and source (odd finger counts) and the gate tap
+        set mirror [expr {$x + ($x2 - $x1) / 2.0 > 0.01}]
+        if {$mirror && $nf % 2 == 1 && $dkind ne "rppd"} {
+            lassign [list $source $drain] drain source
+        }
+        set sign 1
+
         if {$dkind eq "rppd"} {
             lassign [dict get $labels D] lx ly
-            lappend stubs [list $r high $drain [expr {$lx + $dx}] [expr {$ly + $dy}]]
+            lappend stubs [list $r high $drain [expr {$sign * $lx + $dx}] [expr {$ly + $dy}]]
             lassign [dict get $labels S] lx ly
-            lappend stubs [list $r high $source [expr {$lx + $dx}] [expr {$ly + $dy}]]
+            lappend stubs [list $r high $source [expr {$sign * $lx + $dx}] [expr {$ly + $dy}]]
         } else {
             if {$nf == 1} {
                 set d0 [dict get $labels D]
@@ -322,15 +348,17 @@ foreach row $rows {
             set step [expr {[lindex $s1 0] - [lindex $d0 0]}]
             for {set k 0} {$k <= $nf} {incr k} {
                 set net [expr {$k % 2 == 0 ? $drain : $source}]
-                lappend stubs [list $r high $net [expr {[lindex $d0 0] + $k * $step + $dx}] [expr {[lindex $d0 1] + $dy}]]
+                set xc [expr {[lindex $d0 0] + $k * $step}]
+                lappend stubs [list $r high $net [expr {$sign * $xc + $dx}] [expr {[lindex $d0 1] + $dy}]]
             }
             set gy [expr {[lindex $gates 0 1] + $dy}]
+            set ga [expr {$sign * [lindex $gates 0 0] + $dx}]
+            set gb [expr {$sign * [lindex $gates end 0] + $dx}]
             if {$nf > 1} {
-                rect m1 [expr {[lindex $gates 0 0] + $dx - 0.13}] [expr {$gy - 0.1}] \
-                    [expr {[lindex $gates end 0] + $dx + 0.13}] [expr {$gy + 0.1}]
+                rect m1 [expr {min($ga, $gb) - 0.13}] [expr {$gy - 0.1}] [expr {max($ga, $gb) + 0.13}] [expr {$gy + 0.1}]
             }
-            set middle [lindex $gates [expr {$nf / 2}]]
-            lappend stubs [list [expr {$r + 1}] low $gate [expr {[lindex $middle 0] + $dx}] $gy]
+            set middle [lindex $gates [expr {$mirror ? ($nf - 1) / 2 : $nf / 2}]]
+            lappend stubs [list [expr {$r + 1}] low $gate [expr {$sign * [lindex $middle 0] + $dx}] $gy]
         }
         set x [expr {$x + ($x2 - $x1) + $gap}]
         tap $kind $tie [expr {$x + $tap_width / 2.0}] $yb $r
@@ -348,21 +376,9 @@ foreach row $rows {
     incr r
 }
 
-# trunk columns
-set trunk_x [dict create]
-set i 0
-foreach net $left_nets {
-    dict lappend trunk_x $net [expr {-$max_half - $trunk_gap - $i * $pitch}]
-    incr i
-}
-set i 0
-foreach net $right_nets {
-    dict lappend trunk_x $net [expr {$max_half + $trunk_gap + $i * $pitch}]
-    incr i
-}
-
-# stubs to tracks on Metal1, tracks on Metal2
+# stubs to tracks on Metal1
 set extent [dict create]
+set stub_x [dict create]
 foreach stub $stubs {
     lassign $stub c half net x y0
     set ty [dict get $track_y $c $half $net]
@@ -372,6 +388,7 @@ foreach stub $stubs {
         rect m1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [expr {$ty + 0.15}]
     }
     via1_at $x $ty
+    dict lappend stub_x $net $x
     set key [list $c $half $net]
     if {[dict exists $extent $key]} {
         lassign [dict get $extent $key] lo hi
@@ -387,28 +404,29 @@ dict for {key span} $extent {
     dict lappend net_tracks $net [dict get $track_y $c $half $net]
 }
 
-set trunk_span [dict create]
-dict for {key span} $extent {
-    lassign $key c half net
-    lassign $span lo hi
-    set ty [dict get $track_y $c $half $net]
-    set needs_trunk [expr {[llength [dict get $net_tracks $net]] > 1 || $net in $ports}]
-    if {$needs_trunk} {
-        if {![dict exists $trunk_x $net]} { error "net $net has no trunk column" }
-        foreach tx [dict get $trunk_x $net] {
-            set lo [expr {min($lo, $tx)}]
-            set hi [expr {max($hi, $tx)}]
-            via2_at $tx $ty
-        }
+# trunks on Metal3 run over the devices, each near its own stubs on a 0.6 um column grid;
+# the two nets of a pair take mirrored columns, and the supplies run at both sides
+set columns [dict create]
+proc column_free {k lo hi} {
+    global columns
+    if {![dict exists $columns $k]} { return 1 }
+    foreach span [dict get $columns $k] {
+        lassign $span a b
+        if {$lo < $b + 1.0 && $hi > $a - 1.0} { return 0 }
     }
-    # a lone via pad is under the minimum metal area, so every track and trunk is at least 0.6 um long
-    if {$hi - $lo < 0.3} {
-        set lo [expr {$lo - 0.15}]
-        set hi [expr {$hi + 0.15}]
-    }
-    rect m2 [expr {$lo - 0.15}] [expr {$ty - 0.15}] [expr {$hi + 0.15}] [expr {$ty + 0.15}]
+    return 1
+}
+proc take_column {k lo hi} {
+    global columns
+    dict lappend columns $k [list $lo $hi]
+}
+proc median {values} {
+    set sorted [lsort -real $values]
+    return [lindex $sorted [expr {[llength $sorted] / 2}]]
 }
 
+set trunk_x [dict create]
+set trunk_range [dict create]
 dict for {net ys} $net_tracks {
     if {[llength $ys] > 1 || $net in $ports} {
         set lo [tcl::mathfunc::min {*}$ys]
@@ -417,17 +435,102 @@ dict for {net ys} $net_tracks {
             set lo [expr {$lo - 0.15}]
             set hi [expr {$hi + 0.15}]
         }
+        dict set trunk_range $net [list $lo $hi]
+    }
+}
+
+set edge [expr {int(ceil(($max_half + $trunk_gap) / $pitch))}]
+foreach net {vss vdd} {
+    lassign [dict get $trunk_range $net] lo hi
+    dict set trunk_x $net [list [expr {-$edge * $pitch}] [expr {$edge * $pitch}]]
+    take_column [expr {-$edge}] $lo $hi
+    take_column $edge $lo $hi
+    incr edge
+}
+
+foreach pair $pairs {
+    lassign $pair a b
+    if {![dict exists $trunk_range $a]} { continue }
+    lassign [dict get $trunk_range $a] alo ahi
+    lassign [dict get $trunk_range $b] blo bhi
+    set want [expr {int(round(abs([median [dict get $stub_x $a]]) / $pitch))}]
+    for {set step 0} {1} {incr step} {
+        set k [expr {$want + ($step % 2 == 0 ? $step / 2 : -($step + 1) / 2)}]
+        if {$k < 1} { continue }
+        if {[column_free [expr {-$k}] $alo $ahi] && [column_free $k $blo $bhi]} { break }
+    }
+    take_column [expr {-$k}] $alo $ahi
+    take_column $k $blo $bhi
+    dict set trunk_x $a [list [expr {-$k * $pitch}]]
+    dict set trunk_x $b [list [expr {$k * $pitch}]]
+}
+
+dict for {net range} $trunk_range {
+    if {[dict exists $trunk_x $net]} { continue }
+    lassign $range lo hi
+    set want [expr {int(round([median [dict get $stub_x $net]] / $pitch))}]
+    for {set step 0} {1} {incr step} {
+        set k [expr {$want + ($step % 2 == 0 ? $step / 2 : -($step + 1) / 2)}]
+        if {[column_free $k $lo $hi]} { break }
+    }
+    take_column $k $lo $hi
+    dict set trunk_x $net [list [expr {$k * $pitch}]]
+}
+
+# track spans reach the trunks; a pair's tracks are then made mirror images of each other
+dict for {key span} $extent {
+    lassign $key c half net
+    lassign $span lo hi
+    if {[dict exists $trunk_x $net]} {
         foreach tx [dict get $trunk_x $net] {
-            rect m3 [expr {$tx - 0.15}] [expr {$lo - 0.15}] [expr {$tx + 0.15}] [expr {$hi + 0.15}]
+            set lo [expr {min($lo, $tx)}]
+            set hi [expr {max($hi, $tx)}]
         }
-        dict set trunk_span $net [list [lindex [dict get $trunk_x $net] 0] $lo $hi]
+    }
+    dict set extent $key [list $lo $hi]
+}
+foreach pair $pairs {
+    lassign $pair a b
+    for {set c 0} {$c <= $nrows} {incr c} {
+        foreach half {low high} {
+            if {![dict exists $extent [list $c $half $a]] || ![dict exists $extent [list $c $half $b]]} { continue }
+            lassign [dict get $extent [list $c $half $a]] alo ahi
+            lassign [dict get $extent [list $c $half $b]] blo bhi
+            set lo [expr {min($alo, -$bhi)}]
+            set hi [expr {max($ahi, -$blo)}]
+            dict set extent [list $c $half $a] [list $lo $hi]
+            dict set extent [list $c $half $b] [list [expr {-$hi}] [expr {-$lo}]]
+        }
+    }
+}
+
+# tracks on Metal2, trunks on Metal3
+dict for {key span} $extent {
+    lassign $key c half net
+    lassign $span lo hi
+    set ty [dict get $track_y $c $half $net]
+    if {[dict exists $trunk_x $net]} {
+        foreach tx [dict get $trunk_x $net] { via2_at $tx $ty }
+    }
+    # a lone via pad is under the minimum metal area, so every track and trunk is at least 0.6 um long
+    if {$hi - $lo < 0.3} {
+        set lo [expr {$lo - 0.15}]
+        set hi [expr {$hi + 0.15}]
+    }
+    rect m2 [expr {$lo - 0.15}] [expr {$ty - 0.15}] [expr {$hi + 0.15}] [expr {$ty + 0.15}]
+}
+dict for {net xs} $trunk_x {
+    lassign [dict get $trunk_range $net] lo hi
+    foreach tx $xs {
+        rect m3 [expr {$tx - 0.15}] [expr {$lo - 0.15}] [expr {$tx + 0.15}] [expr {$hi + 0.15}]
     }
 }
 
 # port labels on the trunks, in the netlist's order
 set index 1
 foreach net $ports {
-    lassign [dict get $trunk_span $net] tx lo hi
+    set tx [lindex [dict get $trunk_x $net] 0]
+    lassign [dict get $trunk_range $net] lo hi
     set ym [expr {($lo + $hi) / 2.0}]
     box [q $tx]um [q $ym]um [q $tx]um [q $ym]um
     label $net c metal3
