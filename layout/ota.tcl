@@ -121,12 +121,6 @@ set rows {
         {MNIB1 nmos 1 0.13 1 inp chb gb}
         {MNIA2 nmos 1 0.13 1 inn cha gb}
     }}
-    {nsink nmos {} {
-        {MNSA_1 nmos 8 2 4 sa vbn vss}
-        {MNSB_1 nmos 8 2 4 sb vbn vss}
-        {MNSB_2 nmos 8 2 4 sb vbn vss}
-        {MNSA_2 nmos 8 2 4 sa vbn vss}
-    }}
     {nboost nmos {} {
         {MNXAD nmos 4 2 1 xma xma vss}
         {MNXAO nmos 4 2 1 gxa xma vss}
@@ -140,6 +134,12 @@ set rows {
         {MNXSB1 nmos 1 0.13 1 fb cha xsb}
         {MNXBO nmos 4 2 1 gxb xmb vss}
         {MNXBD nmos 4 2 1 xmb xmb vss}
+    }}
+    {nsink nmos {} {
+        {MNSA_1 nmos 8 2 4 sa vbn vss}
+        {MNSB_1 nmos 8 2 4 sb vbn vss}
+        {MNSB_2 nmos 8 2 4 sb vbn vss}
+        {MNSA_2 nmos 8 2 4 sa vbn vss}
     }}
     {nfold nmos {} {
         {MNFA1 nmos 2 0.13 1 sa cha fa}
@@ -198,8 +198,8 @@ set pairs {
 }
 set ports {vdd vss inp inn outp outn ib cmc cmref cha cha_n chb chb_n}
 
-# the two nets of a differential pair take neighbouring tracks, a before b
-proc paired {nets} {
+# the two nets of a differential pair take tracks one free track apart, a before b
+proc paired {nets {tie ""}} {
     global pairs
     set order {}
     foreach net $nets {
@@ -209,7 +209,17 @@ proc paired {nets} {
                 set net $pair
             }
         }
-        lappend order {*}$net
+        if {[llength $net] == 2} {
+            lappend order [lindex $net 0] - [lindex $net 1]
+        } else {
+            lappend order $net
+        }
+    }
+    # the tie net fills the first free track, so that both nets of that pair have it as a neighbour
+    set free [lsearch $order -]
+    if {$tie in $order && $free >= 0} {
+        set order [lreplace $order $free $free $tie]
+        set order [lreplace $order [lsearch $order $tie] [lsearch $order $tie]]
     }
     return $order
 }
@@ -233,7 +243,7 @@ foreach row $rows {
         }
         if {$gate ne "" && $gate ni $up} { lappend up $gate }
     }
-    dict set tracks $r high [paired $down]
+    dict set tracks $r high [paired $down $tie]
     dict set tracks [expr {$r + 1}] low [paired $up]
     incr r
 }
@@ -246,12 +256,16 @@ for {set c 0} {$c <= $nrows} {incr c} {
     set height [expr {max(3.0, 2 * $margin + $pitch * ([llength $low] + [llength $high] + 1))}]
     set i 0
     foreach net $low {
-        dict set track_y $c low $net [expr {$y + $margin + $i * $pitch}]
+        if {$net ne "-"} {
+            dict set track_y $c low $net [expr {$y + $margin + $i * $pitch}]
+        }
         incr i
     }
     set i 0
     foreach net $high {
-        dict set track_y $c high $net [expr {$y + $height - $margin - $i * $pitch}]
+        if {$net ne "-"} {
+            dict set track_y $c high $net [expr {$y + $height - $margin - $i * $pitch}]
+        }
         incr i
     }
     set y [expr {$y + $height}]
@@ -431,9 +445,10 @@ dict for {net ys} $net_tracks {
     if {[llength $ys] > 1 || $net in $ports} {
         set lo [tcl::mathfunc::min {*}$ys]
         set hi [tcl::mathfunc::max {*}$ys]
-        if {$hi - $lo < 0.3} {
-            set lo [expr {$lo - 0.15}]
-            set hi [expr {$hi + 0.15}]
+        if {$hi - $lo < 0.6} {
+            set middle [expr {($lo + $hi) / 2.0}]
+            set lo [expr {$middle - 0.3}]
+            set hi [expr {$middle + 0.3}]
         }
         dict set trunk_range $net [list $lo $hi]
     }
@@ -456,7 +471,7 @@ foreach pair $pairs {
     set want [expr {int(round(abs([median [dict get $stub_x $a]]) / $pitch))}]
     for {set step 0} {1} {incr step} {
         set k [expr {$want + ($step % 2 == 0 ? $step / 2 : -($step + 1) / 2)}]
-        if {$k < 1} { continue }
+        if {$k < 2} { continue }
         if {[column_free [expr {-$k}] $alo $ahi] && [column_free $k $blo $bhi]} { break }
     }
     take_column [expr {-$k}] $alo $ahi
@@ -512,17 +527,18 @@ dict for {key span} $extent {
     if {[dict exists $trunk_x $net]} {
         foreach tx [dict get $trunk_x $net] { via2_at $tx $ty }
     }
-    # a lone via pad is under the minimum metal area, so every track and trunk is at least 0.6 um long
-    if {$hi - $lo < 0.3} {
-        set lo [expr {$lo - 0.15}]
-        set hi [expr {$hi + 0.15}]
+    # a lone via pad is under the minimum metal area, so every track and trunk spans at least 0.6 um
+    if {$hi - $lo < 0.6} {
+        set middle [expr {($lo + $hi) / 2.0}]
+        set lo [expr {$middle - 0.3}]
+        set hi [expr {$middle + 0.3}]
     }
     rect m2 [expr {$lo - 0.15}] [expr {$ty - 0.15}] [expr {$hi + 0.15}] [expr {$ty + 0.15}]
 }
 dict for {net xs} $trunk_x {
     lassign [dict get $trunk_range $net] lo hi
     foreach tx $xs {
-        rect m3 [expr {$tx - 0.15}] [expr {$lo - 0.15}] [expr {$tx + 0.15}] [expr {$hi + 0.15}]
+        rect m3 [expr {$tx - 0.1}] [expr {$lo - 0.1}] [expr {$tx + 0.1}] [expr {$hi + 0.1}]
     }
 }
 
