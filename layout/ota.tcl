@@ -198,30 +198,35 @@ set pairs {
 }
 set ports {vdd vss inp inn outp outn ib cmc cmref cha cha_n chb chb_n}
 
-# the two nets of a differential pair take tracks one free track apart, a before b
+# a channel's tracks are a mirror image: a nets outward on one side, b nets on the other,
+# and the tie net (or a free track) in the middle between them
 proc paired {nets {tie ""}} {
     global pairs
-    set order {}
+    set a_side {}
+    set b_side {}
+    set middle {}
     foreach net $nets {
-        if {$net in $order} { continue }
+        set partner ""
         foreach pair $pairs {
             if {$net in $pair && [lindex $pair 0] in $nets && [lindex $pair 1] in $nets} {
-                set net $pair
+                set partner $pair
             }
         }
-        if {[llength $net] == 2} {
-            lappend order [lindex $net 0] - [lindex $net 1]
-        } else {
-            lappend order $net
+        if {$partner ne ""} {
+            if {[lindex $partner 0] ni $a_side} {
+                set a_side [linsert $a_side 0 [lindex $partner 0]]
+                lappend b_side [lindex $partner 1]
+            }
+        } elseif {$net ne $tie} {
+            lappend middle $net
         }
     }
-    # the tie net fills the first free track, so that both nets of that pair have it as a neighbour
-    set free [lsearch $order -]
-    if {$tie in $order && $free >= 0} {
-        set order [lreplace $order $free $free $tie]
-        set order [lreplace $order [lsearch $order $tie] [lsearch $order $tie]]
+    if {$tie in $nets} {
+        set middle [linsert $middle [expr {[llength $middle] / 2}] $tie]
+    } elseif {[llength $a_side] > 0 && [llength $middle] == 0} {
+        set middle -
     }
-    return $order
+    return [concat $a_side $middle $b_side]
 }
 
 # track nets of each channel: gates of the row below, drains, sources and ties of the row above
