@@ -129,6 +129,8 @@ foreach state 1 2 3
     meas ac ugf when tmag=1 fall=1
     meas ac phase_ugf find tph at=ugf
     let pm = 180 + phase_ugf
+    * the unwrapped phase can start a whole turn away, so the margin is folded into -180 to 180 deg
+    let pm = pm - 360 * floor((pm + 180) / 360)
     set dplot = $curplot
     alter @ipr1p[acmag] = 0
     alter @ipr1n[acmag] = 0
@@ -149,6 +151,7 @@ foreach state 1 2 3
     meas ac cm_ugf when tcmag=1 fall=1
     meas ac cm_phase_ugf find tcph at=cm_ugf
     let cm_pm = 180 + cm_phase_ugf
+    let cm_pm = cm_pm - 360 * floor((cm_pm + 180) / 360)
     set cplot = $curplot
     alter @ipr1c[acmag] = 0
 

@@ -147,6 +147,28 @@ Operating points beyond the rails in the OTA benches
    the operating point at slow_cold. At ss MOS with wcs HBT and bcs passives no operating point is
    found yet (signoff/pending).
 
+Bias resistor missing from the OTA layout
+   Magic's own rppd generator writes no EXTBlock layer, so the extracted layout held no resistor and
+   vrf was left open. The resistor is now the kit's KLayout PCell (0.5 um x 20 um, three bends), written
+   as GDS when the layout is built and read into Magic as a read-only cell.
+
+Phase margin lost to the wiring of the drawn OTA
+   With every net's vertical Metal3 run at the edges of the block, the folding nodes sa and sb carried
+   45 to 60 fF of wiring (against the 2 fF estimate of the schematic) and ota1's phase margin at tt fell
+   from 67 deg to 50 deg. Removing only the wiring of sa, sb, fa and fb from the extracted netlist gave
+   back 11 to 13 deg. The vertical runs now lie over the devices next to their own contacts, the input
+   pair sits beside the folding row, and the two tracks of each pair are two tracks apart with the row's
+   tie between them, which brings sa and sb to 24 and 26 fF. One chop state then still lost 7 deg more
+   than the other, because the folding nodes coupled to the booster nets of their own side, and those
+   nets serve the other side in that state. A free track beside every track of a pair and Metal3 runs
+   1.2 um apart leave 57.6 deg in the worst state and chop phase at tt (ota1 bench on the extracted
+   layout), which is still short of 60 deg (signoff/pending).
+
+Phase margin read a whole turn away
+   In one chop state the unwrapped loop phase started 360 deg away, so the ota1 bench printed a phase
+   margin of 414 deg where the margin was 54 deg, and the worst-case figure took the other state's
+   value. Both OTA benches now fold the margins into -180 to 180 deg.
+
 Clocks, switches and latch
 --------------------------
 

@@ -35,6 +35,7 @@ set gap 0.8
 set pitch 0.6
 set margin 1.0
 set trunk_gap 2.0
+set column 1.2
 
 proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
 
@@ -199,7 +200,8 @@ set pairs {
 set ports {vdd vss inp inn outp outn ib cmc cmref cha cha_n chb chb_n}
 
 # a channel's tracks are a mirror image: a nets outward on one side, b nets on the other,
-# and the tie net (or a free track) in the middle between them
+# and the tie net in the middle; a free track lies next to every track of a pair, because
+# coupling between the folding nodes and the booster nets cost phase margin in one chop state
 proc paired {nets {tie ""}} {
     global pairs
     set a_side {}
@@ -223,10 +225,15 @@ proc paired {nets {tie ""}} {
     }
     if {$tie in $nets} {
         set middle [linsert $middle [expr {[llength $middle] / 2}] $tie]
-    } elseif {[llength $a_side] > 0 && [llength $middle] == 0} {
-        set middle -
     }
-    return [concat $a_side $middle $b_side]
+    if {[llength $a_side] > 0} {
+        set middle [concat - $middle -]
+    }
+    set a_spread {}
+    foreach net $a_side { lappend a_spread $net - }
+    set b_spread {}
+    foreach net $b_side { lappend b_spread - $net }
+    return [concat [lrange $a_spread 0 end-1] $middle [lrange $b_spread 1 end]]
 }
 
 # track nets of each channel: gates of the row below, drains, sources and ties of the row above
@@ -423,7 +430,7 @@ dict for {key span} $extent {
     dict lappend net_tracks $net [dict get $track_y $c $half $net]
 }
 
-# trunks on Metal3 run over the devices, each near its own stubs on a 0.6 um column grid;
+# trunks on Metal3 run over the devices, each near its own stubs on a 1.2 um column grid;
 # the two nets of a pair take mirrored columns, and the supplies run at both sides
 set columns [dict create]
 proc column_free {k lo hi} {
@@ -459,10 +466,10 @@ dict for {net ys} $net_tracks {
     }
 }
 
-set edge [expr {int(ceil(($max_half + $trunk_gap) / $pitch))}]
+set edge [expr {int(ceil(($max_half + $trunk_gap) / $column))}]
 foreach net {vss vdd} {
     lassign [dict get $trunk_range $net] lo hi
-    dict set trunk_x $net [list [expr {-$edge * $pitch}] [expr {$edge * $pitch}]]
+    dict set trunk_x $net [list [expr {-$edge * $column}] [expr {$edge * $column}]]
     take_column [expr {-$edge}] $lo $hi
     take_column $edge $lo $hi
     incr edge
@@ -473,28 +480,28 @@ foreach pair $pairs {
     if {![dict exists $trunk_range $a]} { continue }
     lassign [dict get $trunk_range $a] alo ahi
     lassign [dict get $trunk_range $b] blo bhi
-    set want [expr {int(round(abs([median [dict get $stub_x $a]]) / $pitch))}]
+    set want [expr {int(round(abs([median [dict get $stub_x $a]]) / $column))}]
     for {set step 0} {1} {incr step} {
         set k [expr {$want + ($step % 2 == 0 ? $step / 2 : -($step + 1) / 2)}]
-        if {$k < 2} { continue }
+        if {$k < 1} { continue }
         if {[column_free [expr {-$k}] $alo $ahi] && [column_free $k $blo $bhi]} { break }
     }
     take_column [expr {-$k}] $alo $ahi
     take_column $k $blo $bhi
-    dict set trunk_x $a [list [expr {-$k * $pitch}]]
-    dict set trunk_x $b [list [expr {$k * $pitch}]]
+    dict set trunk_x $a [list [expr {-$k * $column}]]
+    dict set trunk_x $b [list [expr {$k * $column}]]
 }
 
 dict for {net range} $trunk_range {
     if {[dict exists $trunk_x $net]} { continue }
     lassign $range lo hi
-    set want [expr {int(round([median [dict get $stub_x $net]] / $pitch))}]
+    set want [expr {int(round([median [dict get $stub_x $net]] / $column))}]
     for {set step 0} {1} {incr step} {
         set k [expr {$want + ($step % 2 == 0 ? $step / 2 : -($step + 1) / 2)}]
         if {[column_free $k $lo $hi]} { break }
     }
     take_column $k $lo $hi
-    dict set trunk_x $net [list [expr {$k * $pitch}]]
+    dict set trunk_x $net [list [expr {$k * $column}]]
 }
 
 # track spans reach the trunks; a pair's tracks are then made mirror images of each other
