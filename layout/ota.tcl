@@ -74,7 +74,7 @@ proc device_shape {def} {
     return [list $bbox $labels]
 }
 
-# device list: name kind w(per finger) l nf drain gate source
+# one generated cell per device size, reused by every device of that size
 set shapes [dict create]
 proc make_device {kind w l nf} {
     global shapes top
@@ -430,8 +430,8 @@ dict for {key span} $extent {
     dict lappend net_tracks $net [dict get $track_y $c $half $net]
 }
 
-# trunks on Metal3 run over the devices, each near its own stubs on a 1.2 um column grid;
-# the two nets of a pair take mirrored columns, and the supplies run at both sides
+# trunks on Metal3 run over the devices, each near its own stubs on a 1.2 um column grid,
+# with mirrored columns for the two nets of a pair and the supplies at both sides
 set columns [dict create]
 proc column_free {k lo hi} {
     global columns
