@@ -16,7 +16,7 @@ all: netlists controller layout
 check-env:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set" >&2; exit 1; }
 	@test -f "$(XSCHEMRC)" || { echo "error: no xschemrc at $(XSCHEMRC)" >&2; exit 1; }
-	@for tool in xschem ngspice iverilog magic; do \
+	@for tool in xschem ngspice iverilog magic klayout; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 1; }; done
 
 netlists: $(NETLISTS)
