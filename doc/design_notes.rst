@@ -210,11 +210,10 @@ Timestep too small in the npn13G2 with a looser charge tolerance
    microseconds of clocking, and at 1e-13 three of five corner runs still did. Switching self-heating
    off (with or without a 1 Tohm shunt on every node for the thermal node left without a DC path),
    first-order gear, the five-terminal device with its thermal node tied, and 1 pF on vbe1 and vbe2 each
-   moved or hid the failure but did not remove it. The cause is that vbe1 and vbe2 are high-impedance
-   nodes coupled to the switching top plates through 13 units a side, so they swing by up to 80 mV at
-   every phase edge even in reset. The sensor run therefore keeps the configured tolerances and takes
-   longer than the plan's 10 minutes (signoff/pending lists it). A buffered or decoupled front end that
-   still settles in 100 ns at slow_cold is the fix, and is not built yet.
+   moved or hid the failure but did not remove it. The 80 mV swing of vbe1 and vbe2 at every phase
+   edge was first taken for the cause, but the npn13G2 only reports a failure that starts in the MOS
+   logic (see "Newton iteration diverges in the MOS logic" below). The sensor run therefore keeps the
+   configured tolerances and takes longer than the plan's 10 minutes (signoff/pending lists it).
 
 Sensor run ended on the done edge
    The transient stopped at exactly the clock edge that loads the count, so the bench saw no done edge
@@ -298,7 +297,56 @@ Looser tolerances still stop in the 1x transistors
 
    Neither a smaller kick on vbe1 (2 pF), a higher current per device, a reverse-biased base-collector
    junction, nor a device limit in the kit model's parameters (ikp = 0 is guarded in ngspice's VBIC)
-   removed the stop, so the cause is still open. On a 6 us clocked window at tt the loosest of these
-   settings took 44 s of CPU against 150 s at xtrtol 7 and reltol 1e-4, so a cure would make the run
-   about three times faster. Only the configured tolerances with trtol held at 1 have run every
-   corner to the end, and the sensor deck keeps them. signoff/pending lists the run time.
+   removed the stop, because the front end is not where the failure starts (next note). On a 6 us
+   clocked window at tt the loosest of these settings took 44 s of CPU against 150 s at xtrtol 7 and
+   reltol 1e-4, so a cure would make the run about three times faster. Only the configured tolerances
+   with trtol held at 1 have run every corner to the end, and the sensor deck keeps them.
+   signoff/pending lists the run time.
+
+Newton iteration diverges in the MOS logic
+   The stop was traced on the slow_cold run at xtrtol 7, reltol 1e-3 and chgtol 1e-13, which stops
+   at 21.380 us every time. The run was repeated under gdb with the invalid-operation exception of the
+   floating-point unit unmasked from 21.37 us on, and the solution vector that the OSDI devices read
+   was logged at every Newton iteration. The sequence is:
+
+   #. The step from 21.3847 us to 21.3870 us (2.3 ns, 12 ns after the falling clock edge) crosses the
+      transitions of clkgen. The first iterates move clkgen's nodes by 2 to 13 V, then swlogic's
+      drive nodes by 20 V, then the switch plates and integrator 1's OTA by 130 V, and 50 logged
+      iterates later the iterate reaches 5e9 V (node xma of integrator 1's OTA at -4.6e9 V, vdd at 1.7e7 V).
+      The same kind of excursion (latch nodes at 300 V) at 21.3817 us still ended in a cut step.
+   #. The kit's PSP 103 MOS model, compiled through OSDI, has no limiting of its terminal voltages, so
+      nothing holds the iterates back. At that bias the SRH term of its JUNCAP2 junction model,
+      wsrhstep = 1 - sqrt(1 - 2 psi* / (vbi - vjsrh)), takes the square root of -1.3e-7, because at a
+      forward junction voltage of order 1e7 V the smoothing of vjsrh loses its margin to round-off.
+      The first invalid operation of the whole run after 21.37 us is that square root in psp103.osdi.
+   #. From that iteration every node, branch current and device quantity is NaN (ngspice's debug
+      output names vdd, the first node). The step is cut by 8 again and again down to 6.25e-21 s,
+      because each retry starts from the NaN iterate.
+   #. ngspice then names the last device that flagged non-convergence. Q1A is the first npn13G2 of
+      the netlist and so the last VBIC instance loaded, which is why the report always named the
+      first device of the 1x group, in either front end.
+
+   The front end's kicks, bias and decoupling therefore play no part, and the front-end trials above
+   could not help. What a looser tolerance changes is the length of the steps that land on the
+   internal edges of clkgen, swlogic and the latch. Further trials at slow_cold, each with
+   method = gear, xtrtol 7, reltol 1e-3 and chgtol 1e-13:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Added setting
+        - Stopped at (us)
+        - CPU to the stop (s)
+      * - none
+        - 21.38
+        - not timed
+      * - KLU in place of Sparse
+        - 16.63
+        - 30
+      * - pivrel = 0.5
+        - 21.64
+        - 113
+      * - itl4 = 6, and itl4 = 4
+        - 21.38, 21.38
+        - 103, 112
+
