@@ -307,12 +307,13 @@ Newton iteration diverges in the MOS logic
    The stop was traced on the slow_cold run at xtrtol 7, reltol 1e-3 and chgtol 1e-13, which stops
    at 21.380 us every time. The run was repeated under gdb with the invalid-operation exception of the
    floating-point unit unmasked from 21.37 us on, and the solution vector that the OSDI devices read
-   was logged at every Newton iteration. The sequence is:
+   was logged at every load. The sequence is:
 
    #. The step from 21.3847 us to 21.3870 us (2.3 ns, 12 ns after the falling clock edge) crosses the
       transitions of clkgen. The first iterates move clkgen's nodes by 2 to 13 V, then swlogic's
-      drive nodes by 20 V, then the switch plates and integrator 1's OTA by 130 V, and 50 logged
-      iterates later the iterate reaches 5e9 V (node xma of integrator 1's OTA at -4.6e9 V, vdd at 1.7e7 V).
+      drive nodes by 20 V, then the switch plates and integrator 1's OTA by 130 V. 50 logged
+      iterates later the iterate reaches 5e9 V (node xma of integrator 1's OTA at -4.6e9 V, vdd at
+      1.7e7 V).
       The same kind of excursion (latch nodes at 300 V) at 21.3817 us still ended in a cut step.
    #. The kit's PSP 103 MOS model, compiled through OSDI, has no limiting of its terminal voltages, so
       nothing holds the iterates back. At that bias the SRH term of its JUNCAP2 junction model,
@@ -327,8 +328,8 @@ Newton iteration diverges in the MOS logic
       first device of the 1x group, in either front end.
 
    The front end's kicks, bias and decoupling therefore play no part, and the front-end trials above
-   could not help. What a looser tolerance changes is the length of the steps that land on the
-   internal edges of clkgen, swlogic and the latch. Further trials at slow_cold, each with
+   could not help. A looser tolerance lengthens the steps that land on the internal edges of clkgen,
+   swlogic and the latch, which makes such a runaway more likely. Further trials at slow_cold, each with
    method = gear, xtrtol 7, reltol 1e-3 and chgtol 1e-13:
 
    .. list-table::
@@ -349,4 +350,17 @@ Newton iteration diverges in the MOS logic
       * - itl4 = 6, and itl4 = 4
         - 21.38, 21.38
         - 103, 112
+      * - a breakpoint every ns over the first 24 ns after each clock edge (six pulse sources on
+          resistors, so that no step there exceeds about 1 ns)
+        - 20.77
+        - 103
+      * - tmax 0.25 ns
+        - 26.26 at tt, -20 C; slow_cold see below
+        - 581
 
+   KLU, the pivot threshold and the iteration limit do not remove the stop, and even steps of at most
+   0.25 ns only move it, so neither the linear solver nor the step length alone is the cause. In the
+   traced run the runaway started in clkgen, whose stacked gates have internal nodes (x1_s, x2_s) that
+   hold only junction capacitance, and in swlogic and the latch, and from there reached integrator 1.
+   A cure needs voltage limiting in the Newton iteration of the MOS devices. The kit's PSP 103 source
+   has no $limit, so the compiled model has none, and the sensor deck keeps the configured tolerances.
