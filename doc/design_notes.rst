@@ -354,12 +354,17 @@ Newton iteration diverges in the MOS logic
           resistors, so that no step there exceeds about 1 ns)
         - 20.77
         - 103
+      * - rshunt = 1e9 (as a diagnosis only, since it would leak the integrators' summing nodes)
+        - 22.88
+        - 175
       * - tmax 0.25 ns
-        - 26.26 at tt, -20 C; slow_cold see below
-        - 581
+        - 26.26 at tt, -20 C; slow_cold had not stopped at 73.7 us (2017 s) and was ended by the
+          2400 s guard
+        - 581; 2388
 
    KLU, the pivot threshold and the iteration limit do not remove the stop, and even steps of at most
-   0.25 ns only move it, so neither the linear solver nor the step length alone is the cause. In the
+   0.25 ns only move it (and cost as much CPU as the configured tolerances), so neither the linear
+   solver nor the step length alone is the cause. In the
    traced run the runaway started in clkgen, whose stacked gates have internal nodes (x1_s, x2_s) that
    hold only junction capacitance, and in swlogic and the latch, and from there reached integrator 1.
    A cure needs voltage limiting in the Newton iteration of the MOS devices. The kit's PSP 103 source
