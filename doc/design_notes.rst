@@ -162,7 +162,17 @@ Phase margin lost to the wiring of the drawn OTA
    than the other, because the folding nodes coupled to the booster nets of their own side, and those
    nets serve the other side in that state. A free track beside every track of a pair and Metal3 runs
    1.2 um apart leave 57.6 deg in the worst state and chop phase at tt (ota1 bench on the extracted
-   layout), which is still short of 60 deg (signoff/pending).
+   layout), which is still short of 60 deg. With caps1, sw1 and cmfb drawn and extracted as well, the
+   top plates of caps1 carry about 54 fF each, the loop crosses over lower, and ota1 keeps 65.3, 67.4
+   and 65.0 deg at tt, slow_cold and fast_hot (signoff sim of ota1 on the merged netlists). ota2 keeps
+   only 58.5, 57.6 and 60.3 deg, because caps2 is not drawn and its top plates stay light.
+
+ota2 output load tried and removed
+   One and two 5 um cap_cmim units a side from ota2's outputs to vss raised its phase margin at tt to
+   66.7 and 73.8 deg, but with either load the ota2 bench found no operating point at slow_cold in
+   its swing sweep (gmin and source stepping, noopiter and the transient operating point all failed),
+   while the same bench without the load converges. The load was removed, and ota2's phase margin stays
+   in signoff/pending with these trials.
 
 Phase margin read a whole turn away
    In one chop state the unwrapped loop phase started 360 deg away, so the ota1 bench printed a phase
