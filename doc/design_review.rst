@@ -198,7 +198,9 @@ so. No limit was eased.
        clean-clone CI run on 8 cores reached the bench's time limit at three of five sensor runs.
      - serious
      - Looser tolerances were tried and every trial is recorded in the design notes. None ran every
-       corner to the end, so the deck keeps the configured tolerances and the run time stays listed in
+       corner to the end. The stop was traced to a Newton iteration that runs away in the MOS logic at
+       a clkgen edge, which the kit's PSP model does not limit, and not to the npn13G2 that ngspice
+       names. The deck keeps the configured tolerances and the run time stays listed in
        signoff/pending.
      - The sensor bench prints cpu_s at every corner; the README gives the CI run's time.
    * - 17

@@ -37,10 +37,10 @@ conversion of 2048 clocks takes 512 us at 4 MHz.
 | bias | xschem | Beta multiplier (rppd), start-up injector gated by a node that the running core pulls low, 10 uA sinks for both OTAs, front-end gate biases, vcmi/vcmo1/vcmo2 ladder with decoupling |
 | frontend | xschem | Six cascoded PMOS unit sources (1 to Q1, 5 to Q2), Q1 and Q2 as four npn13G2 each |
 | frontend_matched, rotator | xschem | Front end with two BJT groups that swap roles with chop and a Johnson counter that rotates the 1x unit over six units; drawn, not yet in the macro |
-| ota | xschem | Folded cascode with PMOS input pair, gain-boosted NMOS cascodes, choppers at the input, the folding nodes, the boosters and the PMOS load |
-| cmfb | xschem | Switched-capacitor common-mode feedback |
-| sw1, sw2 | xschem | Bottom-plate, top-plate and reset switches; sw2 also samples integrator 1 |
-| caps1, caps2 | xschem | Unit cap_cmim arrays (5 um and 3.5 um units) with dummies |
+| ota | xschem, drawn | Folded cascode with PMOS input pair, gain-boosted NMOS cascodes, choppers at the input, the folding nodes, the boosters and the PMOS load |
+| cmfb | xschem, drawn | Switched-capacitor common-mode feedback |
+| sw1, sw2 | xschem (sw1 drawn) | Bottom-plate, top-plate and reset switches; sw2 also samples integrator 1 |
+| caps1, caps2 | xschem (caps1 drawn) | Unit cap_cmim arrays (5 um and 3.5 um units) with dummies |
 | latch | xschem | StrongARM latch with SR output latch |
 | clkgen | xschem | Non-overlapping phases with early copies |
 | swlogic | xschem | Switch drives gated by bs and rst, break-before-make chopper drives |
@@ -63,6 +63,41 @@ N = 256 * 2^len clocks (len 5 and 6 are held at 4096). len = 7 runs one long con
 for the trim. chop is inverted on the rising edge after N/2 clocks. done is cleared when a start is
 accepted and set when the new count is loaded, and count holds the previous result until then. A start
 during a conversion is ignored.
+
+## Layout of integrator 1
+
+The core of integrator 1 (ota, cmfb, sw1 and caps1) is drawn in Magic by one short Tcl script a cell
+(`layout/*.tcl`, run by `make layout` into build/layout), from the kit's own device generators with
+plain painted wiring. Every bench of the macro simulates the extracted netlists of these four cells
+(capacitance only), and integrator 2 uses the same drawn ota and cmfb. The schematics of the drawn
+cells carry no estimated wire loads.
+
+![Drawn core of integrator 1](doc/integrator1_layout.png)
+
+The picture is made by `make layout-plot` (layout/render.py, KLayout) from the GDS that Magic writes of
+each cell; from left to right ota, cmfb, sw1 and caps1.
+
+| Cell | Area (um2) | Matching |
+|---|---|---|
+| ota | 12474 | Input pair ABBA in two-finger units with end dummies in its own NWell tied to the tail; sinks and loads ABBA; cascodes and chopper quartets mirrored about the centre line; every differential pair on mirror-image tracks |
+| cmfb | 1226 | Sampling capacitors common-centroid (CSN1 CSP1 CRP, CRN CSP2 CSN2), refresh pair mirrored, eight transmission gates below |
+| sw1 | 1079 | P-side switches the mirror of the N side, vbe1 and vbe2 on 1 um tracks |
+| caps1 | 7664 | 6 x 6 common-centroid core of 5 um units in one ring of 28 dummies, N the point mirror of P, dVBE units in a checkerboard centred on the array, top plates on shielded TopMetal1 tracks |
+
+The areas come from `signoff run signoff/integrator1.toml` on this commit, which also found zero DRC
+errors in the kit's KLayout deck and an LVS match (Magic and netgen) for all four cells. That
+configuration (kind analog) holds one row of its own on the drawn caps1 alone: alpha_1_drawn, alpha of
+the extracted array without mismatch within 0.1 % of 12 (12.001 at every corner), because the wiring
+of the array adds to the sampling capacitors.
+
+## Planted faults
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| injector_gate_on_vdd (signoff/ardtherm.toml) | The start-up injector's gate drawn on vdd instead of the node that the running core pulls low | bias_startup_off: the injector passes 1726 nA at tt against 1 nA |
+| caps1_unit_in_wrong_array (signoff/integrator1.toml) | One integration unit of the P array of caps1 drawn as a VBE sampling unit | alpha_1_drawn: 7.72 against 11.988 to 12.012 |
+
+Each fault is a patch in tests/faults that `signoff run` applies to a copy of the project.
 
 ## Results
 
@@ -189,7 +224,7 @@ integrator 1, `make leakage` prints dVBE with and without the switches attached 
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, xschem, the IHP SG13G2 kit under `PDK_ROOT`,
+The project needs ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout, the IHP SG13G2 kit under `PDK_ROOT`,
 Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command installed on the machine.
 `signoff run signoff/ardtherm.toml` judges every row of the specification. Only its last line
 `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in
