@@ -84,7 +84,7 @@ each cell; from left to right ota, cmfb, sw1 and caps1.
 | sw1 | 1079 | P-side switches the mirror of the N side, vbe1 and vbe2 on 1 um tracks |
 | caps1 | 7664 | 6 x 6 common-centroid core of 5 um units in one ring of 28 dummies, N the point mirror of P, dVBE units in a checkerboard centred on the array, top plates on shielded TopMetal1 tracks |
 
-The areas come from `signoff run signoff/integrator1.toml` on this commit, which also found zero DRC
+The areas come from `signoff run signoff/integrator1.toml` in the CI run of c127cb7, which also found zero DRC
 errors in the kit's KLayout deck and an LVS match (Magic and netgen) for all four cells. That
 configuration (kind analog) holds one row of its own on the drawn caps1 alone: alpha_1_drawn, alpha of
 the extracted array without mismatch within 0.1 % of 12 (12.001 at every corner), because the wiring
@@ -101,75 +101,79 @@ Each fault is a patch in tests/faults that `signoff run` applies to a copy of th
 
 ## Results
 
-Every figure below is on the schematics (no layout is drawn yet) and comes from one CI run: `.ci/run` on
-a clean clone of commit 94f3e30, on an 8-core machine with nothing else running. It ended with SIGNOFF
-OPEN, every failed item on the pending list, in 54 minutes, 52 of them in `signoff run`. Rows with
-samples ran 8 fixed-seed mismatch samples at tt, and the table gives their range.
+Every figure below comes from one CI run: `.ci/run` on a clean clone of commit c127cb7, on an 8-core
+machine with nothing else running. The drawn ota, cmfb, sw1 and caps1 are simulated as their extracted
+layout (capacitance only) in every bench, and the other cells as schematics. It ended with SIGNOFF PASS for signoff/integrator1.toml and SIGNOFF OPEN for signoff/ardtherm.toml, every failed item on the pending list, in 82 minutes. Rows with samples
+ran 8 fixed-seed mismatch samples at tt, and the table gives their range.
 
 | Row | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
 | supply_current: mean supply current of the running modulator (uA) | 175.6 | | | at most 400 |
-| ota1_gain: OTA 1 DC gain (dB) | 68.09 | 68.38 | 64.41 | at least 55 |
-| ota1_pm: OTA 1 phase margin, worst of phi1, both phi2 packets and both chop states (deg) | 67.12 | 70.79 | 65.01 | at least 60 |
-| ota1_cm_pm: OTA 1 common-mode phase margin (deg) | 81.14 | 80.62 | 81.10 | at least 45 |
-| ota2_pm: OTA 2 phase margin (deg) | 60.93 | 61.07 | 61.37 | at least 60 |
-| ota2_cm_pm: OTA 2 common-mode phase margin (deg) | 75.41 | 73.90 | 75.66 | at least 45 |
-| ota1_gain_swing: OTA 1 gain at +-0.40 V differential (dB) | 67.06 | 67.20 | 62.00 | at least 40 (own row) |
-| ota2_gain_swing: OTA 2 gain at +-0.40 V differential (dB) | 64.40 | 66.76 | 49.90 | at least 40 (own row) |
-| bias_startup: bias start-up after a 10 us ramp (us) | 0.09 | 0 | 0.65 | at most 20 |
-| bias_startup_zero: start-up from a supply step (us) | 1.08 | 1.10 | 1.09 | at most 20 (own row) |
-| bias_startup_off: injector current once settled (nA) | 1.4e-7 | 1.3e-10 | 7.0e-5 | at most 1 (own row) |
-| packet_vbe_step: VBE packet step over 2 VBE1 Cs/Ci | 0.9984 | 0.9985 | 0.9974 | 0.95 to 1.05 (own row) |
-| packet_dvbe_step: dVBE packet step over -2 alpha dVBE Cs/Ci | 1.0001 | 1.0002 | 0.9994 | 0.95 to 1.05 (own row) |
-| function: mu_error, each corner at its temperature | 0.0009 | 0.0006 | 0.0001 | at most 0.015 |
-| function_tt: mu_error at tt, -20 C and 110 C | 0.0000, 0.0004 | | | at most 0.010 |
+| ota1_gain: OTA 1 DC gain (dB, extracted layout) | 68.09 | 68.38 | 64.41 | at least 55 |
+| ota1_pm: OTA 1 phase margin, worst of phi1, both phi2 packets and both chop states (deg, extracted layout) | 65.33 | 67.43 | 65.03 | at least 60 |
+| ota1_cm_pm: OTA 1 common-mode phase margin (deg, extracted layout) | 84.22 | 82.98 | 84.29 | at least 45 |
+| ota2_pm: OTA 2 phase margin (deg, extracted ota and cmfb, caps2 and sw2 schematic) | **58.54** | **57.64** | 60.28 | at least 60 (signoff/pending) |
+| ota2_cm_pm: OTA 2 common-mode phase margin (deg) | 79.15 | 77.40 | 79.44 | at least 45 |
+| ota1_gain_swing: OTA 1 gain at +-0.40 V differential (dB) | 67.05 | 67.19 | 62.04 | at least 40 (own row) |
+| ota2_gain_swing: OTA 2 gain at +-0.40 V differential (dB) | 64.37 | 66.75 | 49.16 | at least 40 (own row) |
+| bias_startup: bias start-up after a 10 us ramp (us, schematic) | 0.09 | 0 | 0.65 | at most 20 |
+| bias_startup_zero: start-up from a supply step (us, schematic) | 1.08 | 1.10 | 1.09 | at most 20 (own row) |
+| bias_startup_off: injector current once settled (nA, schematic) | 1.4e-7 | 1.3e-10 | 7.0e-5 | at most 1 (own row) |
+| packet_vbe_step: VBE packet step over 2 VBE1 Cs/Ci | 0.9860 | 0.9871 | 0.9837 | 0.95 to 1.05 (own row) |
+| packet_dvbe_step: dVBE packet step over -2 alpha dVBE Cs/Ci | 0.9843 | 0.9856 | 0.9819 | 0.95 to 1.05 (own row) |
+| function: mu_error, each corner at its temperature | 0.0009 | 0.0006 | 0.0000 | at most 0.015 |
+| function_tt: mu_error at tt, -20 C and 110 C | 0.0009M20, 0.0009110 | | | at most 0.010 |
 | model_agreement: mu_diff | 0 | 0 | 0 | at most 0.015 |
+
+The packet steps fell by about 1.3 % against the schematics (0.9984 and 1.0001 at tt in the CI run of
+94f3e30), because the extracted top plates of caps1 carry about 54 fF each.
 
 | Mismatch row (8 samples at tt) | Least | Greatest | Limit |
 |---|---|---|---|
 | bias_startup_mismatch (us) | 0.03 | 0.11 | at most 20 |
 | bias_startup_zero_mismatch (us) | 1.06 | 1.12 | at most 20 |
-| ota1_offset: OTA 1 input offset, chopper held (mV) | -1.81 | 0.73 | -6 to 6 |
-| ota1_residual: OTA 1 offset after chopping, sigma (mV) | 0.0226 | 0.0226 | sigma at most 0.11 |
+| ota1_offset: OTA 1 input offset, chopper held (mV, extracted layout) | -2.62 | 2.16 | -6 to 6 |
+| ota1_residual: OTA 1 offset after chopping, sigma (mV, extracted layout) | 0.0349 | 0.0349 | sigma at most 0.11 |
 | latch_offset (mV) | -12.34 | 15.86 | -30 to 30 |
 | latch_resolve_offset (ns) | 0.77 | 0.81 | at most 60 |
-| alpha_1 | **11.979** | **12.020** | 11.988 to 12.012, missed on 4 samples (signoff/pending) |
-| cs_ci_1 | 0.1995 | 0.2002 | 0.17 to 0.23 |
-| alpha_2 | 11.970 | 12.041 | 10.2 to 13.8 |
-| cs_ci_2 | 0.1995 | 0.2005 | 0.17 to 0.23 |
-| phases_nonoverlap (ns) | 4.27 | 4.46 | at least 2 |
-| phases_early (ns) | 3.92 | 4.09 | at least 0.3 |
-| chop_break_before_make (ns) | 0.486 | 0.524 | at least 0.3 |
+| alpha_1 (extracted layout) | **11.977** | **12.028** | 11.988 to 12.012, missed on 4 samples (signoff/pending) |
+| cs_ci_1 (extracted layout) | 0.1987 | 0.1993 | 0.17 to 0.23 |
+| alpha_2 | 11.976 | 12.039 | 10.2 to 13.8 |
+| cs_ci_2 | 0.1995 | 0.2004 | 0.17 to 0.23 |
+| phases_nonoverlap (ns) | 4.28 | 4.48 | at least 2 |
+| phases_early (ns) | 3.93 | 4.10 | at least 0.3 |
+| chop_break_before_make (ns) | 0.487 | 0.525 | at least 0.3 |
 
-The whole-circuit figures come from the sensor bench in the same run (schematic, whole circuit,
-ardtherm_ctrl in the loop, first OTA skewed by about 15 mV of input offset). mu_static is mu from the
-static VBE1 and VBE2 of the bias and front end at the same corner. cpu_s is the CPU time of each
-sensor run, with all five side by side.
+The whole-circuit figures come from the sensor bench in the same run (whole circuit with the drawn
+core extracted, ardtherm_ctrl in the loop, first OTA skewed by about 15 mV of input offset). mu_static
+is mu from the static VBE1 and VBE2 of the bias and front end at the same corner. cpu_s is the CPU time
+of each sensor run, with all five side by side.
 
 | Run | count | mu | mu_ref | mu_static | mu_error | mu_diff | temp_c | idd_ua | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, -20 C | 95 | 0.3711 | 0.3711 | 0.3710 | 0.0000 | 0 | -20.0 | 147.8 | 3100 |
-| tt, 27 C | 111 | 0.4336 | 0.4345 | 0.4344 | 0.0009 | 0 | 26.4 | 175.6 | 3056 |
-| tt, 110 C | 139 | 0.5430 | 0.5425 | 0.5425 | 0.0004 | 0 | 110.4 | 240.1 | 3038 |
-| slow_cold | 95 | 0.3711 | 0.3705 | 0.3704 | 0.0006 | 0 | -20.0 | 116.4 | 3106 |
-| fast_hot | 139 | 0.5430 | 0.5430 | 0.5430 | 0.0001 | 0 | 110.4 | 302.5 | 2948 |
+| tt, -20 C | 95 | 0.3711 | 0.3711 | 0.3710 | 0.0000 | 0 | -20.0 | 147.8 | 4749 |
+| tt, 27 C | 111 | 0.4336 | 0.4345 | 0.4344 | 0.0009 | 0 | 26.4 | 175.6 | 4727 |
+| tt, 110 C | 139 | 0.5430 | 0.5425 | 0.5425 | 0.0004 | 0 | 110.4 | 240.1 | 4723 |
+| slow_cold | 95 | 0.3711 | 0.3704 | 0.3704 | 0.0006 | 0 | -20.0 | 116.4 | 4750 |
+| fast_hot | 139 | 0.5430 | 0.5430 | 0.5430 | 0.0000 | 0 | 110.4 | 302.5 | 4600 |
 
-A sensor run takes about 50 minutes of CPU against the 15 minutes aimed at. Every looser simulator
-tolerance tried so far stopped with a timestep too small in the npn13G2 of the 1x group, and the
-trials are recorded in doc/design_notes.rst.
+The counts equal those of the schematic run (CI run of 94f3e30), but each sensor run now takes about
+4700 s of CPU against about 3050 s on the schematics and the 15 minutes aimed at, and the whole CI run
+82 minutes against 54. Every looser simulator tolerance tried so far stopped when a Newton iteration
+ran away in the MOS logic at a clock edge, and the trials are recorded in doc/design_notes.rst.
 
 ### Crossings
 
 Each block's shortest bench was run once at the crossings of the specification's ranges on the
-schematics, by `signoff sim crossings/crossings.toml BENCH --corner CORNER -j 1` (the configuration
-`crossings/crossings.toml` adds these corners to the sign-off configuration). These runs were made
-bench by bench: the start-up rows on this commit's bias cell, the OTA rows on this commit's ota cell
-with the previous bias cell, whose injector still passed 8.8 to 30 nA at the hot corners, so the OTA
-bias currents there were 1 to 5 % higher than with this commit's bias cell. Where the table and
-doc/crossings.rst differ (OTA figures at ff_bcs_hbt_wcs_passives by up to 2.7 dB), doc/crossings.rst holds the run on
-this commit's cells. `make crossings` runs all of them at
-once on this commit's netlists and wrote doc/crossings.rst, which also has the front end, switches, packet
-and latch benches at every crossing.
+schematics of commit e5ad152, before any cell was drawn, by `signoff sim crossings/crossings.toml
+BENCH --corner CORNER -j 1` (the configuration `crossings/crossings.toml` adds these corners to the
+sign-off configuration). These runs were made bench by bench: the start-up rows on that commit's bias
+cell, the OTA rows on its ota cell with the previous bias cell, whose injector still passed 8.8 to
+30 nA at the hot corners, so the OTA bias currents there were 1 to 5 % higher. `make crossings` ran all
+of them at once on the netlists of e5ad152 and wrote doc/crossings.rst, which also has the front end,
+switches, packet and latch benches at every crossing, and where the two differ (OTA figures at
+ff_bcs_hbt_wcs_passives by up to 2.7 dB) doc/crossings.rst holds the later run. The crossings have not
+been run again with the drawn cells (signoff/pending: crossings_drawn).
 
 | Crossing | Process, supply, temperature, passives, HBT |
 |---|---|
@@ -195,14 +199,13 @@ and latch benches at every crossing.
 | Chopper break-before-make, mismatch_phases (ns) | | | 0.468 | | | at least 0.3 (own row) |
 
 The figures in bold miss their limits, and the OTA benches find no operating point at ss MOS with wcs
-HBT and bcs passives. All three cases stand in signoff/pending. The other blocks' benches (front end,
-switches, packet, latch) have not been run at the crossings on these netlists.
+HBT and bcs passives. All three cases stand in signoff/pending.
 
-The model rows (temperature error, resolution), the controller's bench and flow, the drawn
-integrator 1 and the planted faults are not built yet. The front end with element matching is drawn
-(cells/frontend_matched.sch, cells/rotator.sch, spice/reference_matched.spice) but is not in the macro,
-because its VBE1 settles in 92 to 115 ns against 100 ns and the whole circuit with it stopped at
-slow_cold. `signoff/pending` lists these with every other open item.
+The model rows (temperature error, resolution) and the controller's bench and flow are not built yet.
+The front end with element matching is drawn (cells/frontend_matched.sch, cells/rotator.sch,
+spice/reference_matched.spice) but is not in the macro, because its VBE1 settles in 92 to 115 ns
+against 100 ns and the whole circuit with it stopped at slow_cold. `signoff/pending` lists these with
+every other open item.
 
 ## Use
 
@@ -213,14 +216,17 @@ and VBE2:
 
     make sensor
 
-The tests: pytest of the measurement code and the loop model, then `signoff run` on the whole
-configuration:
+The tests: pytest of the measurement code and the loop model, then `signoff run` on both
+configurations, signoff/integrator1.toml (the drawn core: DRC, LVS, extraction, its own row and the
+layout fault) and signoff/ardtherm.toml (every row of the specification):
 
     make test
 
 Other targets: `make fit` refits T(X) at typical, `make packet` prints one VBE and one dVBE step of
 integrator 1, `make leakage` prints dVBE with and without the switches attached at fast_hot, and
 `make crossings` runs each block's shortest bench at the crossings and writes doc/crossings.rst.
+`make layout` draws the four cells of integrator 1 into build/layout, and `make layout-plot` redraws
+doc/integrator1_layout.png.
 
 ## Tools
 
