@@ -33,7 +33,7 @@ build/netlist/%.spice: cells/%.sch cells/%.sym | check-env
 
 layout: $(LAYOUTS:%=build/layout/%.mag)
 
-build/layout/%.mag: layout/%.tcl | check-env
+build/layout/%.mag: layout/%.tcl layout/lib/wiring.tcl | check-env
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	@test -s $@ || { echo "error: magic wrote no $@" >&2; exit 1; }

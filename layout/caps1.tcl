@@ -1,21 +1,6 @@
 # caps1: common-centroid MIM array of integrator 1, with one ring of dummies
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
+source [file join [file dirname [info script]] lib wiring.tcl]
 
 # a stale caps1.mag would be loaded and drawn over
 file delete -force caps1.mag

@@ -1,21 +1,6 @@
 # cmfb: switched-capacitor common-mode feedback, transmission gates below its MIM row
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
+source [file join [file dirname [info script]] lib wiring.tcl]
 
 # a stale cmfb.mag would be loaded and drawn over
 file delete -force cmfb.mag
@@ -52,27 +37,6 @@ array set level {
     q1 1.0 q2 1.8 q2_n 2.6 q1_n 3.4
     rtp:p 8.4 rtn:p 8.4 rbp:p 9.2 rbn:p 9.2 cmref:p 10.0 outp:p 10.8 outn:p 11.6
     vcmo:p 12.4 cmc:p 13.2
-}
-
-proc level_of {net type} {
-    global level
-    foreach key [list $net:$type $net] {
-        if {[info exists level($key)]} {return $key}
-    }
-    error "no level for $net"
-}
-
-# Metal2 strap from a terminal to its level, with the Via2 there
-proc strap {key x from} {
-    global level span
-    set y $level($key)
-    if {$y < $from} {
-        rect m2 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] $from
-    } else {
-        rect m2 [expr {$x - 0.1}] $from [expr {$x + 0.1}] [expr {$y + 0.2}]
-    }
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    lappend span($key) $x
 }
 
 foreach {name type x first second gate} $devices {

@@ -1,21 +1,6 @@
 # sw1: switches of integrator 1, NMOS row below PMOS row, P side mirrored to the left
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
+source [file join [file dirname [info script]] lib wiring.tcl]
 
 # a stale sw1.mag would be loaded and drawn over
 file delete -force sw1.mag
@@ -57,27 +42,6 @@ array set level {
     bdp 13.6 bdn 13.6 vbe2 14.7 vbe1 16.1 bsp:p 17.2 bsn:p 17.2 outn:p 18.0 outp:p 18.8
 }
 array set level_width {vbe1 1.0 vbe2 1.0}
-
-proc level_of {net type} {
-    global level
-    foreach key [list $net:$type $net] {
-        if {[info exists level($key)]} {return $key}
-    }
-    error "no level for $net"
-}
-
-# Metal2 strap from a terminal to its level, with the Via2 there
-proc strap {key x from} {
-    global level span
-    set y $level($key)
-    if {$y < $from} {
-        rect m2 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] $from
-    } else {
-        rect m2 [expr {$x - 0.1}] $from [expr {$x + 0.1}] [expr {$y + 0.2}]
-    }
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    lappend span($key) $x
-}
 
 foreach {name type w nf x first second gate} $devices {
     if {$type == "n"} {

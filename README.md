@@ -67,7 +67,7 @@ during a conversion is ignored.
 ## Layout of integrator 1
 
 The core of integrator 1 (ota, cmfb, sw1 and caps1) is drawn in Magic by one short Tcl script a cell
-(`layout/*.tcl`, run by `make layout` into build/layout), from the kit's own device generators with
+(`layout/*.tcl`, with the small wiring procedures that caps1, cmfb and sw1 share in `layout/lib/wiring.tcl`, run by `make layout` into build/layout), from the kit's own device generators with
 plain painted wiring. Every bench of the macro simulates the extracted netlists of these four cells
 (capacitance only), and integrator 2 uses the same drawn ota and cmfb. The schematics of the drawn
 cells carry no estimated wire loads.
