@@ -31,7 +31,7 @@ def render(layout, top, layers, output):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    index = view.show_layout(layout, False)
+    view.show_layout(layout, False)
     view.active_cellview().cell = top
     view.load_layer_props(str(layers))
     view.max_hier()
@@ -39,7 +39,6 @@ def render(layout, top, layers, output):
     box = top.dbbox()
     height = max(200, int(WIDTH_PX * box.height() / box.width()))
     view.save_image(str(output), WIDTH_PX, height)
-    return index
 
 
 def main():
