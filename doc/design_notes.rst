@@ -274,6 +274,18 @@ Timestep too small in the npn13G2 with a looser charge tolerance
    logic (see "Newton iteration diverges in the MOS logic" below). The sensor run therefore keeps the
    configured tolerances and takes longer than the plan's 10 minutes (signoff/pending lists it).
 
+Skewed OTA devices missing from the extracted netlist
+   The sensor bench skews one half of OTA 1's input pair and current-source pairs by their schematic
+   names (xmpa, xmnsa, xmpla), and with the extracted OTA it stopped because the extraction names every
+   finger apart. The bench now finds those devices by model, gate and channel nets, and skews each
+   finger of an extracted pair.
+
+Operating point lost with both integrators in the OTA deck
+   At ss MOS with wcs HBT and bcs passives both OTA decks found no operating point, and the solution
+   turned NaN everywhere. On a copy of the ota1 deck the bias with the front end alone converges, and
+   so does either integrator with its servo alone (outputs at 0.495 V and 0.405 V), but not both
+   together. The crossing stays in signoff/pending without a fix.
+
 Sensor run ended on the done edge
    The transient stopped at exactly the clock edge that loads the count, so the bench saw no done edge
    and gave no figure. The run now lasts three clocks past that edge.
