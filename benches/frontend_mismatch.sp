@@ -7,11 +7,17 @@ xload1 ibo1 ibo1 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 xload2 ibo2 ibo2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 xfe vdd_units 0 vbp vbpc chop a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5 vbe1 vbe2 frontend_matched
 
+* replica of the front end's cascode-bias reference branch, whose current is taken off the supply current
+* of the front end so that the rest is the six units
+vreplica vdd vdd_replica 0
+xrp replica vbp vdd_replica vdd_replica sg13_lv_pmos w=4u l=2u ng=1 m=1
+xrn replica replica 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
+
 * reference groups without area mismatch, four devices each as in the front end, at exactly one and five
 * times the mean unit current of the front end, so their dVBE is (k/q) T ln 5 with the series drop at
 * this corner and current
-bunit1 0 ref1 i = i(vunits) / 6
-bunit5 0 ref5 i = 5 * i(vunits) / 6
+bunit1 0 ref1 i = (i(vunits) - i(vreplica)) / 6
+bunit5 0 ref5 i = 5 * (i(vunits) - i(vreplica)) / 6
 xr1a ref1 ref1 0 0 0 npn13G2_5t Nx=1 mm_ok=0
 xr1b ref1 ref1 0 0 0 npn13G2_5t Nx=1 mm_ok=0
 xr1c ref1 ref1 0 0 0 npn13G2_5t Nx=1 mm_ok=0
@@ -41,6 +47,9 @@ bb4 b4 0 v = {vdd} * (1 - toa(4))
 bb5 b5 0 v = {vdd} * (1 - toa(5))
 
 .control
+* at the default reltol the reference pair once came out 1 mV off at the chop step (slow_cold, seed 4),
+* which read as 0.23 % of ratio error
+option reltol=1e-6
 dc vstate 0 11 1
 let dvbe = v(vbe2) - v(vbe1)
 let nominal = v(ref5) - v(ref1)
@@ -48,21 +57,38 @@ let nominal = v(ref5) - v(ref1)
 if vecmin(v(vbe1)) < 0.3 or vecmin(dvbe) < 0.02 or vecmin(nominal) < 0.02
   echo "error: an operating point failed"
 else
-  let ratio = (dvbe / nominal - 1) * 100
-  let ratio_error_held0_pct = ratio[0]
-  let ratio_error_held1_pct = ratio[6]
-  let ratio_error_held_pct = ratio[0]
-  if abs(ratio[6]) > abs(ratio[0])
-    let ratio_error_held_pct = ratio[6]
+  let static = (dvbe[0] / nominal[0] - 1) * 100
+  let held0 = (mean(dvbe[0,5]) / mean(nominal[0,5]) - 1) * 100
+  let held1 = (mean(dvbe[6,11]) / mean(nominal[6,11]) - 1) * 100
+  let held = held0
+  if abs(held1) > abs(held0)
+    let held = held1
   end
-  let ratio_error_matched_pct = (mean(dvbe) / mean(nominal) - 1) * 100
+  let matched = (mean(dvbe) / mean(nominal) - 1) * 100
+  let spread0 = vecmax(v(vbe1)[0,5]) - vecmin(v(vbe1)[0,5])
+  let spread1 = vecmax(v(vbe1)[6,11]) - vecmin(v(vbe1)[6,11])
+  let ratio = dvbe / nominal
+  let ratio_spread0 = vecmax(ratio[0,5]) - vecmin(ratio[0,5])
+  let ratio_spread1 = vecmax(ratio[6,11]) - vecmin(ratio[6,11])
+  let ratio_error_static_pct = static
+  let ratio_error_held0_pct = held0
+  let ratio_error_held1_pct = held1
+  let ratio_error_held_pct = held
+  let ratio_error_matched_pct = matched
+  let dvbe_step_spread_pct = max(ratio_spread0, ratio_spread1) / mean(ratio) * 100
+  let vbe1_spread_mv = max(spread0, spread1) / 1m
+  let vbe1_swap_mv = (mean(v(vbe1)[6,11]) - mean(v(vbe1)[0,5])) / 1m
   let vbe1_mv = mean(v(vbe1)) / 1m
   let vbe1_shift_mv = (mean(v(vbe1)) - mean(v(ref1))) / 1m
   let dvbe_nominal_mv = mean(nominal) / 1m
+  echo "ratio_error_static_pct = $&ratio_error_static_pct"
   echo "ratio_error_held0_pct = $&ratio_error_held0_pct"
   echo "ratio_error_held1_pct = $&ratio_error_held1_pct"
   echo "ratio_error_held_pct = $&ratio_error_held_pct"
   echo "ratio_error_matched_pct = $&ratio_error_matched_pct"
+  echo "dvbe_step_spread_pct = $&dvbe_step_spread_pct"
+  echo "vbe1_spread_mv = $&vbe1_spread_mv"
+  echo "vbe1_swap_mv = $&vbe1_swap_mv"
   echo "vbe1_mv = $&vbe1_mv"
   echo "vbe1_shift_mv = $&vbe1_shift_mv"
   echo "dvbe_nominal_mv = $&dvbe_nominal_mv"

@@ -24,12 +24,12 @@ C {ipin.sym} -1900 -420 0 0 {name=p_b5 lab=b5}
 C {opin.sym} -1900 -390 0 0 {name=p_vbe1 lab=vbe1}
 C {opin.sym} -1900 -360 0 0 {name=p_vbe2 lab=vbe2}
 T {unit current sources, each steered by its two cascodes to group a or b} -1400 -1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1400 -800 0 0 {name=MS0 w=21u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1400 -800 0 0 {name=MS0 w=26u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1380 -830 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -1420 -800 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} -1380 -770 0 0 {name=l3 lab=unit0}
 C {lab_pin.sym} -1380 -800 0 0 {name=l4 lab=vdd}
-T {2.6 x mp2 of bias and 42 um2 for matching, 4.4 uA at tt from a 1.84 uA core (2.4 x, because only 0.08 to 0.18 V lie across it) and 2.9 uA at slow_cold} -1330 -820 0 0 0.2 0.2 {}
+T {3.25 x mp2 of bias and 52 um2 for matching, 5.7 uA at tt from a 1.84 uA core and 3.8 uA at slow_cold, because vbe1 recovers from each sampling dip with the time constant of the 1x group, which only this current sets} -1330 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1500 -600 0 0 {name=MCA0 w=16u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1480 -630 0 0 {name=l5 lab=unit0}
 C {lab_pin.sym} -1520 -600 0 0 {name=l6 lab=ga0}
@@ -41,7 +41,7 @@ C {lab_pin.sym} -1280 -630 0 0 {name=l9 lab=unit0}
 C {lab_pin.sym} -1320 -600 0 0 {name=l10 lab=gb0}
 C {lab_pin.sym} -1280 -570 0 0 {name=l11 lab=nqb}
 C {lab_pin.sym} -1280 -600 0 0 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -900 -800 0 0 {name=MS1 w=21u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 -800 0 0 {name=MS1 w=26u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -880 -830 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} -920 -800 0 0 {name=l14 lab=vbp}
 C {lab_pin.sym} -880 -770 0 0 {name=l15 lab=unit1}
@@ -56,7 +56,7 @@ C {lab_pin.sym} -780 -630 0 0 {name=l21 lab=unit1}
 C {lab_pin.sym} -820 -600 0 0 {name=l22 lab=gb1}
 C {lab_pin.sym} -780 -570 0 0 {name=l23 lab=nqb}
 C {lab_pin.sym} -780 -600 0 0 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -800 0 0 {name=MS2 w=21u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -800 0 0 {name=MS2 w=26u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -830 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} -420 -800 0 0 {name=l26 lab=vbp}
 C {lab_pin.sym} -380 -770 0 0 {name=l27 lab=unit2}
@@ -71,7 +71,7 @@ C {lab_pin.sym} -280 -630 0 0 {name=l33 lab=unit2}
 C {lab_pin.sym} -320 -600 0 0 {name=l34 lab=gb2}
 C {lab_pin.sym} -280 -570 0 0 {name=l35 lab=nqb}
 C {lab_pin.sym} -280 -600 0 0 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -800 0 0 {name=MS3 w=21u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -800 0 0 {name=MS3 w=26u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -830 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 80 -800 0 0 {name=l38 lab=vbp}
 C {lab_pin.sym} 120 -770 0 0 {name=l39 lab=unit3}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 220 -630 0 0 {name=l45 lab=unit3}
 C {lab_pin.sym} 180 -600 0 0 {name=l46 lab=gb3}
 C {lab_pin.sym} 220 -570 0 0 {name=l47 lab=nqb}
 C {lab_pin.sym} 220 -600 0 0 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -800 0 0 {name=MS4 w=21u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -800 0 0 {name=MS4 w=26u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -830 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 580 -800 0 0 {name=l50 lab=vbp}
 C {lab_pin.sym} 620 -770 0 0 {name=l51 lab=unit4}
@@ -101,7 +101,7 @@ C {lab_pin.sym} 720 -630 0 0 {name=l57 lab=unit4}
 C {lab_pin.sym} 680 -600 0 0 {name=l58 lab=gb4}
 C {lab_pin.sym} 720 -570 0 0 {name=l59 lab=nqb}
 C {lab_pin.sym} 720 -600 0 0 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -800 0 0 {name=MS5 w=21u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -800 0 0 {name=MS5 w=26u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -830 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 1080 -800 0 0 {name=l62 lab=vbp}
 C {lab_pin.sym} 1120 -770 0 0 {name=l63 lab=unit5}
@@ -117,19 +117,19 @@ C {lab_pin.sym} 1180 -600 0 0 {name=l70 lab=gb5}
 C {lab_pin.sym} 1220 -570 0 0 {name=l71 lab=nqb}
 C {lab_pin.sym} 1220 -600 0 0 {name=l72 lab=vdd}
 T {cascode gate selection, vbpc when the unit's group input is high, vdd otherwise} -1400 -450 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1500 -300 0 0 {name=MPA0 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1500 -300 0 0 {name=MPA0 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1480 -330 0 0 {name=l73 lab=ga0}
 C {lab_pin.sym} -1520 -300 0 0 {name=l74 lab=b0}
 C {lab_pin.sym} -1480 -270 0 0 {name=l75 lab=vbpc}
 C {lab_pin.sym} -1480 -300 0 0 {name=l76 lab=vdd}
-T {pmos pass, because an nmos does not conduct at vbpc of 0.54 V} -1430 -320 0 0 0.2 0.2 {}
+T {pmos pass, 4 um so that a new cascode gate still reaches vbpc within a few ns at slow_cold, where vbpc of 0.48 V leaves the pass near its threshold} -1430 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1500 -150 0 0 {name=MUA0 w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1480 -180 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} -1520 -150 0 0 {name=l78 lab=a0}
 C {lab_pin.sym} -1480 -120 0 0 {name=l79 lab=ga0}
 C {lab_pin.sym} -1480 -150 0 0 {name=l80 lab=vdd}
 T {weak pull-up, so a unit's new cascode conducts before its old one opens} -1430 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -300 0 0 {name=MPB0 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -300 0 0 {name=MPB0 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1280 -330 0 0 {name=l81 lab=gb0}
 C {lab_pin.sym} -1320 -300 0 0 {name=l82 lab=a0}
 C {lab_pin.sym} -1280 -270 0 0 {name=l83 lab=vbpc}
@@ -139,7 +139,7 @@ C {lab_pin.sym} -1280 -180 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} -1320 -150 0 0 {name=l86 lab=b0}
 C {lab_pin.sym} -1280 -120 0 0 {name=l87 lab=gb0}
 C {lab_pin.sym} -1280 -150 0 0 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -300 0 0 {name=MPA1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -300 0 0 {name=MPA1 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -980 -330 0 0 {name=l89 lab=ga1}
 C {lab_pin.sym} -1020 -300 0 0 {name=l90 lab=b1}
 C {lab_pin.sym} -980 -270 0 0 {name=l91 lab=vbpc}
@@ -149,7 +149,7 @@ C {lab_pin.sym} -980 -180 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} -1020 -150 0 0 {name=l94 lab=a1}
 C {lab_pin.sym} -980 -120 0 0 {name=l95 lab=ga1}
 C {lab_pin.sym} -980 -150 0 0 {name=l96 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 -300 0 0 {name=MPB1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -300 0 0 {name=MPB1 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 -330 0 0 {name=l97 lab=gb1}
 C {lab_pin.sym} -820 -300 0 0 {name=l98 lab=a1}
 C {lab_pin.sym} -780 -270 0 0 {name=l99 lab=vbpc}
@@ -159,7 +159,7 @@ C {lab_pin.sym} -780 -180 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} -820 -150 0 0 {name=l102 lab=b1}
 C {lab_pin.sym} -780 -120 0 0 {name=l103 lab=gb1}
 C {lab_pin.sym} -780 -150 0 0 {name=l104 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 -300 0 0 {name=MPA2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -300 0 0 {name=MPA2 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -480 -330 0 0 {name=l105 lab=ga2}
 C {lab_pin.sym} -520 -300 0 0 {name=l106 lab=b2}
 C {lab_pin.sym} -480 -270 0 0 {name=l107 lab=vbpc}
@@ -169,7 +169,7 @@ C {lab_pin.sym} -480 -180 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} -520 -150 0 0 {name=l110 lab=a2}
 C {lab_pin.sym} -480 -120 0 0 {name=l111 lab=ga2}
 C {lab_pin.sym} -480 -150 0 0 {name=l112 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -300 0 0 {name=MPB2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -300 0 0 {name=MPB2 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -330 0 0 {name=l113 lab=gb2}
 C {lab_pin.sym} -320 -300 0 0 {name=l114 lab=a2}
 C {lab_pin.sym} -280 -270 0 0 {name=l115 lab=vbpc}
@@ -179,7 +179,7 @@ C {lab_pin.sym} -280 -180 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} -320 -150 0 0 {name=l118 lab=b2}
 C {lab_pin.sym} -280 -120 0 0 {name=l119 lab=gb2}
 C {lab_pin.sym} -280 -150 0 0 {name=l120 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPA3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPA3 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l121 lab=ga3}
 C {lab_pin.sym} -20 -300 0 0 {name=l122 lab=b3}
 C {lab_pin.sym} 20 -270 0 0 {name=l123 lab=vbpc}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 20 -180 0 0 {name=l125 lab=vdd}
 C {lab_pin.sym} -20 -150 0 0 {name=l126 lab=a3}
 C {lab_pin.sym} 20 -120 0 0 {name=l127 lab=ga3}
 C {lab_pin.sym} 20 -150 0 0 {name=l128 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MPB3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MPB3 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 0 {name=l129 lab=gb3}
 C {lab_pin.sym} 180 -300 0 0 {name=l130 lab=a3}
 C {lab_pin.sym} 220 -270 0 0 {name=l131 lab=vbpc}
@@ -199,7 +199,7 @@ C {lab_pin.sym} 220 -180 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 180 -150 0 0 {name=l134 lab=b3}
 C {lab_pin.sym} 220 -120 0 0 {name=l135 lab=gb3}
 C {lab_pin.sym} 220 -150 0 0 {name=l136 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MPA4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MPA4 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 0 {name=l137 lab=ga4}
 C {lab_pin.sym} 480 -300 0 0 {name=l138 lab=b4}
 C {lab_pin.sym} 520 -270 0 0 {name=l139 lab=vbpc}
@@ -209,7 +209,7 @@ C {lab_pin.sym} 520 -180 0 0 {name=l141 lab=vdd}
 C {lab_pin.sym} 480 -150 0 0 {name=l142 lab=a4}
 C {lab_pin.sym} 520 -120 0 0 {name=l143 lab=ga4}
 C {lab_pin.sym} 520 -150 0 0 {name=l144 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=MPB4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=MPB4 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 0 {name=l145 lab=gb4}
 C {lab_pin.sym} 680 -300 0 0 {name=l146 lab=a4}
 C {lab_pin.sym} 720 -270 0 0 {name=l147 lab=vbpc}
@@ -219,7 +219,7 @@ C {lab_pin.sym} 720 -180 0 0 {name=l149 lab=vdd}
 C {lab_pin.sym} 680 -150 0 0 {name=l150 lab=b4}
 C {lab_pin.sym} 720 -120 0 0 {name=l151 lab=gb4}
 C {lab_pin.sym} 720 -150 0 0 {name=l152 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MPA5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MPA5 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 0 {name=l153 lab=ga5}
 C {lab_pin.sym} 980 -300 0 0 {name=l154 lab=b5}
 C {lab_pin.sym} 1020 -270 0 0 {name=l155 lab=vbpc}
@@ -229,7 +229,7 @@ C {lab_pin.sym} 1020 -180 0 0 {name=l157 lab=vdd}
 C {lab_pin.sym} 980 -150 0 0 {name=l158 lab=a5}
 C {lab_pin.sym} 1020 -120 0 0 {name=l159 lab=ga5}
 C {lab_pin.sym} 1020 -150 0 0 {name=l160 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MPB5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MPB5 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 0 {name=l161 lab=gb5}
 C {lab_pin.sym} 1180 -300 0 0 {name=l162 lab=a5}
 C {lab_pin.sym} 1220 -270 0 0 {name=l163 lab=vbpc}
@@ -343,3 +343,22 @@ C {lab_pin.sym} -1400 1130 0 0 {name=l242 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -1200 1100 0 0 {name=CW2 C=30f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} -1200 1070 0 0 {name=l243 lab=vbe2}
 C {lab_pin.sym} -1200 1130 0 0 {name=l244 lab=vss}
+T {cascode bias sink, which sets vbpc one rppd drop lower than the bias cell alone} 600 1000 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1150 0 0 {name=MRP w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1120 0 0 {name=l245 lab=vdd}
+C {lab_pin.sym} 580 1150 0 0 {name=l246 lab=vbp}
+C {lab_pin.sym} 620 1180 0 0 {name=l247 lab=vnl}
+C {lab_pin.sym} 620 1150 0 0 {name=l248 lab=vdd}
+T {half of mp2 of bias} 670 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1300 0 0 {name=MRN w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1270 0 0 {name=l249 lab=vnl}
+C {lab_pin.sym} 580 1300 0 0 {name=l250 lab=vnl}
+C {lab_pin.sym} 620 1330 0 0 {name=l251 lab=vss}
+C {lab_pin.sym} 620 1300 0 0 {name=l252 lab=vss}
+T {as mn1 of bias} 670 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1450 0 0 {name=MKN w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1420 0 0 {name=l253 lab=vbpc}
+C {lab_pin.sym} 580 1450 0 0 {name=l254 lab=vnl}
+C {lab_pin.sym} 620 1480 0 0 {name=l255 lab=vss}
+C {lab_pin.sym} 620 1450 0 0 {name=l256 lab=vss}
+T {draws about 1 uA from vbpc, which lowers it by 90 mV at tt through the bias cell's cascode branch, so the units keep 0.13 to 0.27 V (0.08 to 0.17 V without it) and their current hardly moves when the steering gates kick vbpc} 670 1430 0 0 0.2 0.2 {}

@@ -78,10 +78,8 @@ vbpc kicked by the steering gates
 
 Drift left by the vbpc decoupling
    The charge pumped at every step raises vbpc by about 15 mV once the rotation runs, with a time
-   constant near 650 ns, so VBE1 drifts by 50 to 100 uV a cycle in the first microseconds after rst.
-   This drift sets the settling misses that remain (frontend bench: 92 to 115 ns for VBE1 against
-   100 ns at the three corners) and is not mended yet. A lower vbpc impedance in the bias cell, or
-   cascodes of half the gate area, are the candidates.
+   constant near 650 ns, so VBE1 drifted by 50 to 100 uV a cycle in the first microseconds after rst.
+   The cascode bias sink below removes the drift.
 
 Slow steering gates split a unit
    A 0.3 um / 2 um pass with a 0.3 um / 4 um pull-up left a unit shared between the groups for tens of
@@ -92,6 +90,79 @@ Sampling instant of the settling bench
    Timing the sample at 50 % of the falling early phase counted the sampling switch's own charge
    injection as unsettled. The settling bench takes the sample at 90 % of that edge, where the top
    plates start to open.
+
+Settling bench on the operating point
+   The first settling bench ramped the supply and waited 20 us for the vbpc decoupling to charge
+   before 12 clocks, and took 390 s of CPU at tt. The settling bench (frontend_settling) now starts
+   the clock from the operating point, which gave the same VBE1 at every sampling edge (667.931 mV at
+   the first, tt), and takes about 105 s of CPU at tt for 8 clocks. It runs at the configured reltol
+   of 1e-4, at which every event at tt agreed within 0.4 ns with a run at 1e-5 (168 s). Its ten switch
+   events hold five rotation steps, one of them with the chop inversion.
+
+Settling missed at slow_cold in the real context
+   With sw1, sw2, caps1, caps2, clkgen and swlogic attached, VBE1 took 104.5 ns at tt (signoff sim of
+   the first settling bench), and 114.6 ns at slow_cold and 93.1 ns at fast_hot on copies of its deck
+   started from the operating point. Three causes added up. Each phi1 edge dips VBE1 by about 45 mV,
+   from which the 1x group recovers with a time constant of 11 ns at slow_cold (2.9 uA into about
+   1.3 pF). The units had only 0.08 V (slow_cold) to 0.17 V (fast_hot) across them, so the 3 mV kick
+   that every rotation step gives vbpc, and the 9 mV of the chop inversion, which moves all six units,
+   changed their current while vbpc recovered over 650 ns. And the 1 um pass that connects a new
+   cascode gate to vbpc left that gate near its threshold. The fixes are the three notes below, whose
+   trials ran on copies of the first settling deck at slow_cold, started from the operating point and
+   cut to 11 clocks. frontend_settling then gives the following (signoff sim on the schematics, ten switch events timed
+   from the clock edge, margin to the sampling edge).
+
+   ============================= ========== ========== ===========
+   Corner                        VBE1 (ns)  VBE2 (ns)  Margin (ns)
+   ============================= ========== ========== ===========
+   tt                            77.6       82.5       42.7
+   tt at -20 C                   83.9       89.8       35.4
+   tt at 110 C                   74.1       67.8       51.1
+   slow_cold                     95.9       84.9       29.4
+   fast_hot                      59.6       67.3       57.9
+   ============================= ========== ========== ===========
+
+Cascode bias sink
+   A sink of about 1 uA from vbpc (MKN, mirrored from a half-size copy of mp2 of bias) lowers vbpc by
+   66 mV (slow_cold) to 131 mV (fast_hot) through the bias cell's own cascode branch, which tracks the core current and the rppd
+   corner. The units then keep 0.13 V (slow_cold) to 0.27 V (fast_hot), the cascodes still keep
+   0.18 V at slow_cold, and VBE1 no longer drifts after rst (735.46 to 735.40 mV over seven clocks at
+   slow_cold, against 729.31 to 728.37 mV before). The bias cell itself is unchanged.
+
+Wider pass to vbpc
+   At vbpc of 0.48 V, the 1 um pass of a new cascode gate conducts near its threshold, and VBE1
+   recovered from each rotation step with a tail of about 15 ns time constant (103 to 109 ns at
+   slow_cold). A 4 um pass gives 94 ns there. A transmission gate gave 96 ns and was not kept.
+
+Wider units
+   The units are 26 um wide (5.7 uA at tt, 3.8 uA at slow_cold, 9.7 uA at fast_hot), which shortens
+   the time constant of the 1x group to about 9 ns at slow_cold. The front end then draws about 35 uA
+   at tt, 9 uA more than before. Wider units alone gave 114.3 ns at slow_cold, because the larger
+   current left less voltage across the units and the drift grew.
+
+Shorter cascodes tried
+   Cascodes of 8 um / 0.25 um, a quarter of the gate charge, raised their source-gate voltage by
+   15 mV at slow_cold and left the units less voltage. VBE1 took 115.8 ns there, so they were not kept.
+
+Reference pair off at the chop step
+   The mismatch bench (frontend_mismatch) solves the twelve steering states in one sweep. At the default
+   reltol its reference pair came out 1 mV low at the chop step in one sample (slow_cold, seed 4), which
+   read as -0.27 % of ratio error. The bench now sweeps at reltol 1e-6, and that sample reads -0.033 %.
+
+Edge kick counted as unsettled at ff and -20 C
+   At ff, 1.32 V and -20 C, a combination that no row asks for, frontend_settling reads 124.9 ns for
+   VBE1 with 0.25 ns of margin. VBE1 is flat for the last 60 ns of those events, but 19 uV (against a
+   band of 17.9 uV) from the value taken where p1e has fallen to 90 %, because VBE1 already moves in
+   the last few tenths of a nanosecond before that point. Taking the sample at 97 % of the edge gave
+   the same reading. The bench keeps the 90 % point, and the cause of the early kick is not found yet.
+   At ss, 1.08 V and 110 C the bench gives 99.1 ns for VBE1 with 26.2 ns of margin.
+
+Whole circuit with the element-matching front end
+   A copy of the sensor deck at slow_cold, with the macro's reference level replaced by
+   reference_matched, stopped with a timestep too small (trouble named in QA0) at 5.79 us, on the
+   supply ramp at about 0.63 V and 10 us before the clock starts, after 36 s of CPU, as the same run
+   did at 5.9 us before these changes. The first-cut front end passes the ramp, so the element-matching front end or the rotator at a low supply is the
+   suspect. It stays out of the macro until this is found.
 
 OTA
 ---

@@ -71,7 +71,10 @@ Findings on the plan
      - With a 2 uA unit VBE1 settles in 144 ns at 110 C, longer than the 110 ns phase.
      - moderate
      - 4 uA units, and integrator 2 on a half-size unit capacitor.
-     - Front-end bench (``benches/frontend.sp``), settling after a switched load like the real one.
+     - Front-end bench (``benches/frontend.sp``), settling after a switched load like the real one;
+       ``benches/frontend_settling.sp`` on the real sw1, sw2, caps1, caps2, clkgen and swlogic for the
+       element-matching front end, with the rows frontend_settle_vbe1, frontend_settle_vbe2 and
+       frontend_settling_margin at every corner and at -20 C and 110 C.
    * - 8
      - A 40 MHz GBW at beta 0.26 settles to 0.1 % in 106 to 120 ns.
      - moderate
@@ -172,9 +175,10 @@ so. No limit was eased.
      - Dynamic element matching in the front end: the two BJT groups swap roles when chop inverts at
        mid-conversion, and the 1x current role rotates over the six units in every conversion. The
        trim stays an offset on X.
-     - ``benches/frontend_mismatch.sp`` (ratio error per sample with the swap held and averaged) on
-       the element-matching front end, which is not in the macro or in CI yet; the model's temp_error
-       per sample (not built yet). Both are listed in signoff/pending.
+     - ``benches/frontend_mismatch.sp`` (ratio error per sample with the swap held and averaged, and
+       the spread of VBE1 over the six 1x units) with the rows frontend_ratio_error and
+       frontend_vbe1_spread, on the element-matching front end, which is not in the macro yet; the
+       model's temp_error per sample (not built yet). Both are listed in signoff/pending.
    * - 14
      - Offset paths outside the OTA's three choppers (gain boosters, PMOS cascodes, charge injection at
        the virtual ground) are not cancelled. 0.22 mV sigma after chopping moves mu by about 1.2e-3,

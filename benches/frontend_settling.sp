@@ -3,25 +3,25 @@ frontend settling into the real switches and capacitors of both integrators
 .include $ROOT/spice/reference_matched.spice
 
 .param period=250n
-.param start=20u
+.param start=50n
 
-* supply ramp through the source's own impedance, so the bias goes through its own start-up
-vsupply ramp 0 pwl(0 0 2u {vdd})
-rsupply ramp vdd 0.5
+* the operating point stands in for the supply ramp, because the bias start-up has its own bench and the
+* vbpc decoupling would take 20 us to charge from a ramp
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
 
-* clock, bitstream, rst and chop through 200 ohm; rst falls after the second clock and chop rises
-* on the ninth, both 1 ns after the rising edge as the controller drives them
+* clock, bitstream, rst and chop through 200 ohm; rst falls after the third rising edge and chop rises
+* after the seventh, both 1 ns after the edge as the controller drives them
 vck clk_src 0 pulse(0 {vdd} {start} 0.5n 0.5n {period/2-0.5n} {period})
 rck clk_src clk 200
 vrs rst_src 0 pwl(0 {vdd} {start+2*period+1n} {vdd} {start+2*period+2n} 0)
 rrs rst_src rst 200
 crs rst 0 20f
-vch chop_src 0 pwl(0 0 {start+9*period+1n} 0 {start+9*period+2n} {vdd})
+vch chop_src 0 pwl(0 0 {start+6*period+1n} 0 {start+6*period+2n} {vdd})
 rch chop_src chop 200
 cch chop 0 20f
 vbs bs_src 0 pwl(0 0 {start+3*period+40n} 0 {start+3*period+40.5n} {vdd} {start+5*period+40n} {vdd}
-+ {start+5*period+40.5n} 0 {start+6*period+40n} 0 {start+6*period+40.5n} {vdd} {start+8*period+40n} {vdd}
-+ {start+8*period+40.5n} 0 {start+10*period+40n} 0 {start+10*period+40.5n} {vdd})
++ {start+5*period+40.5n} 0 {start+6*period+40n} 0 {start+6*period+40.5n} {vdd})
 rbs bs_src bs 200
 
 xref vdd 0 clk rst chop ibo1 ibo2 vcmi vcmo1 vcmo2 vbe1 vbe2 reference_matched
@@ -57,15 +57,14 @@ xq2n vcmo1 q2_n vcmo1 vdd sg13_lv_pmos w=32u l=0.13u ng=16
 xlatch vdd 0 lat rst vcmo2 vcmo2 bs_latch latch
 
 .control
-* the band is 20 uV on 0.7 V, so the deck tightens reltol
-option reltol=1e-5
 save v(vbe1) v(vbe2) v(clk) v(p1e) v(p2e)
-tran 0.5n 23.05u 0 1n
+tran 0.5n 2.1u 0 1n
 
 let half = 0.5 * vecmax(v(clk))
 let opening = 0.9 * vecmax(v(clk))
 let settle1 = 0
 let settle2 = 0
+let settled = 0
 let margin = 1
 let failed = 0
 let events = 0
@@ -74,10 +73,11 @@ let dvbe_max = 0
 let sum1 = 0
 let sumd = 0
 
-* phi1 events start on the rising clock edge and are sampled as p1e falls, phi2 events start on the
-* falling clock edge and are sampled as p2e falls. The sample is taken where the early phase has fallen
-* to 90 %, because the top-plate switches start to open and inject charge before the 50 % point.
-foreach cycle 4 5 6 7 8 9 10 11 12
+* phi1 events start on the rising clock edge, which also steps the 1x unit, and are sampled as p1e
+* falls; phi2 events start on the falling clock edge and are sampled as p2e falls. The sample is taken
+* where the early phase has fallen to 90 %, because the top-plate switches inject charge before the
+* 50 % point. Rising edge 7 also inverts chop.
+foreach cycle 4 5 6 7 8
   foreach phase 1 2
     let tedge = -1
     let tsample = -1
@@ -99,13 +99,14 @@ foreach cycle 4 5 6 7 8 9 10 11 12
       let band = 0.0005 * dvbe
       let window = (time ge tedge) * (time le tsample)
       let out1 = window * (abs(v(vbe1) - final1) gt band)
-      let out2 = window * (abs(v(vbe2) - v(vbe1) - dvbe) gt band)
-      let last1 = vecmax(time * out1)
-      let last2 = vecmax(time * out2)
-      let last1 = max(last1, tedge)
-      let last2 = max(last2, tedge)
+      let out2 = window * (abs(v(vbe2) - final2) gt band)
+      let outd = window * (abs(v(vbe2) - v(vbe1) - dvbe) gt band)
+      let last1 = max(vecmax(time * out1), tedge)
+      let last2 = max(vecmax(time * out2), tedge)
+      let lastd = max(vecmax(time * outd), tedge)
       let settle1 = max(settle1, last1 - tedge)
       let settle2 = max(settle2, last2 - tedge)
+      let settled = max(settled, lastd - tedge)
       let margin = min(margin, tsample - max(last1, last2))
       let dvbe_min = min(dvbe_min, dvbe)
       let dvbe_max = max(dvbe_max, dvbe)
@@ -115,24 +116,26 @@ foreach cycle 4 5 6 7 8 9 10 11 12
       let s1 = (last1 - tedge) / 1n
       let s2 = (last2 - tedge) / 1n
       let m = (tsample - max(last1, last2)) / 1n
-      echo "event $cycle $phase vbe1 $&final1 dvbe $&dvbe settle_vbe1 $&s1 settle_dvbe $&s2 margin $&m"
+      echo "event $cycle $phase vbe1 $&final1 dvbe $&dvbe settle_vbe1 $&s1 settle_vbe2 $&s2 margin $&m"
     end
   end
 end
 
-if failed > 0 or events < 18
-  echo "error: $&failed of the switch events were not measured"
+if failed > 0 or events < 10 or vecmin(v(vbe1)) < 0.3 or dvbe_min < 0.02
+  echo "error: $&failed of the switch events were not measured, or the front end has no operating point"
 else
   let settle_vbe1_ns = settle1 / 1n
-  let settle_dvbe_ns = settle2 / 1n
-  let margin_ns = margin / 1n
-  let dvbe_step_uv = (dvbe_max - dvbe_min) / 1u
+  let settle_vbe2_ns = settle2 / 1n
+  let settle_dvbe_ns = settled / 1n
+  let sample_margin_ns = margin / 1n
+  let dvbe_spread_uv = (dvbe_max - dvbe_min) / 1u
   let vbe1_mv = sum1 / events / 1m
   let dvbe_mv = sumd / events / 1m
   echo "settle_vbe1_ns = $&settle_vbe1_ns"
+  echo "settle_vbe2_ns = $&settle_vbe2_ns"
   echo "settle_dvbe_ns = $&settle_dvbe_ns"
-  echo "sample_margin_ns = $&margin_ns"
-  echo "dvbe_spread_uv = $&dvbe_step_uv"
+  echo "sample_margin_ns = $&sample_margin_ns"
+  echo "dvbe_spread_uv = $&dvbe_spread_uv"
   echo "vbe1_mv = $&vbe1_mv"
   echo "dvbe_mv = $&dvbe_mv"
 end

@@ -36,7 +36,7 @@ conversion of 2048 clocks takes 512 us at 4 MHz.
 |---|---|---|
 | bias | xschem | Beta multiplier (rppd), start-up injector gated by a node that the running core pulls low, 10 uA sinks for both OTAs, front-end gate biases, vcmi/vcmo1/vcmo2 ladder with decoupling |
 | frontend | xschem | Six cascoded PMOS unit sources (1 to Q1, 5 to Q2), Q1 and Q2 as four npn13G2 each |
-| frontend_matched, rotator | xschem | Front end with two BJT groups that swap roles with chop and a Johnson counter that rotates the 1x unit over six units; drawn, not yet in the macro |
+| frontend_matched, rotator | xschem | Front end with two BJT groups that swap roles with chop and a Johnson counter that rotates the 1x unit over six units; signed off by its own rows, not yet in the macro |
 | ota | xschem, drawn | Folded cascode with PMOS input pair, gain-boosted NMOS cascodes, choppers at the input, the folding nodes, the boosters and the PMOS load |
 | cmfb | xschem, drawn | Switched-capacitor common-mode feedback |
 | sw1, sw2 | xschem (sw1 drawn) | Bottom-plate, top-plate and reset switches; sw2 also samples integrator 1 |
@@ -202,10 +202,12 @@ The figures in bold miss their limits, and the OTA benches find no operating poi
 HBT and bcs passives. All three cases stand in signoff/pending.
 
 The model rows (temperature error, resolution) and the controller's bench and flow are not built yet.
-The front end with element matching is drawn (cells/frontend_matched.sch, cells/rotator.sch,
-spice/reference_matched.spice) but is not in the macro, because its VBE1 settles in 92 to 115 ns
-against 100 ns and the whole circuit with it stopped at slow_cold. `signoff/pending` lists these with
-every other open item.
+The front end with element matching (cells/frontend_matched.sch, cells/rotator.sch,
+spice/reference_matched.spice) has its own rows in signoff/ardtherm.toml: the ratio error after
+matching and the spread of VBE1 per mismatch sample (frontend_mismatch), and the settling of VBE1 and
+VBE2 into the real switches, capacitors, clkgen and swlogic (frontend_settling). It is not in the macro
+yet, because the whole circuit with it has not been run through a conversion. `signoff/pending` lists
+this with every other open item.
 
 ## Use
 
