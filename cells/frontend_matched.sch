@@ -343,7 +343,7 @@ C {lab_pin.sym} -1400 1130 0 0 {name=l242 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -1200 1100 0 0 {name=CW2 C=30f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} -1200 1070 0 0 {name=l243 lab=vbe2}
 C {lab_pin.sym} -1200 1130 0 0 {name=l244 lab=vss}
-T {cascode bias sink, which sets vbpc one rppd drop lower than the bias cell alone} 600 1000 0 0 0.25 0.25 {}
+T {cascode bias sink} 600 1000 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1150 0 0 {name=MRP w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1120 0 0 {name=l245 lab=vdd}
 C {lab_pin.sym} 580 1150 0 0 {name=l246 lab=vbp}

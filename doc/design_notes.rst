@@ -149,6 +149,12 @@ Reference pair off at the chop step
    reltol its reference pair came out 1 mV low at the chop step in one sample (slow_cold, seed 4), which
    read as -0.27 % of ratio error. The bench now sweeps at reltol 1e-6, and that sample reads -0.033 %.
 
+Bias start-up with the element-matching front end
+   The units, the sink and the 10 pF on vbpc load the bias cell more than the first-cut front end.
+   A copy of the startup deck at slow_cold with frontend_matched (steering inputs tied for one state)
+   gives 1.79 us after the ramp and 4.21 us from a supply step, against 0 us and 1.10 us with the
+   first-cut front end, inside the 20 us of the start-up rows. tt and fast_hot were not run.
+
 Edge kick counted as unsettled at ff and -20 C
    At ff, 1.32 V and -20 C, a combination that no row asks for, frontend_settling reads 124.9 ns for
    VBE1 with 0.25 ns of margin. VBE1 is flat for the last 60 ns of those events, but 19 uV (against a
