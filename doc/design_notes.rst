@@ -166,9 +166,16 @@ Edge kick counted as unsettled at ff and -20 C
 Whole circuit with the element-matching front end
    A copy of the sensor deck at slow_cold, with the macro's reference level replaced by
    reference_matched, stopped with a timestep too small (trouble named in QA0) at 5.79 us, on the
-   supply ramp at about 0.63 V and 10 us before the clock starts, after 36 s of CPU, as the same run
-   did at 5.9 us before these changes. The first-cut front end passes the ramp, so the element-matching front end or the rotator at a low supply is the
-   suspect. It stays out of the macro until this is found.
+   supply ramp at about 0.63 V, after 36 s of CPU, as the same run did at 5.9 us before these changes.
+   In that deck the controller's rst stays low until the first clock edge at 16 us, because its
+   asynchronous reset sees no falling edge of rst_n, so the rotator is not cleared while the supply
+   ramps. With rst held high until 17 us on the copy (a behavioural maximum of rst and a level, in the
+   copy only), the run passed the ramp and the first 10 us of clocking (to 26 us, about 5.5 us of them
+   converting) in 956 s of CPU, with VBE1 at 735.41 mV as in frontend_settling. With the supply at its
+   final value from the start instead of the ramp, and rst not held, the transient operating point
+   failed in the same device. A clear of the rotator at power-up, or a controller that asserts rst
+   before its first clock, is the candidate fix. The front end stays out of the macro until a whole
+   conversion with it has run.
 
 OTA
 ---
