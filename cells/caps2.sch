@@ -146,7 +146,7 @@ C {lab_pin.sym} -700 630 0 0 {name=l78 lab=bon}
 C {sg13g2_pr/cap_cmim.sym} -580 600 0 0 {name=CON1 w=3.5u l=3.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} -580 570 0 0 {name=l79 lab=tn}
 C {lab_pin.sym} -580 630 0 0 {name=l80 lab=bon}
-T {dummies, 5 x 8 core with a ring of 30 in layout} -700 710 0 0 0.25 0.25 {}
+T {dummies, 5 x 8 core with a ring of 30 in layout, of which cl_p and cl_n are four} -700 710 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -700 800 0 0 {name=CX0 w=3.5u l=3.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} -700 770 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} -700 830 0 0 {name=l82 lab=vss}
@@ -225,18 +225,19 @@ C {lab_pin.sym} 500 1030 0 0 {name=l130 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 620 1000 0 0 {name=CX25 w=3.5u l=3.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 620 970 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 620 1030 0 0 {name=l132 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 740 1000 0 0 {name=CX26 w=3.5u l=3.5u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 740 1000 0 0 {name=CLP0 w=3.5u l=3.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 740 970 0 0 {name=l133 lab=vss}
-C {lab_pin.sym} 740 1030 0 0 {name=l134 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 860 1000 0 0 {name=CX27 w=3.5u l=3.5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 740 1030 0 0 {name=l134 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 860 1000 0 0 {name=CLN0 w=3.5u l=3.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 860 970 0 0 {name=l135 lab=vss}
-C {lab_pin.sym} 860 1030 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -700 1200 0 0 {name=CX28 w=3.5u l=3.5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 860 1030 0 0 {name=l136 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} -700 1200 0 0 {name=CLP1 w=3.5u l=3.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} -700 1170 0 0 {name=l137 lab=vss}
-C {lab_pin.sym} -700 1230 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -580 1200 0 0 {name=CX29 w=3.5u l=3.5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -700 1230 0 0 {name=l138 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} -580 1200 0 0 {name=CLN1 w=3.5u l=3.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} -580 1170 0 0 {name=l139 lab=vss}
-C {lab_pin.sym} -580 1230 0 0 {name=l140 lab=vss}
+C {lab_pin.sym} -580 1230 0 0 {name=l140 lab=outn}
+T {cl_p, cl_n: two units a side on the outputs keep ota2's phase margin in phi1 above 60 deg with the drawn ota} -440 1185 0 0 0.2 0.2 {}
 T {plate parasitics} -700 1410 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} -700 1500 0 0 {name=CP0 C=5.7f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} -700 1470 0 0 {name=l141 lab=bsp}
@@ -247,7 +248,7 @@ C {lab_pin.sym} -580 1530 0 0 {name=l144 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -460 1500 0 0 {name=CP2 C=13.4f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} -460 1470 0 0 {name=l145 lab=bdp}
 C {lab_pin.sym} -460 1530 0 0 {name=l146 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -340 1500 0 0 {name=CP3 C=8.5f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -340 1500 0 0 {name=CP3 C=9.9f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} -340 1470 0 0 {name=l147 lab=outn}
 C {lab_pin.sym} -340 1530 0 0 {name=l148 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -220 1500 0 0 {name=CP4 C=4.2f model=cparasitic spiceprefix=X}
@@ -265,7 +266,7 @@ C {lab_pin.sym} 140 1530 0 0 {name=l156 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 260 1500 0 0 {name=CP8 C=13.4f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 260 1470 0 0 {name=l157 lab=bdn}
 C {lab_pin.sym} 260 1530 0 0 {name=l158 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 380 1500 0 0 {name=CP9 C=8.5f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 380 1500 0 0 {name=CP9 C=9.9f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 380 1470 0 0 {name=l159 lab=outp}
 C {lab_pin.sym} 380 1530 0 0 {name=l160 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 500 1500 0 0 {name=CP10 C=4.2f model=cparasitic spiceprefix=X}

@@ -165,14 +165,49 @@ Phase margin lost to the wiring of the drawn OTA
    layout), which is still short of 60 deg. With caps1, sw1 and cmfb drawn and extracted as well, the
    top plates of caps1 carry about 54 fF each, the loop crosses over lower, and ota1 keeps 65.3, 67.4
    and 65.0 deg at tt, slow_cold and fast_hot (signoff sim of ota1 on the merged netlists). ota2 keeps
-   only 58.5, 57.6 and 60.3 deg, because caps2 is not drawn and its top plates stay light.
+   only 58.5, 57.6 and 60.3 deg, because caps2 is not drawn and its top plates stay light. The
+   worst state is phi1, where ota2 only holds its output with the integration capacitors as its
+   feedback, and its loop crosses over at 81 MHz at tt against 26 MHz in phi2.
 
-ota2 output load tried and removed
-   One and two 5 um cap_cmim units a side from ota2's outputs to vss raised its phase margin at tt to
-   66.7 and 73.8 deg, but with either load the ota2 bench found no operating point at slow_cold in
-   its swing sweep (gmin and source stepping, noopiter and the transient operating point all failed),
-   while the same bench without the load converges. The load was removed, and ota2's phase margin stays
-   in signoff/pending with these trials.
+ota2 output load
+   Four of the 30 ring dummies of caps2 are the loads cl_p and cl_n, two 3.5 um units (38 fF, from the
+   unit value of the mismatch_caps2 run at tt) from each output of ota2 to vss, with the bottom plate
+   c1 on the output as in every driven unit of the array. The output plate parasitic rises from 8.5 to
+   9.9 fF. The ota2 bench (signoff sim of ota2 on the merged netlists) gives 66.9, 67.1 and 67.2 deg at
+   tt, slow_cold and fast_hot, with CM phase margins of 82.1, 80.7 and 82.1 deg and gains at the ends
+   of the swing of 64.4, 66.8 and 49.2 dB. The ota1 figures stay at 65.3, 67.4 and 65.0 deg and 68.1,
+   68.4 and 64.4 dB. At the crossings ff, 1.08 V, -20 C and ss, 1.08 V, 110 C ota2 keeps 66.4 and 67.3
+   deg (signoff sim of ota2 in the crossings configuration at ff_low_cold and ss_low_hot), against 59.8
+   deg at ff, 1.08 V, -20 C on the schematics without the load.
+
+   A first load of one and two 5 um units a side raised the phase margin at tt to 66.7 and 73.8 deg,
+   but the ota2 bench then found no operating point at slow_cold. One 5 um unit a side with the top
+   plate c0 on the output fails the same way (a copy of the ota2 deck at slow_cold): the AC analysis of
+   phi1 repeats the operating point, and there gmin stepping, source stepping and the transient
+   operating point all fail and the solution turns NaN. The kit's cap_cmim model puts a 55 mohm series
+   resistor and an internal node on its c0 terminal, so that orientation hangs a node of 18 S on the
+   high-impedance output, while with c1 on the output the output row of the DC equations is unchanged.
+   The DC equations of both are the same, so the failure was numerical. The same unit turned round
+   converges and gives 66.9 deg at slow_cold (a copy of the ota2 deck at slow_cold). A power-up at
+   slow_cold (supply ramped from 0 V in 2 us and in 0.1 us, both integrators held in reset, the CMFB
+   clocked at 4 MHz, 12 us) ends on the point of the bench with either ramp: integrator 2's output
+   common mode 3.3 mV above vcmo2 and 43.5 uA in ota2 against 43.5 uA in the operating point of the
+   ota2 bench, so the circuit has a single state there. The ota2 bench is unchanged.
+
+   The load costs integrator 2 some bandwidth in phi2, where its loop crosses over at 21.2 MHz at tt
+   (26.2 MHz without the load) and 16.8 MHz at slow_cold, with a phase margin of 90 deg. That is a time
+   constant of 9.5 ns at slow_cold, more than 11 of them in a phase of at least 110 ns, and only the
+   sign of integrator 2's output reaches the latch. The packet bench holds integrator 1 alone, with a
+   40 fF load for integrator 2's sampling, and is not changed by the load (0.986 and 0.984 at tt).
+
+   One 3.5 um unit a side gave 62.6 deg at tt (a copy of the ota2 deck at tt), too close to the limit
+   to keep.
+
+Lower bias for ota2 tried and reverted
+   A tail current for ota2 alone of 3/5 of the present one (the bias cell's ibo2 mirror at 3 of its
+   5 fingers) left the phase margin at 58.4 deg at tt (a copy of the ota2 deck at tt) and cost 2.8 dB
+   of gain, because every current of the ota follows ib and the folding-node pole moves down with the
+   unity-gain frequency. ibo2 keeps its 5 fingers.
 
 Phase margin read a whole turn away
    In one chop state the unwrapped loop phase started 360 deg away, so the ota1 bench printed a phase
