@@ -68,12 +68,12 @@ C {lab_pin.sym} -420 -400 0 0 {name=l24 lab=vn}
 C {lab_pin.sym} -380 -370 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} -380 -400 0 0 {name=l26 lab=vss}
 T {5 x mn1 for 10 uA} -330 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -200 0 0 {name=MO2 w=5u l=4u ng=5 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -200 0 0 {name=MO2 w=4u l=4u ng=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -230 0 0 {name=l27 lab=ibo2}
 C {lab_pin.sym} -420 -200 0 0 {name=l28 lab=vn}
 C {lab_pin.sym} -380 -170 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} -380 -200 0 0 {name=l30 lab=vss}
-T {5 x mn1 for 10 uA} -330 -220 0 0 0.2 0.2 {}
+T {4 x mn1 for 8 uA: ota2 needs less bandwidth, and the lower overdrive keeps its gain at the low end of its swing at ss, 1.08 V, 110 C} -330 -220 0 0 0.2 0.2 {}
 T {frontend cascode bias} -400 0 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -400 100 0 0 {name=RC w=0.5u l=120u b=0 m=1 body=vss model=rppd spiceprefix=X}
 C {lab_pin.sym} -400 70 0 0 {name=l31 lab=vdd}

@@ -173,12 +173,11 @@ ota2 output load
    Four of the 30 ring dummies of caps2 are the loads cl_p and cl_n, two 3.5 um units (38 fF, from the
    unit value of the mismatch_caps2 run at tt) from each output of ota2 to vss, with the bottom plate
    c1 on the output as in every driven unit of the array. The output plate parasitic rises from 8.5 to
-   9.9 fF. The ota2 bench (signoff sim of ota2 on the merged netlists) gives 66.9, 67.1 and 67.2 deg at
-   tt, slow_cold and fast_hot, with CM phase margins of 82.1, 80.7 and 82.1 deg and gains at the ends
-   of the swing of 64.4, 66.8 and 49.2 dB. The ota1 figures stay at 65.3, 67.4 and 65.0 deg and 68.1,
-   68.4 and 64.4 dB. At the crossings ff, 1.08 V, -20 C and ss, 1.08 V, 110 C ota2 keeps 66.4 and 67.3
-   deg (signoff sim of ota2 in the crossings configuration at ff_low_cold and ss_low_hot), against 59.8
-   deg at ff, 1.08 V, -20 C on the schematics without the load.
+   9.9 fF. With ota2's bias at 8 uA (below), the ota2 bench (signoff sim of ota2 on the merged
+   netlists) gives 66.6, 67.0 and 67.0 deg at tt, slow_cold and fast_hot, with CM phase margins of
+   82.3, 81.4 and 82.2 deg, gains of 68.0, 67.1 and 65.4 dB and gains at the ends of the swing of 66.9,
+   66.4 and 58.5 dB. The ota1 figures stay at 65.3, 67.4 and 65.0 deg and 68.1, 68.4 and 64.4 dB. With
+   the load alone (bias at 10 uA) the ota2 bench gave 66.9, 67.1 and 67.2 deg.
 
    A first load of one and two 5 um units a side raised the phase margin at tt to 66.7 and 73.8 deg,
    but the ota2 bench then found no operating point at slow_cold. One 5 um unit a side with the top
@@ -188,26 +187,41 @@ ota2 output load
    resistor and an internal node on its c0 terminal, so that orientation hangs a node of 18 S on the
    high-impedance output, while with c1 on the output the output row of the DC equations is unchanged.
    The DC equations of both are the same, so the failure was numerical. The same unit turned round
-   converges and gives 66.9 deg at slow_cold (a copy of the ota2 deck at slow_cold). A power-up at
-   slow_cold (supply ramped from 0 V in 2 us and in 0.1 us, both integrators held in reset, the CMFB
-   clocked at 4 MHz, 12 us) ends on the point of the bench with either ramp: integrator 2's output
-   common mode 3.3 mV above vcmo2 and 43.5 uA in ota2 against 43.5 uA in the operating point of the
-   ota2 bench, so the circuit has a single state there. The ota2 bench is unchanged.
+   converges and gives 66.9 deg at slow_cold (a copy of the ota2 deck at slow_cold). The ota2 bench is
+   unchanged.
 
-   The load costs integrator 2 some bandwidth in phi2, where its loop crosses over at 21.2 MHz at tt
-   (26.2 MHz without the load) and 16.8 MHz at slow_cold, with a phase margin of 90 deg. That is a time
-   constant of 9.5 ns at slow_cold, more than 11 of them in a phase of at least 110 ns, and only the
-   sign of integrator 2's output reaches the latch. The packet bench holds integrator 1 alone, with a
-   40 fF load for integrator 2's sampling, and is not changed by the load (0.986 and 0.984 at tt).
+   A power-up at slow_cold (both integrators in the context of the ota2 bench without its servos,
+   supply ramped from 0 V in 2 us and in 0.1 us, both integrators held in reset, the CMFB clocked at
+   4 MHz, 12 us) ends on the same point with either ramp: integrator 2's output common mode 3.7 mV
+   above vcmo2 and 35.2 uA in ota2, as in the operating point of the ota2 bench, so the circuit has a
+   single state there.
+
+   The load and the lower bias cost integrator 2 bandwidth in phi2, where its loop crosses over at
+   18.3 MHz at tt (26.2 MHz before) and 14.3 MHz at slow_cold, with a phase margin of 90 deg. That is a
+   time constant of 11 ns at slow_cold, so the 0.1 % settling of the OTA's design target takes 77 ns of
+   a phase of at least 110 ns, and only the sign of integrator 2's output reaches the latch. The packet
+   bench holds integrator 1 alone, with a 40 fF load for integrator 2's sampling, and keeps 0.986 and
+   0.984 at tt.
 
    One 3.5 um unit a side gave 62.6 deg at tt (a copy of the ota2 deck at tt), too close to the limit
    to keep.
 
-Lower bias for ota2 tried and reverted
-   A tail current for ota2 alone of 3/5 of the present one (the bias cell's ibo2 mirror at 3 of its
-   5 fingers) left the phase margin at 58.4 deg at tt (a copy of the ota2 deck at tt) and cost 2.8 dB
-   of gain, because every current of the ota follows ib and the folding-node pole moves down with the
-   unity-gain frequency. ibo2 keeps its 5 fingers.
+ota2 bias
+   ota2 draws its tail from the bias cell's own ibo2 mirror, now 4 fingers (8 uA) against 5 for ota1.
+   At ss, 1.08 V and 110 C the gain at the ends of ota2's swing was 35.0 dB against the own 40 dB row
+   (signoff sim of ota2 in the crossings configuration at ss_low_hot, with the load), because its
+   output branches run out of headroom 0.2 V a side from the 0.405 V common mode. The lower current
+   lowers the overdrive of their devices, and the crossings give 45.7, 46.1 and 66.6 dB at ss_low_hot,
+   ff_low_hot and ff_low_cold, with phase margins of 66.7, 67.2 and 66.1 deg (59.8 deg at ff_low_cold
+   on the schematics before the load). The bias start-up rows stay met at tt, slow_cold and fast_hot
+   (at most 1.15 us with the mismatch samples), and ota2 draws 54.0 uA at tt instead of 66.8 uA.
+
+   A lower current does not by itself give back phase margin: at 6 uA (3 fingers) without the load ota2
+   kept 58.4 deg at tt and lost 2.8 dB of gain (a copy of the ota2 deck at tt), because every current
+   of the ota follows ib and the folding-node pole moves down with the unity-gain frequency. With the
+   load at ss_low_hot, 6 uA gave 52.8 dB at the ends of the swing and 65.8 deg, but a gain of 59.5 dB
+   and 54 MHz of bandwidth, short of the OTA's 60 dB design target, so 8 uA is kept (62.0 dB and 71 MHz
+   there).
 
 Phase margin read a whole turn away
    In one chop state the unwrapped loop phase started 360 deg away, so the ota1 bench printed a phase

@@ -192,7 +192,8 @@ so. No limit was eased.
      - The OTA benches take bias and levels from the bias cell and their load from the real sw1/sw2
        and caps1/caps2 cells held in each phase, and print the gain at both ends of the swing.
      - ota1 and ota2 benches and the rows ota1_gain_swing and ota2_gain_swing; the crossings run,
-       where OTA2's swing at ss, 1.08 V, 110 C is still short (signoff/pending).
+       where OTA2 keeps 45.7 dB at the ends of its swing at ss, 1.08 V, 110 C with its own bias
+       lowered to 8 uA (design notes, OTA).
    * - 16
      - One sensor run took about 2850 s of CPU alone and 5780 to 5870 s beside four others, so a
        clean-clone CI run on 8 cores reached the bench's time limit at three of five sensor runs.

@@ -34,13 +34,13 @@ conversion of 2048 clocks takes 512 us at 4 MHz.
 
 | Cell | View | Contents |
 |---|---|---|
-| bias | xschem | Beta multiplier (rppd), start-up injector gated by a node that the running core pulls low, 10 uA sinks for both OTAs, front-end gate biases, vcmi/vcmo1/vcmo2 ladder with decoupling |
+| bias | xschem | Beta multiplier (rppd), start-up injector gated by a node that the running core pulls low, sinks of 10 uA for ota1 and 8 uA for ota2, front-end gate biases, vcmi/vcmo1/vcmo2 ladder with decoupling |
 | frontend | xschem | Six cascoded PMOS unit sources (1 to Q1, 5 to Q2), Q1 and Q2 as four npn13G2 each |
 | frontend_matched, rotator | xschem | Front end with two BJT groups that swap roles with chop and a Johnson counter that rotates the 1x unit over six units; drawn, not yet in the macro |
 | ota | xschem, drawn | Folded cascode with PMOS input pair, gain-boosted NMOS cascodes, choppers at the input, the folding nodes, the boosters and the PMOS load |
 | cmfb | xschem, drawn | Switched-capacitor common-mode feedback |
 | sw1, sw2 | xschem (sw1 drawn) | Bottom-plate, top-plate and reset switches; sw2 also samples integrator 1 |
-| caps1, caps2 | xschem (caps1 drawn) | Unit cap_cmim arrays (5 um and 3.5 um units) with dummies |
+| caps1, caps2 | xschem (caps1 drawn) | Unit cap_cmim arrays (5 um and 3.5 um units) with dummies; four dummies of caps2 load ota2's outputs |
 | latch | xschem | StrongARM latch with SR output latch |
 | clkgen | xschem | Non-overlapping phases with early copies |
 | swlogic | xschem | Switch drives gated by bs and rst, break-before-make chopper drives |
