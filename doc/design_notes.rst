@@ -144,8 +144,9 @@ Operating points beyond the rails in the OTA benches
    With unlimited servos the kit's gmin stepping sometimes ended with vcmi negative or cmc above vdd,
    and one AC run then read -34 dB of gain. The servos are tanh-limited, every operating point is
    checked against its targets and repeated by source stepping when it is off, and rshunt = 1e12 gives
-   the operating point at slow_cold. At ss MOS with wcs HBT and bcs passives no operating point is
-   found yet (signoff/pending).
+   the operating point at slow_cold. At ss MOS with wcs HBT and bcs passives the operating point was
+   found only after ota2's bias was lowered (Operating point lost with both integrators in the OTA
+   deck).
 
 Bias resistor missing from the OTA layout
    Magic's own rppd generator writes no EXTBlock layer, so the extracted layout held no resistor and
@@ -333,7 +334,16 @@ Operating point lost with both integrators in the OTA deck
    At ss MOS with wcs HBT and bcs passives both OTA decks found no operating point, and the solution
    turned NaN everywhere. On a copy of the ota1 deck the bias with the front end alone converges, and
    so does either integrator with its servo alone (outputs at 0.495 V and 0.405 V), but not both
-   together. The crossing stays in signoff/pending without a fix.
+   together. With ota2's sink at 8 uA both decks find their operating point there (signoff sim of ota1
+   and ota2 in the crossings configuration at ss_wcs_hbt_bcs_passives): ota1 gives 64.5 deg, 67.3 dB, a
+   CM phase margin of 83.3 deg and 65.9 dB at the ends of its swing, and ota2 64.9 deg, 81.5 deg and
+   65.6 dB. The ota2 deck at 10 uA still fails there with the load of caps2 and passes without it at
+   8 uA (copies of the deck), so the bias moved the Newton path and not the load. A power-up in the
+   context of the ota2 deck without its servos (supply ramped from 0 V in 2 us, both integrators held
+   in reset, the CMFB clocked at 4 MHz, 12 us) ends at that crossing on a normal point with either
+   bias: integrator 2's output common mode 4.5 mV above vcmo2 with 46.4 uA in ota2 and 57.3 uA in ota1,
+   as in the operating points of the two decks, and 4.0 mV with 57.3 uA in ota2 at 10 uA. The circuit
+   has a single state there, and the failure at 10 uA was numerical.
 
 Sensor run ended on the done edge
    The transient stopped at exactly the clock edge that loads the count, so the bench saw no done edge

@@ -199,7 +199,8 @@ been run again with the drawn cells (signoff/pending: crossings_drawn).
 | Chopper break-before-make, mismatch_phases (ns) | | | 0.468 | | | at least 0.3 (own row) |
 
 The figures in bold miss their limits, and the OTA benches find no operating point at ss MOS with wcs
-HBT and bcs passives. All three cases stand in signoff/pending.
+HBT and bcs passives. ota2's output load and its lower bias have since mended all three, with the
+later figures in the design notes (OTA).
 
 The model rows (temperature error, resolution) and the controller's bench and flow are not built yet.
 The front end with element matching is drawn (cells/frontend_matched.sch, cells/rotator.sch,
