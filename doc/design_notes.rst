@@ -228,8 +228,9 @@ Operating points beyond the rails in the OTA benches
    With unlimited servos the kit's gmin stepping sometimes ended with vcmi negative or cmc above vdd,
    and one AC run then read -34 dB of gain. The servos are tanh-limited, every operating point is
    checked against its targets and repeated by source stepping when it is off, and rshunt = 1e12 gives
-   the operating point at slow_cold. At ss MOS with wcs HBT and bcs passives no operating point is
-   found yet (signoff/pending).
+   the operating point at slow_cold. At ss MOS with wcs HBT and bcs passives the operating point was
+   found only after ota2's bias was lowered (Operating point lost with both integrators in the OTA
+   deck).
 
 Bias resistor missing from the OTA layout
    Magic's own rppd generator writes no EXTBlock layer, so the extracted layout held no resistor and
@@ -249,14 +250,63 @@ Phase margin lost to the wiring of the drawn OTA
    layout), which is still short of 60 deg. With caps1, sw1 and cmfb drawn and extracted as well, the
    top plates of caps1 carry about 54 fF each, the loop crosses over lower, and ota1 keeps 65.3, 67.4
    and 65.0 deg at tt, slow_cold and fast_hot (signoff sim of ota1 on the merged netlists). ota2 keeps
-   only 58.5, 57.6 and 60.3 deg, because caps2 is not drawn and its top plates stay light.
+   only 58.5, 57.6 and 60.3 deg, because caps2 is not drawn and its top plates stay light. The
+   worst state is phi1, where ota2 only holds its output with the integration capacitors as its
+   feedback, and its loop crosses over at 81 MHz at tt against 26 MHz in phi2.
 
-ota2 output load tried and removed
-   One and two 5 um cap_cmim units a side from ota2's outputs to vss raised its phase margin at tt to
-   66.7 and 73.8 deg, but with either load the ota2 bench found no operating point at slow_cold in
-   its swing sweep (gmin and source stepping, noopiter and the transient operating point all failed),
-   while the same bench without the load converges. The load was removed, and ota2's phase margin stays
-   in signoff/pending with these trials.
+ota2 output load
+   Four of the 30 ring dummies of caps2 are the loads cl_p and cl_n, two 3.5 um units (38 fF, from the
+   unit value of the mismatch_caps2 run at tt) from each output of ota2 to vss, with the bottom plate
+   c1 on the output as in every driven unit of the array. The output plate parasitic rises from 8.5 to
+   9.9 fF. With ota2's bias at 8 uA (below), the ota2 bench (signoff sim of ota2 on the merged
+   netlists) gives 66.6, 67.0 and 67.0 deg at tt, slow_cold and fast_hot, with CM phase margins of
+   82.3, 81.4 and 82.2 deg, gains of 68.0, 67.1 and 65.4 dB and gains at the ends of the swing of 66.9,
+   66.4 and 58.5 dB. The ota1 figures stay at 65.3, 67.4 and 65.0 deg and 68.1, 68.4 and 64.4 dB. With
+   the load alone (bias at 10 uA) the ota2 bench gave 66.9, 67.1 and 67.2 deg.
+
+   A first load of one and two 5 um units a side raised the phase margin at tt to 66.7 and 73.8 deg,
+   but the ota2 bench then found no operating point at slow_cold. One 5 um unit a side with the top
+   plate c0 on the output fails the same way (a copy of the ota2 deck at slow_cold): the AC analysis of
+   phi1 repeats the operating point, and there gmin stepping, source stepping and the transient
+   operating point all fail and the solution turns NaN. The kit's cap_cmim model puts a 55 mohm series
+   resistor and an internal node on its c0 terminal, so that orientation hangs a node of 18 S on the
+   high-impedance output, while with c1 on the output the output row of the DC equations is unchanged.
+   The DC equations of both are the same, so the failure was numerical. The same unit turned round
+   converges and gives 66.9 deg at slow_cold (a copy of the ota2 deck at slow_cold). The ota2 bench is
+   unchanged.
+
+   A power-up at slow_cold (both integrators in the context of the ota2 bench without its servos,
+   supply ramped from 0 V in 2 us and in 0.1 us, both integrators held in reset, the CMFB clocked at
+   4 MHz, 12 us) ends on the same point with either ramp: integrator 2's output common mode 3.7 mV
+   above vcmo2 and 35.2 uA in ota2, as in the operating point of the ota2 bench, so the circuit has a
+   single state there.
+
+   The load and the lower bias cost integrator 2 bandwidth in phi2, where its loop crosses over at
+   18.3 MHz at tt (26.2 MHz before) and 14.3 MHz at slow_cold, with a phase margin of 90 deg. That is a
+   time constant of 11 ns at slow_cold, so the 0.1 % settling of the OTA's design target takes 77 ns of
+   a phase of at least 110 ns, and only the sign of integrator 2's output reaches the latch. The packet
+   bench holds integrator 1 alone, with a 40 fF load for integrator 2's sampling, and keeps 0.986 and
+   0.984 at tt.
+
+   One 3.5 um unit a side gave 62.6 deg at tt (a copy of the ota2 deck at tt), too close to the limit
+   to keep.
+
+ota2 bias
+   ota2 draws its tail from the bias cell's own ibo2 mirror, now 4 fingers (8 uA) against 5 for ota1.
+   At ss, 1.08 V and 110 C the gain at the ends of ota2's swing was 35.0 dB against the own 40 dB row
+   (signoff sim of ota2 in the crossings configuration at ss_low_hot, with the load), because its
+   output branches run out of headroom 0.2 V a side from the 0.405 V common mode. The lower current
+   lowers the overdrive of their devices, and the crossings give 45.7, 46.1 and 66.6 dB at ss_low_hot,
+   ff_low_hot and ff_low_cold, with phase margins of 66.7, 67.2 and 66.1 deg (59.8 deg at ff_low_cold
+   on the schematics before the load). The bias start-up rows stay met at tt, slow_cold and fast_hot
+   (at most 1.15 us with the mismatch samples), and ota2 draws 54.0 uA at tt instead of 66.8 uA.
+
+   A lower current does not by itself give back phase margin: at 6 uA (3 fingers) without the load ota2
+   kept 58.4 deg at tt and lost 2.8 dB of gain (a copy of the ota2 deck at tt), because every current
+   of the ota follows ib and the folding-node pole moves down with the unity-gain frequency. With the
+   load at ss_low_hot, 6 uA gave 52.8 dB at the ends of the swing and 65.8 deg, but a gain of 59.5 dB
+   and 54 MHz of bandwidth, short of the OTA's 60 dB design target, so 8 uA is kept (62.0 dB and 71 MHz
+   there).
 
 Phase margin read a whole turn away
    In one chop state the unwrapped loop phase started 360 deg away, so the ota1 bench printed a phase
@@ -368,7 +418,16 @@ Operating point lost with both integrators in the OTA deck
    At ss MOS with wcs HBT and bcs passives both OTA decks found no operating point, and the solution
    turned NaN everywhere. On a copy of the ota1 deck the bias with the front end alone converges, and
    so does either integrator with its servo alone (outputs at 0.495 V and 0.405 V), but not both
-   together. The crossing stays in signoff/pending without a fix.
+   together. With ota2's sink at 8 uA both decks find their operating point there (signoff sim of ota1
+   and ota2 in the crossings configuration at ss_wcs_hbt_bcs_passives): ota1 gives 64.5 deg, 67.3 dB, a
+   CM phase margin of 83.3 deg and 65.9 dB at the ends of its swing, and ota2 64.9 deg, 81.5 deg and
+   65.6 dB. The ota2 deck at 10 uA still fails there with the load of caps2 and passes without it at
+   8 uA (copies of the deck), so the bias moved the Newton path and not the load. A power-up in the
+   context of the ota2 deck without its servos (supply ramped from 0 V in 2 us, both integrators held
+   in reset, the CMFB clocked at 4 MHz, 12 us) ends at that crossing on a normal point with either
+   bias: integrator 2's output common mode 4.5 mV above vcmo2 with 46.4 uA in ota2 and 57.3 uA in ota1,
+   as in the operating points of the two decks, and 4.0 mV with 57.3 uA in ota2 at 10 uA. The circuit
+   has a single state there, and the failure at 10 uA was numerical.
 
 Sensor run ended on the done edge
    The transient stopped at exactly the clock edge that loads the count, so the bench saw no done edge
