@@ -164,16 +164,11 @@ ran away in the MOS logic at a clock edge, and the trials are recorded in doc/de
 
 ### Crossings
 
-Each block's shortest bench was run once at the crossings of the specification's ranges on the
-schematics of commit e5ad152, before any cell was drawn, by `signoff sim crossings/crossings.toml
-BENCH --corner CORNER -j 1` (the configuration `crossings/crossings.toml` adds these corners to the
-sign-off configuration). These runs were made bench by bench: the start-up rows on that commit's bias
-cell, the OTA rows on its ota cell with the previous bias cell, whose injector still passed 8.8 to
-30 nA at the hot corners, so the OTA bias currents there were 1 to 5 % higher. `make crossings` ran all
-of them at once on the netlists of e5ad152 and wrote doc/crossings.rst, which also has the front end,
-switches, packet and latch benches at every crossing, and where the two differ (OTA figures at
-ff_bcs_hbt_wcs_passives by up to 2.7 dB) doc/crossings.rst holds the later run. The crossings have not
-been run again with the drawn cells (signoff/pending: crossings_drawn).
+Each block's shortest bench ran once at the crossings of the specification's ranges, with the drawn
+ota, cmfb, sw1 and caps1 as extracted layout and the other cells as schematics, by `make crossings`
+(one `signoff sim crossings/crossings.toml` over eight benches and five crossings; the configuration
+adds these corners to the sign-off configuration). doc/crossings.rst holds every figure of that run,
+and the table below the ones with a limit. Every row is met at every crossing.
 
 | Crossing | Process, supply, temperature, passives, HBT |
 |---|---|
@@ -185,22 +180,26 @@ been run again with the drawn cells (signoff/pending: crossings_drawn).
 
 | Figure | ss_low_hot | ff_low_hot | ff_low_cold | ss_wcs_hbt_bcs_passives | ff_bcs_hbt_wcs_passives | Limit |
 |---|---|---|---|---|---|---|
-| Bias start-up after the ramp (us) | 0 | 0 | 0 | 0 | 0.64 | at most 20 |
-| Bias start-up from a supply step (us) | 1.42 | 1.34 | 1.22 | 1.11 | 1.13 | at most 20 (own row) |
+| Bias start-up after the ramp (us) | 0 | 0 | 0 | 0 | 0.63 | at most 20 |
+| Bias start-up from a supply step (us) | 1.41 | 1.32 | 1.21 | 1.11 | 1.11 | at most 20 (own row) |
 | Injector current once settled (nA) | 2.9e-6 | 6.1e-5 | 1.9e-8 | 3.0e-11 | 3.4e-4 | at most 1 (own row) |
-| OTA 1 DC gain (dB) | 62.0 | 60.5 | 68.1 | no operating point | 65.2 | at least 55 |
-| OTA 1 phase margin (deg) | 68.9 | 65.4 | 65.4 | no operating point | 68.7 | at least 60 |
-| OTA 1 common-mode phase margin (deg) | 81.8 | 82.1 | 81.6 | no operating point | 80.7 | at least 45 |
-| OTA 1 gain at the ends of the swing (dB) | 55.8 | 46.7 | 66.7 | no operating point | 63.5 | at least 40 (own row) |
-| OTA 2 phase margin (deg) | 61.9 | 62.1 | **59.8** | no operating point | 63.4 | at least 60 |
-| OTA 2 common-mode phase margin (deg) | 75.8 | 76.8 | 76.1 | no operating point | 74.9 | at least 45 |
-| OTA 2 gain at the ends of the swing (dB) | **35.5** | 45.7 | 63.5 | no operating point | 51.1 | at least 40 (own row) |
-| Non-overlap, mismatch_phases (ns) | | | 4.21 | | | at least 2 (own row) |
-| Chopper break-before-make, mismatch_phases (ns) | | | 0.468 | | | at least 0.3 (own row) |
+| OTA 1 DC gain (dB) | 62.0 | 60.6 | 68.1 | 67.3 | 65.6 | at least 55 |
+| OTA 1 phase margin (deg) | 66.0 | 65.4 | 64.9 | 64.5 | 66.9 | at least 60 |
+| OTA 1 common-mode phase margin (deg) | 84.3 | 85.1 | 84.9 | 83.3 | 83.5 | at least 45 |
+| OTA 1 gain at the ends of the swing (dB) | 55.8 | 47.1 | 66.7 | 65.9 | 64.2 | at least 40 (own row) |
+| OTA 2 phase margin (deg) | 66.7 | 67.2 | 66.1 | 64.9 | 69.1 | at least 60 |
+| OTA 2 common-mode phase margin (deg) | 82.2 | 82.7 | 82.8 | 81.6 | 81.7 | at least 45 |
+| OTA 2 gain at the ends of the swing (dB) | 45.7 | 46.1 | 66.6 | 65.6 | 62.0 | at least 40 (own row) |
+| VBE packet step ratio | 0.985 | 0.982 | 0.985 | 0.984 | 0.987 | 0.95 to 1.05 (own row) |
+| dVBE packet step ratio | 0.984 | 0.981 | 0.983 | 0.983 | 0.985 | 0.95 to 1.05 (own row) |
+| Non-overlap, mismatch_phases without samples (ns) | 6.74 | 5.96 | 4.22 | 4.98 | 4.86 | at least 2 (own row) |
+| Early copies ahead, mismatch_phases without samples (ns) | 6.23 | 5.03 | 3.91 | 5.03 | 4.04 | at least 0.3 (own row) |
+| Chopper break-before-make, mismatch_phases without samples (ns) | 0.793 | 0.645 | 0.468 | 0.599 | 0.517 | at least 0.3 (own row) |
 
-The figures in bold miss their limits, and the OTA benches find no operating point at ss MOS with wcs
-HBT and bcs passives. ota2's output load and its lower bias have since mended all three, with the
-later figures in the design notes (OTA).
+The OTA 2 misses of the earlier crossings run on the schematics (35.5 dB at the ends of the swing at
+ss_low_hot, 59.8 deg at ff_low_cold) and the operating point that both OTA decks lost at
+ss_wcs_hbt_bcs_passives were mended by integrator 2's output load in caps2 and its 8 uA sink in the
+bias cell (doc/design_notes.rst, OTA).
 
 The model rows (temperature error, resolution) and the controller's bench and flow are not built yet.
 The front end with element matching (cells/frontend_matched.sch, cells/rotator.sch,
