@@ -440,3 +440,143 @@ Newton iteration diverges in the MOS logic
    hold only junction capacitance, and in swlogic and the latch, and from there reached integrator 1.
    A cure needs voltage limiting in the Newton iteration of the MOS devices. The kit's PSP 103 source
    has no $limit, so the compiled model has none, and the sensor deck keeps the configured tolerances.
+
+Slower switch-drive edges tried
+   The logic of clkgen and swlogic switches in tens of picoseconds (10 to 90 % in the phases circuit
+   at tt: 60 to 150 ps into the switch gates, 50 ps at ck, 55 to 75 ps at x1 and x2), far faster
+   than the switches need. A copy of the sensor deck at tt, stopped at 22 us so that it covers the
+   first 6 us of clocking, shows where the timepoints go at the configured tolerances. 25344 of its
+   28692 accepted points fall in the 6 clocked microseconds, about 528 a half period, 96 % of them
+   within 30 ns after a clock edge. 12691 steps are shorter than 10 ps, and 10734 steps were
+   rejected. The burst after a rising clock edge follows the events of clkgen and swlogic:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - After the clock edge (ns)
+        - Nodes crossing half supply
+        - Timepoints
+      * - 0 to 2
+        - ck, ckb, x2, p2e, t2
+        - 117
+      * - 4 to 6
+        - p2, sa, sa_n, sc, sc_n, q2, q2_n
+        - 98
+      * - 8 to 10
+        - b2 (slow), c2, y2, x1, p1e, t1
+        - 92
+      * - 10 to 14
+        - a1 (slow), p1, q1, q1_n, lat
+        - 123
+      * - 14 to 18
+        - b1 (slow), c1, y1
+        - 42
+
+   ngspice does not name the node that limits a step. Among the saved nodes the steepest at the
+   steps below 100 ps was p1e or p2e (about 1700 steps each), then sc, p1, p2, t1 and t2 (1300 to
+   1400 each) and clkgen's early-delay nodes a1 and a2 (1000 to 1270).
+
+   Two sizings were tried on netlist copies. In the first, every 0.13 um device of clkgen and swlogic
+   had L = 0.5 um, and each two-input stack had the input that moves last next to the output. Its
+   edges into the switches were 150 to 680 ps at tt, but the phases circuit found no operating point
+   at slow_cold (gmin and source stepping failed), because the stack node x1_s of clkgen's NAND floats
+   while ck and y2 are both low. The second sizing replaced each NAND of clkgen with a pass gate and a
+   pull-up (x1 follows c2 while ck is high and is held at vdd while ck is low, and likewise x2), so
+   that clkgen has no stack node, with L = 0.5 um in clkgen and L = 0.4 um in swlogic. With 0.5 um in
+   swlogic the operating point at slow_cold was lost again, from the stack node of chb_r, which floats
+   while chop and chop_d are low. The second sizing gave these figures in the phases circuit:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Pass-gate clkgen, tt
+        - Pass-gate clkgen, slow_cold
+        - Present cells, slow_cold (phases bench)
+      * - Slowest edge into a switch (ns)
+        - 0.52
+        - 0.62
+        - 0.22
+      * - Non-overlap (ns)
+        - 5.20
+        - 5.89
+        - 4.99
+      * - Early copies ahead (ns)
+        - 4.75
+        - 5.51
+        - 5.12
+      * - Chopper break-before-make (ns)
+        - 0.49
+        - 0.57
+        - 0.59
+
+   Each run below is a copy of the sensor deck, one thread on a shared machine (so CPU figures spread
+   by about 10 %), with method = gear and xtrtol = 7; "looser" is reltol = 1e-3 and chgtol = 1e-13.
+   The window runs stop at 22 us, after the first 6 us of clocking.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run (corner, span)
+        - Cells
+        - reltol
+        - Result
+        - CPU (s)
+      * - tt, window
+        - present
+        - 1e-4 (configured)
+        - 28692 points, 127106 iterations
+        - 570
+      * - tt, window
+        - L = 0.5 um
+        - 1e-4
+        - 32382 points, 140029 iterations
+        - 607
+      * - tt, window
+        - pass-gate clkgen
+        - 1e-4
+        - 29948 points, 129521 iterations
+        - 505
+      * - tt, window
+        - present
+        - 3e-4
+        - 21295 points, 98351 iterations
+        - 339
+      * - tt, window
+        - pass-gate clkgen
+        - 3e-4
+        - 21670 points, 94309 iterations
+        - 399
+      * - tt, window
+        - present
+        - looser
+        - stopped at 21.26 us
+        - 80
+      * - tt, window
+        - L = 0.5 um
+        - looser
+        - 5916 points
+        - 118
+      * - tt, window
+        - pass-gate clkgen
+        - looser
+        - 5792 points
+        - 89
+      * - slow_cold, window
+        - present
+        - looser
+        - 5896 points
+        - 116
+      * - slow_cold, window
+        - pass-gate clkgen
+        - looser
+        - stopped at 20.88 us
+        - 82
+
+   Three times slower edges left the timepoints and Newton iterations of every clock edge unchanged
+   within about 10 %: each edge still takes about as many steps, only longer ones, so the burst
+   stretches from 17 to 21 ns after the edge. Whether a looser run gets through a window changes with
+   the cells and the corner in both directions (the pass-gate cells ran the looser tt window in which
+   the present cells stopped, and stopped in the slow_cold window that the present cells ran through),
+   so the runaway is not bound to the edge rate. Neither sizing cuts the CPU or proves a looser
+   tolerance, so clkgen, swlogic and the sensor deck keep their present form.
