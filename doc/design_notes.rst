@@ -572,11 +572,24 @@ Slower switch-drive edges tried
         - looser
         - stopped at 20.88 us
         - 82
+      * - slow_cold, full 85.5 us
+        - present
+        - 3e-4
+        - count 95 (95 in CI), 214797 points, 1068709 iterations
+        - 3411
+      * - slow_cold, full 85.5 us
+        - pass-gate clkgen
+        - 3e-4
+        - count 95, 224350 points, 1064728 iterations
+        - 3294
 
    Three times slower edges left the timepoints and Newton iterations of every clock edge unchanged
    within about 10 %: each edge still takes about as many steps, only longer ones, so the burst
    stretches from 17 to 21 ns after the edge. Whether a looser run gets through a window changes with
    the cells and the corner in both directions (the pass-gate cells ran the looser tt window in which
    the present cells stopped, and stopped in the slow_cold window that the present cells ran through),
-   so the runaway is not bound to the edge rate. Neither sizing cuts the CPU or proves a looser
+   so the runaway is not bound to the edge rate. At reltol = 3e-4 both cells ran slow_cold to the end
+   with the configured deck's count, the present cells as well as the pass-gate ones. The two full
+   runs shared the machine with two others, so their CPU is not comparable with the CI figures, and
+   tt and fast_hot were not run at that tolerance. Neither sizing cuts the CPU or proves a looser
    tolerance, so clkgen, swlogic and the sensor deck keep their present form.
