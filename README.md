@@ -101,37 +101,45 @@ Each fault is a patch in tests/faults that `signoff run` applies to a copy of th
 
 ## Results
 
-Every figure below comes from one CI run: `.ci/run` on a clean clone of commit c127cb7, on an 8-core
+Every figure below comes from one CI run: `.ci/run` on a clean clone of commit d3bddf5, on an 8-core
 machine with nothing else running. The drawn ota, cmfb, sw1 and caps1 are simulated as their extracted
-layout (capacitance only) in every bench, and the other cells as schematics. It ended with SIGNOFF PASS for signoff/integrator1.toml and SIGNOFF OPEN for signoff/ardtherm.toml, every failed item on the pending list, in 82 minutes. Rows with samples
-ran 8 fixed-seed mismatch samples at tt, and the table gives their range.
+layout (capacitance only) in every bench, and the other cells as schematics. It ended with SIGNOFF PASS
+for signoff/integrator1.toml and SIGNOFF OPEN for signoff/ardtherm.toml, every failed item on the
+pending list, in 72 minutes. Rows with samples ran 8 fixed-seed mismatch samples at tt, and the table
+gives their range.
 
 | Row | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| supply_current: mean supply current of the running modulator (uA) | 175.6 | | | at most 400 |
+| supply_current: mean supply current of the running modulator (uA) | 162.8 | | | at most 400 |
 | ota1_gain: OTA 1 DC gain (dB, extracted layout) | 68.09 | 68.38 | 64.41 | at least 55 |
 | ota1_pm: OTA 1 phase margin, worst of phi1, both phi2 packets and both chop states (deg, extracted layout) | 65.33 | 67.43 | 65.03 | at least 60 |
 | ota1_cm_pm: OTA 1 common-mode phase margin (deg, extracted layout) | 84.22 | 82.98 | 84.29 | at least 45 |
-| ota2_pm: OTA 2 phase margin (deg, extracted ota and cmfb, caps2 and sw2 schematic) | **58.54** | **57.64** | 60.28 | at least 60 (signoff/pending) |
-| ota2_cm_pm: OTA 2 common-mode phase margin (deg) | 79.15 | 77.40 | 79.44 | at least 45 |
+| ota2_pm: OTA 2 phase margin (deg, extracted ota and cmfb, caps2 and sw2 schematic) | 66.60 | 67.04 | 67.04 | at least 60 |
+| ota2_cm_pm: OTA 2 common-mode phase margin (deg) | 82.30 | 81.41 | 82.17 | at least 45 |
 | ota1_gain_swing: OTA 1 gain at +-0.40 V differential (dB) | 67.05 | 67.19 | 62.04 | at least 40 (own row) |
-| ota2_gain_swing: OTA 2 gain at +-0.40 V differential (dB) | 64.37 | 66.75 | 49.16 | at least 40 (own row) |
-| bias_startup: bias start-up after a 10 us ramp (us, schematic) | 0.09 | 0 | 0.65 | at most 20 |
-| bias_startup_zero: start-up from a supply step (us, schematic) | 1.08 | 1.10 | 1.09 | at most 20 (own row) |
+| ota2_gain_swing: OTA 2 gain at +-0.40 V differential (dB) | 66.87 | 66.39 | 58.53 | at least 40 (own row) |
+| bias_startup: bias start-up after a 10 us ramp (us, schematic) | 0.09 | 0 | 0.64 | at most 20 |
+| bias_startup_zero: start-up from a supply step (us, schematic) | 1.07 | 1.08 | 1.08 | at most 20 (own row) |
 | bias_startup_off: injector current once settled (nA, schematic) | 1.4e-7 | 1.3e-10 | 7.0e-5 | at most 1 (own row) |
 | packet_vbe_step: VBE packet step over 2 VBE1 Cs/Ci | 0.9860 | 0.9871 | 0.9837 | 0.95 to 1.05 (own row) |
 | packet_dvbe_step: dVBE packet step over -2 alpha dVBE Cs/Ci | 0.9843 | 0.9856 | 0.9819 | 0.95 to 1.05 (own row) |
+| frontend_settle_vbe1: element-matching front end, VBE1 settled into the real switches and clocks (ns, schematic) | 77.5 | 96.8 | 60.0 | at most 100 (own row) |
+| frontend_settle_vbe2 (ns, schematic) | 82.5 | 85.9 | 68.3 | at most 100 (own row) |
+| frontend_settling_margin: to the sampling edge (ns, schematic) | 42.7 | 28.5 | 56.9 | at least 0 (own row) |
 | function: mu_error, each corner at its temperature | 0.0009 | 0.0006 | 0.0000 | at most 0.015 |
-| function_tt: mu_error at tt, -20 C and 110 C | 0.0009M20, 0.0009110 | | | at most 0.010 |
 | model_agreement: mu_diff | 0 | 0 | 0 | at most 0.015 |
 
-The packet steps fell by about 1.3 % against the schematics (0.9984 and 1.0001 at tt in the CI run of
-94f3e30), because the extracted top plates of caps1 carry about 54 fF each.
+At tt and -20 C and 110 C, function_tt gave mu_error 0.0000 and 0.0004 (limit 0.010), and the
+element-matching front end settled VBE1 in 84.2 and 74.5 ns and VBE2 in 90.1 and 68.8 ns, with 35.1 and
+50.7 ns of margin to the sampling edge.
+
+The packet steps lie about 1.3 % below those on the schematics (0.9984 and 1.0001 at tt in the CI run
+of 94f3e30), because the extracted top plates of caps1 carry about 54 fF each.
 
 | Mismatch row (8 samples at tt) | Least | Greatest | Limit |
 |---|---|---|---|
 | bias_startup_mismatch (us) | 0.03 | 0.11 | at most 20 |
-| bias_startup_zero_mismatch (us) | 1.06 | 1.12 | at most 20 |
+| bias_startup_zero_mismatch (us) | 1.05 | 1.11 | at most 20 |
 | ota1_offset: OTA 1 input offset, chopper held (mV, extracted layout) | -2.62 | 2.16 | -6 to 6 |
 | ota1_residual: OTA 1 offset after chopping, sigma (mV, extracted layout) | 0.0349 | 0.0349 | sigma at most 0.11 |
 | latch_offset (mV) | -12.34 | 15.86 | -30 to 30 |
@@ -143,24 +151,31 @@ The packet steps fell by about 1.3 % against the schematics (0.9984 and 1.0001 a
 | phases_nonoverlap (ns) | 4.28 | 4.48 | at least 2 |
 | phases_early (ns) | 3.93 | 4.10 | at least 0.3 |
 | chop_break_before_make (ns) | 0.487 | 0.525 | at least 0.3 |
+| frontend_ratio_error: dVBE after element matching (%, schematic) | -0.022 | 0.021 | -0.1 to 0.1 (own row) |
+| frontend_vbe1_spread: VBE1 over the six 1x units (mV, schematic) | 0.21 | 0.47 | at most 0.57 (own row) |
+
+signoff noted for the frontend_mismatch bench that an operating point converged only by ngspice's
+fallback. Its log shows dynamic gmin stepping at 7 of the 12 steering states of the sweep, and the
+cause is not found yet (signoff/pending, frontend_element_matching).
 
 The whole-circuit figures come from the sensor bench in the same run (whole circuit with the drawn
-core extracted, ardtherm_ctrl in the loop, first OTA skewed by about 15 mV of input offset). mu_static
-is mu from the static VBE1 and VBE2 of the bias and front end at the same corner. cpu_s is the CPU time
-of each sensor run, with all five side by side.
+core extracted and the first-cut front end, ardtherm_ctrl in the loop, first OTA skewed by about 15 mV
+of input offset). mu_static is mu from the static VBE1 and VBE2 of the bias and front end at the same
+corner. cpu_s is the CPU time of each sensor run, with all five side by side.
 
 | Run | count | mu | mu_ref | mu_static | mu_error | mu_diff | temp_c | idd_ua | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, -20 C | 95 | 0.3711 | 0.3711 | 0.3710 | 0.0000 | 0 | -20.0 | 147.8 | 4749 |
-| tt, 27 C | 111 | 0.4336 | 0.4345 | 0.4344 | 0.0009 | 0 | 26.4 | 175.6 | 4727 |
-| tt, 110 C | 139 | 0.5430 | 0.5425 | 0.5425 | 0.0004 | 0 | 110.4 | 240.1 | 4723 |
-| slow_cold | 95 | 0.3711 | 0.3704 | 0.3704 | 0.0006 | 0 | -20.0 | 116.4 | 4750 |
-| fast_hot | 139 | 0.5430 | 0.5430 | 0.5430 | 0.0000 | 0 | 110.4 | 302.5 | 4600 |
+| tt, -20 C | 95 | 0.3711 | 0.3711 | 0.3710 | 0.0000 | 0 | -20.0 | 137.1 | 4113 |
+| tt, 27 C | 111 | 0.4336 | 0.4345 | 0.4344 | 0.0009 | 0 | 26.4 | 162.8 | 4067 |
+| tt, 110 C | 139 | 0.5430 | 0.5425 | 0.5425 | 0.0004 | 0 | 110.4 | 222.2 | 4019 |
+| slow_cold | 95 | 0.3711 | 0.3704 | 0.3704 | 0.0006 | 0 | -20.0 | 108.1 | 4098 |
+| fast_hot | 139 | 0.5430 | 0.5430 | 0.5430 | 0.0000 | 0 | 110.4 | 279.9 | 3956 |
 
-The counts equal those of the schematic run (CI run of 94f3e30), but each sensor run now takes about
-4700 s of CPU against about 3050 s on the schematics and the 15 minutes aimed at, and the whole CI run
-82 minutes against 54. Every looser simulator tolerance tried so far stopped when a Newton iteration
-ran away in the MOS logic at a clock edge, and the trials are recorded in doc/design_notes.rst.
+The counts equal those of the schematic run (CI run of 94f3e30). Each sensor run took about 4000 s of
+CPU beside the four others, against the 15 minutes aimed at, and the whole CI run 72 minutes. Every
+looser simulator tolerance tried so far stopped when a Newton iteration ran away in the MOS logic at a
+clock edge, and slower switch-drive edges did not change that. The trials are recorded in
+doc/design_notes.rst.
 
 ### Crossings
 
