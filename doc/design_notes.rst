@@ -654,7 +654,8 @@ Slower switch-drive edges tried
         - 0.59
 
    Each run below is a copy of the sensor deck, one thread on a shared machine (so CPU figures spread
-   by about 10 %), with method = gear and xtrtol = 7; "looser" is reltol = 1e-3 and chgtol = 1e-13.
+   by about 10 %), with method = gear. The runs at reltol 1e-4 and 3e-4 keep trtol at 1, as the sensor
+   deck does, and "looser" is reltol = 1e-3, chgtol = 1e-13 and xtrtol = 7.
    The window runs stop at 22 us, after the first 6 us of clocking.
 
    .. list-table::
