@@ -726,6 +726,30 @@ Slower switch-drive edges tried
         - 3e-4
         - count 95, 224350 points, 1064728 iterations
         - 3294
+      * - tt, full 85.5 us (deck of the CI run of d3bddf5)
+        - present
+        - 3e-4
+        - count 111 (111 in CI)
+        - 3619
+      * - fast_hot, full 85.5 us (the same)
+        - present
+        - 3e-4
+        - count 139 (139 in CI)
+        - 3561
+      * - tt at -20 C, full 85.5 us (the same)
+        - present
+        - 3e-4
+        - count 95 (95 in CI)
+        - 3638
+      * - tt at 110 C, full 85.5 us (the same)
+        - present
+        - 3e-4
+        - count 139 (139 in CI)
+        - 3652
+
+   The four full runs at reltol 3e-4 ran side by side with nothing else on the machine, against about
+   4000 s for each of the five CI runs at 1e-4 side by side, so 3e-4 runs every case to the end with the
+   CI counts but saves only about a tenth of the CPU.
 
    Three times slower edges left the timepoints and Newton iterations of every clock edge unchanged
    within about 10 %: each edge still takes about as many steps, only longer ones, so the burst
