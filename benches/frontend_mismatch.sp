@@ -57,24 +57,19 @@ let nominal = v(ref5) - v(ref1)
 if vecmin(v(vbe1)) < 0.3 or vecmin(dvbe) < 0.02 or vecmin(nominal) < 0.02
   echo "error: an operating point failed"
 else
-  let static = (dvbe[0] / nominal[0] - 1) * 100
-  let held0 = (mean(dvbe[0,5]) / mean(nominal[0,5]) - 1) * 100
-  let held1 = (mean(dvbe[6,11]) / mean(nominal[6,11]) - 1) * 100
-  let held = held0
-  if abs(held1) > abs(held0)
-    let held = held1
+  let ratio_error_static_pct = (dvbe[0] / nominal[0] - 1) * 100
+  let ratio_error_held0_pct = (mean(dvbe[0,5]) / mean(nominal[0,5]) - 1) * 100
+  let ratio_error_held1_pct = (mean(dvbe[6,11]) / mean(nominal[6,11]) - 1) * 100
+  let ratio_error_held_pct = ratio_error_held0_pct
+  if abs(ratio_error_held1_pct) > abs(ratio_error_held0_pct)
+    let ratio_error_held_pct = ratio_error_held1_pct
   end
-  let matched = (mean(dvbe) / mean(nominal) - 1) * 100
+  let ratio_error_matched_pct = (mean(dvbe) / mean(nominal) - 1) * 100
   let spread0 = vecmax(v(vbe1)[0,5]) - vecmin(v(vbe1)[0,5])
   let spread1 = vecmax(v(vbe1)[6,11]) - vecmin(v(vbe1)[6,11])
   let ratio = dvbe / nominal
   let ratio_spread0 = vecmax(ratio[0,5]) - vecmin(ratio[0,5])
   let ratio_spread1 = vecmax(ratio[6,11]) - vecmin(ratio[6,11])
-  let ratio_error_static_pct = static
-  let ratio_error_held0_pct = held0
-  let ratio_error_held1_pct = held1
-  let ratio_error_held_pct = held
-  let ratio_error_matched_pct = matched
   let dvbe_step_spread_pct = max(ratio_spread0, ratio_spread1) / mean(ratio) * 100
   let vbe1_spread_mv = max(spread0, spread1) / 1m
   let vbe1_swap_mv = (mean(v(vbe1)[6,11]) - mean(v(vbe1)[0,5])) / 1m
