@@ -15,11 +15,18 @@ module ardtherm_ctrl (
     typedef enum logic [1:0] {IDLE, RESET, RUN} state_t;
 
     state_t      state;
+    logic [1:0]  release_sync;
+    logic        rst_n_sync;
+    logic        start_last;
     logic        reset_second;
     logic [15:0] cycles;
     logic [15:0] ones;
     logic [15:0] length;
     logic        bs_sampled;
+    logic        rst_reg;
+    logic        chop_reg;
+    logic [15:0] count_reg;
+    logic        done_reg;
 
     // conversion length: len 0 to 4 gives 256 << len, 5 and 6 are held at 4, 7 is the long count
     function automatic logic [15:0] clocks_for(input logic [2:0] code);
@@ -31,34 +38,49 @@ module ardtherm_ctrl (
         endcase
     endfunction
 
-    // bit of the cycle, taken where the packet switches use it
-    always_ff @(negedge clk or negedge rst_n)
+    // rst_n asserts at once but is released on the second rising clock edge, so a release close to an
+    // edge cannot leave part of the state in reset and part running
+    always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
+            release_sync <= 2'b00;
+        else
+            release_sync <= {release_sync[0], 1'b1};
+
+    assign rst_n_sync = release_sync[1];
+
+    // bit of the cycle, taken where the packet switches use it
+    always_ff @(negedge clk or negedge rst_n_sync)
+        if (!rst_n_sync)
             bs_sampled <= 1'b0;
         else
             bs_sampled <= bs;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    // A start is taken on its rising edge, so a start held high gives one conversion and does not
+    // restart when done rises. A start already high when reset is released counts as a rising edge.
+    always_ff @(posedge clk or negedge rst_n_sync) begin
+        if (!rst_n_sync) begin
             state        <= IDLE;
-            rst          <= 1'b1;
-            chop         <= 1'b0;
+            start_last   <= 1'b0;
+            rst_reg      <= 1'b1;
+            chop_reg     <= 1'b0;
             reset_second <= 1'b0;
             cycles       <= '0;
             ones         <= '0;
             length       <= 16'd256;
-            count        <= '0;
-            done         <= 1'b0;
+            count_reg    <= '0;
+            done_reg     <= 1'b0;
         end else begin
+            start_last <= start;
+
             case (state)
                 IDLE: begin
-                    rst <= 1'b1;
-                    if (start) begin
+                    rst_reg <= 1'b1;
+                    if (start && !start_last) begin
                         state        <= RESET;
                         reset_second <= 1'b0;
                         length       <= clocks_for(len);
-                        chop         <= 1'b0;
-                        done         <= 1'b0;
+                        chop_reg     <= 1'b0;
+                        done_reg     <= 1'b0;
                     end
                 end
 
@@ -66,10 +88,10 @@ module ardtherm_ctrl (
                 RESET: begin
                     reset_second <= 1'b1;
                     if (reset_second) begin
-                        state  <= RUN;
-                        rst    <= 1'b0;
-                        cycles <= '0;
-                        ones   <= '0;
+                        state   <= RUN;
+                        rst_reg <= 1'b0;
+                        cycles  <= '0;
+                        ones    <= '0;
                     end
                 end
 
@@ -77,12 +99,12 @@ module ardtherm_ctrl (
                     cycles <= cycles + 16'd1;
                     ones   <= ones + {15'd0, bs_sampled};
                     if (cycles + 16'd1 == length >> 1)
-                        chop <= ~chop;
+                        chop_reg <= ~chop_reg;
                     if (cycles + 16'd1 == length) begin
-                        state <= IDLE;
-                        rst   <= 1'b1;
-                        count <= ones + {15'd0, bs_sampled};
-                        done  <= 1'b1;
+                        state     <= IDLE;
+                        rst_reg   <= 1'b1;
+                        count_reg <= ones + {15'd0, bs_sampled};
+                        done_reg  <= 1'b1;
                     end
                 end
 
@@ -90,5 +112,12 @@ module ardtherm_ctrl (
             endcase
         end
     end
+
+    // Outputs take their reset values from rst_n itself, because with rst_n low from power-up the
+    // registers see no reset edge before the first clock.
+    assign rst   = rst_reg | ~rst_n;
+    assign chop  = chop_reg & rst_n;
+    assign count = rst_n ? count_reg : 16'd0;
+    assign done  = done_reg & rst_n;
 
 endmodule
