@@ -3,7 +3,7 @@
 import re
 from collections import defaultdict
 
-from .loop import Integrator
+from .loop import Side
 
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)", re.I)
 SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -61,10 +61,10 @@ def capacitor_areas(text, cell):
 
 
 def integrator(text, cell):
-    """The P-side capacitor groups of caps1 or caps2 as an Integrator (areas stand for capacitance)."""
+    """The P-side capacitor groups of caps1 or caps2 as a Side (areas stand for capacitance)."""
     _, areas = capacitor_areas(text, cell)
     sizes = {group: areas.get(nets, 0.0) for group, nets in GROUPS.items()}
     missing = [group for group in ("vbe_sampling", "dvbe_sampling", "integration") if not sizes[group]]
     if missing:
         raise NetlistError(f"{cell} has no {', '.join(missing)} capacitor")
-    return Integrator(**sizes)
+    return Side(**sizes)

@@ -1,41 +1,149 @@
 import numpy as np
 import pytest
 
-from model.loop import Integrator, Loop, ideal_mu
+from model import temperature
+from model.loop import FrontEnd, Gain, Integrator, Modulator, Rotation, Side, ideal_mu
 
-FIRST = Integrator(vbe_sampling=1, dvbe_sampling=12, integration=5)
-SECOND = Integrator(vbe_sampling=1, dvbe_sampling=12, integration=5, output_sampling=2)
+UNIT = 38e-15
+FIRST = Integrator.symmetric(Side(UNIT, 12 * UNIT, 5 * UNIT))
+SECOND = Integrator.symmetric(Side(UNIT / 2, 6 * UNIT, 2.5 * UNIT, output_sampling=UNIT))
+THERMAL = 8.617333e-5
 
 
-@pytest.mark.parametrize("mu", [0.1, 0.3, 0.5, 0.54, 0.9])
+def single(vbe1, dvbe):
+    vbe1 = np.atleast_1d(np.asarray(vbe1, float))[:, None]
+    return FrontEnd(vbe1, vbe1 + dvbe)
+
+
+@pytest.mark.parametrize("mu", [0.1, 0.3, 1 / 3, 0.5, 0.54, 0.9])
 def test_bitstream_mean_matches_a_known_mu(mu):
     # VBE1 = alpha dVBE (1 - mu) / mu gives exactly this mu
     dvbe = 0.05
     vbe1 = 12 * dvbe * (1 - mu) / mu
     assert ideal_mu(vbe1, vbe1 + dvbe, 12) == pytest.approx(mu)
-    bits = Loop(FIRST, SECOND).run(vbe1, vbe1 + dvbe, 2048)
+    bits, _ = Modulator(FIRST, SECOND, single(vbe1, dvbe)).run(2048)
     assert set(np.unique(bits)) <= {0, 1}
     assert bits.mean() == pytest.approx(mu, abs=2 / 2048)
 
 
 def test_short_conversion_stays_within_a_few_counts():
-    for vbe1 in (0.55, 0.65, 0.75):
-        dvbe = 0.06
-        bits = Loop(FIRST, SECOND).run(vbe1, vbe1 + dvbe, 256)
-        assert abs(bits.sum() - 256 * ideal_mu(vbe1, vbe1 + dvbe, 12)) <= 2
+    vbe1 = np.array([0.55, 0.65, 0.75])
+    bits, _ = Modulator(FIRST, SECOND, single(vbe1, 0.06)).run(256)
+    assert np.all(np.abs(bits.sum(axis=1) - 256 * ideal_mu(vbe1, vbe1 + 0.06, 12)) <= 2)
 
 
-def test_vbe_packet_is_positive_and_dvbe_negative():
-    assert FIRST.packet(True, 0.7, 0.75) == pytest.approx(2 * 0.7 / 5)
-    assert FIRST.packet(False, 0.7, 0.75) == pytest.approx(-2 * 12 * 0.05 / 5)
+def test_vbe_packet_raises_the_state_and_dvbe_packet_lowers_it():
+    side = FIRST.positive
+    assert side.step(0.0, side.vbe_sampling * 0.7, 0.0, np.inf) == pytest.approx(0.7 / 5)
+    assert side.step(0.0, -side.dvbe_sampling * 0.05, 0.0, np.inf) == pytest.approx(-12 * 0.05 / 5)
+
+
+def test_finite_gain_shrinks_the_packet_and_leaks_the_state():
+    side = Side(UNIT, 12 * UNIT, 5 * UNIT, top_parasitic=2 * UNIT, integration_parasitic=UNIT)
+    gain = 100.0
+    shared = 5 * UNIT * (1 + 1 / gain) + (UNIT + 15 * UNIT) / gain
+    assert side.step(0.0, UNIT * 0.7, 0.0, gain) == pytest.approx(UNIT * 0.7 / shared)
+    held = 5 * UNIT * (1 + 1 / gain) + UNIT / gain
+    assert side.step(1.0, 0.0, 0.0, gain) == pytest.approx(held / shared)
+    assert side.step(1.0, 0.0, 0.0, gain) < 1.0
+
+
+def test_gain_curve_is_read_between_and_held_beyond_its_points():
+    curve = Gain((-0.4, 0.0, 0.4), (500.0, 2000.0, 1000.0))
+    assert curve(0.2) == pytest.approx(1500.0)
+    assert curve(-0.2) == pytest.approx(1250.0)
+    assert curve(0.9) == pytest.approx(1000.0)
+    for output, gain in (((0.0, 0.0), (10.0, 10.0)), ((0.0,), (0.5,)), ((0.0, 1.0), (10.0,))):
+        with pytest.raises(ValueError):
+            Gain(output, gain)
+
+
+def test_offset_moves_mu_and_the_chop_cancels_it():
+    vbe1, dvbe = 0.65, 0.06
+    offset = 1e-3
+    straight = Modulator(FIRST, SECOND, single(vbe1, dvbe), offset_chop=(offset, offset))
+    chopped = Modulator(FIRST, SECOND, single(vbe1, dvbe), offset_chop=(offset, -offset))
+    clean = ideal_mu(vbe1, vbe1 + dvbe, 12)
+    # charge balance with Ct v_os / 2 taken by each side every cycle:
+    # mu (VBE1 + alpha dVBE) 2 Cv = alpha dVBE 2 Cv + Ct v_os, with Ct = 13 Cv
+    shifted = (12 * dvbe + 6.5 * offset) / (vbe1 + 12 * dvbe)
+    assert straight.run(4096)[0].mean() == pytest.approx(shifted, abs=2 / 4096)
+    assert chopped.run(4096)[0].mean() == pytest.approx(clean, abs=2 / 4096)
+    assert abs(shifted - clean) > 10 / 4096
+
+
+def groups(celsius_values, area_error, unit_errors):
+    """Twelve steering states of a front end whose group B is area_error larger than group A."""
+    kelvin = np.asarray(celsius_values, float) + 273.15
+    thermal = THERMAL * kelvin[:, None]
+    vbe1 = np.zeros((len(kelvin), 12))
+    vbe2 = np.zeros((len(kelvin), 12))
+    currents = 4e-6 * (1 + np.asarray(unit_errors))
+    saturation = {0: 1e-17 * (kelvin[:, None] / 300) ** 4, 1: 1e-17 * (1 + area_error) * (kelvin[:, None] / 300) ** 4}
+    for swap in (0, 1):
+        for unit in range(6):
+            state = unit + 6 * swap
+            single_group, five_group = (0, 1) if swap == 0 else (1, 0)
+            vbe1[:, state] = (thermal * np.log(currents[unit] / saturation[single_group]))[:, 0] - 1.2e-3 * (kelvin - 300)
+            five = currents.sum() - currents[unit]
+            vbe2[:, state] = (thermal * np.log(five / saturation[five_group]))[:, 0] - 1.2e-3 * (kelvin - 300)
+    return vbe1, vbe2
+
+
+def ideal_ratio(celsius_values):
+    """X of a front end without mismatch, from its exact dVBE = (kT/q) ln 5."""
+    vbe1, vbe2 = groups(celsius_values, 0.0, np.zeros(6))
+    return vbe1[:, 0] / (12 * (vbe2[:, 0] - vbe1[:, 0]))
+
+
+def test_element_matching_cancels_a_ratio_error_that_a_held_swap_leaves():
+    celsius_values = np.array([-20.0, 10.0, 40.0, 70.0, 100.0, 110.0])
+    vbe1, vbe2 = groups(celsius_values, 0.05, [0.01, -0.02, 0.015, 0.0, -0.01, 0.005])
+    modulator = Modulator(FIRST, SECOND, FrontEnd(vbe1, vbe2))
+    exact = ideal_ratio(celsius_values)
+    matched = temperature.ratio(modulator.run(8192)[0].mean(axis=1))
+    held = temperature.ratio(modulator.run(8192, held_swap=True)[0].mean(axis=1))
+    # a 5 % area error between the groups scales dVBE by ln(5 * 1.05) / ln 5, about 3 %
+    assert np.max(np.abs(matched / exact - 1)) < 1.5e-3
+    assert np.min(np.abs(held / exact - 1)) > 1e-2
+
+
+def test_rotation_steps_after_dvbe_packets_and_swaps_at_every_wrap():
+    rotation = Rotation()
+    unit, swap = rotation.start(1)
+    seen = []
+    for bs in [1, 0, 0, 1, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 0, 0]:
+        seen.append(int(rotation.state(unit, swap)[0]))
+        unit, swap = rotation.step(unit, swap, np.array([bool(bs)]))
+    assert seen == [0, 0, 1, 2, 2, 3, 4, 5, 6, 6, 7, 8, 9, 10, 11, 0]
+
+
+def test_every_state_takes_one_dvbe_packet_a_rotation():
+    bits, states = Modulator(FIRST, SECOND, FrontEnd(*groups([100.0], 0.05, np.zeros(6)))).run(2048)
+    taken = states[0][bits[0] == 0]
+    counts = np.bincount(taken, minlength=12)
+    assert counts.max() - counts.min() <= 1
 
 
 def test_bad_inputs_fail():
     with pytest.raises(ValueError):
-        Loop(FIRST, SECOND).run(0.75, 0.7, 256)
+        single(0.75, -0.05)
     with pytest.raises(ValueError):
-        Loop(FIRST, SECOND).run(0.7, 0.75, 0)
+        Modulator(FIRST, SECOND, single(0.7, 0.05)).run(1)
     with pytest.raises(ValueError):
-        Loop(FIRST, FIRST).run(0.7, 0.75, 256)
+        Modulator(FIRST, FIRST, single(0.7, 0.05))
     with pytest.raises(ValueError):
-        Integrator(vbe_sampling=0, dvbe_sampling=12, integration=5)
+        Side(vbe_sampling=0, dvbe_sampling=12, integration=5)
+    with pytest.raises(ValueError):
+        FrontEnd(np.full((1, 6), 0.7), np.full((1, 6), 0.75))
+    with pytest.raises(ValueError):
+        FrontEnd(np.array([[np.nan]]), np.array([[0.75]]))
+
+
+def test_noise_is_seeded_and_small_against_a_count():
+    modulator = Modulator(FIRST, SECOND, single(np.full(64, 0.65), 0.06), output_noise=50e-6)
+    first, _ = modulator.run(2048, seed=3)
+    again, _ = modulator.run(2048, seed=3)
+    assert np.array_equal(first, again)
+    spread = first.sum(axis=1)
+    assert 0 < spread.std() < 2.0

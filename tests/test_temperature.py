@@ -43,3 +43,54 @@ def test_fit_file_without_polynomial_fails(tmp_path):
     path.write_text('{"coefficients": []}')
     with pytest.raises(ValueError):
         temperature.load(path)
+
+
+def test_bitstreams_of_known_mean_read_their_ratio():
+    third = np.tile([1, 0, 0], 700)[:2048]
+    half = np.tile([1, 0], 1024)
+    means = temperature.mean_of(np.vstack([third, half]))
+    assert means[0] == pytest.approx(683 / 2048)
+    assert means[1] == pytest.approx(0.5)
+    assert temperature.ratio(means[1]) == pytest.approx(1.0)
+    for bad in ([[0, 2, 1]], [[]], [[0.5, 1]]):
+        with pytest.raises(ValueError):
+            temperature.mean_of(bad)
+
+
+def test_trim_removes_a_known_offset_on_x():
+    # f(X) = 100 - 50 X reads 30 C at X = 1.4; a die whose X is 0.02 high there needs a trim of -0.02
+    coefficients = np.array([-50.0, 100.0])
+    assert temperature.ratio_at(30.0, coefficients) == pytest.approx(1.4)
+    mu = 1 / (1.42 + 1)
+    trim = temperature.trim(mu, coefficients)
+    assert trim == pytest.approx(-0.02)
+    assert temperature.celsius(mu, coefficients, trim) == pytest.approx(30.0)
+    # the same die at 50 C (X = 1.0, read 0.02 high) reads right once trimmed, 1 C low without
+    mu_hot = 1 / (1.02 + 1)
+    assert temperature.celsius(mu_hot, coefficients, trim) == pytest.approx(50.0)
+    assert temperature.celsius(mu_hot, coefficients) == pytest.approx(49.0)
+
+
+def test_trim_outside_the_span_fails():
+    with pytest.raises(ValueError):
+        temperature.ratio_at(500.0, np.array([-50.0, 100.0]))
+
+
+def test_worst_keeps_sign_in_either_order():
+    assert temperature.worst([-3.0, 2.0]) == -3.0
+    assert temperature.worst([2.0, -3.0]) == -3.0
+    assert temperature.worst([3.0, -2.0]) == 3.0
+    assert temperature.worst([-2.0, 3.0]) == 3.0
+    for bad in ([], [1.0, np.nan]):
+        with pytest.raises(ValueError):
+            temperature.worst(bad)
+
+
+def test_resolution_takes_the_smooth_part_out():
+    celsius_values = np.linspace(-20, 110, 261)
+    smooth = 0.3 + 0.01 * celsius_values - 2e-5 * celsius_values ** 2
+    ripple = 0.1 * np.sqrt(2) * np.sin(celsius_values * 17.3)
+    assert temperature.resolution(celsius_values, smooth + ripple) == pytest.approx(0.1, rel=0.05)
+    assert temperature.resolution(celsius_values, smooth) < 1e-6
+    with pytest.raises(ValueError):
+        temperature.resolution(celsius_values[:10], smooth[:10])
