@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists controller layout layout-plot check-env test sensor fit leakage packet crossings clean
+.PHONY: all netlists controller layout layout-plot check-env test sensor fit leakage packet flow crossings clean
 .DELETE_ON_ERROR:
 
 all: netlists controller layout
@@ -70,6 +70,10 @@ leakage: all
 # one VBE and one dVBE step of integrator 1
 packet: all
 	signoff sim signoff/ardtherm.toml packet --corner tt
+
+# ardtherm_ctrl through the kit's OpenROAD flow to the routed layout, under build/flow
+flow:
+	signoff sim signoff/ardtherm.toml flow --corner tt
 
 # each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.rst
 crossings: all
