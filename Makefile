@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists controller layout layout-plot check-env test sensor fit leakage packet flow crossings clean
+.PHONY: all netlists controller layout layout-plot check-env test sensor conversion fit leakage packet flow crossings crossings-model datasheet-plots clean
 .DELETE_ON_ERROR:
 
 all: netlists controller layout
@@ -74,6 +74,20 @@ packet: all
 # ardtherm_ctrl through the kit's OpenROAD flow to the routed layout, under build/flow
 flow:
 	signoff sim signoff/ardtherm.toml flow --corner tt
+
+# the error model at the crossing of wcs HBT against bcs passives, outside CI; writes doc/crossings_model.rst
+crossings-model: all
+	$(PYTHON) benches/crossings.py model 4
+
+# one full 2048-clock conversion of the whole circuit at typical against the model, outside CI (hours of CPU)
+conversion: all
+	signoff sim conversion/conversion.toml conversion --corner tt
+
+# the datasheet's transfer and error plot from model runs at the three corners, committed with this target
+# as its generator; needs matplotlib
+datasheet-plots: all
+	signoff sim signoff/ardtherm.toml model --corner tt,slow_cold,fast_hot --samples 8
+	$(PYTHON) benches/datasheet_plots.py build/signoff/ardtherm.sim.model/spec/model doc/temperature_error.png
 
 # each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.rst
 crossings: all

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Fits T = f(X) once at the typical corner from a front-end temperature sweep; make fit commits it."""
+"""Fits T = f(X) once at the typical corner from the model's front-end sweep; make fit commits it."""
 
 import json
 import sys
@@ -9,38 +9,26 @@ import numpy as np
 
 sys.path.insert(0, str(Path.cwd()))
 
-from benches.runner import REFERENCE, BenchError, environment, includes, simulate  # noqa: E402
+from benches import blocks  # noqa: E402
+from benches.runner import BenchError, environment  # noqa: E402
 from model import netlist, temperature  # noqa: E402
 
 LOW, HIGH, STEP = -30, 120, 5
 ORDER = 4
 
 
-def sweep_deck(header, cells):
-    return f"""ardtherm front end over temperature
-{includes(header, cells)}
-{REFERENCE}
-.control
-dc temp {LOW} {HIGH} {STEP}
-set wr_singlescale
-set wr_vecnames
-wrdata sweep.txt v(vbe1) v(vbe2)
-.endc
-.end
-"""
-
-
 def main():
     header, cells, folder = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), Path(environment("SIGNOFF_DIR"))
     alpha = netlist.integrator(Path(cells).read_text(), "caps1").alpha
-    simulate(folder, "sweep", sweep_deck(header, cells))
-    table = np.loadtxt(folder / "sweep.txt", skiprows=1)
-    expected = np.arange(LOW, HIGH + STEP / 2, STEP)
-    if table.ndim != 2 or table.shape[1] != 3 or not np.allclose(table[:, 0], expected):
-        raise BenchError("the temperature sweep did not cover every point")
-    coefficients, residual = temperature.fit(table[:, 0], table[:, 1], table[:, 2], alpha, ORDER)
+    temperatures = list(range(LOW, HIGH + 1, STEP))
+    sweep = blocks.frontend_states(header, cells, folder, temperatures)
+
+    # the element matching reads the mean of the twelve steering states
+    vbe1, vbe2 = np.mean(sweep["vbe1"], axis=0), np.mean(sweep["vbe2"], axis=0)
+    coefficients, residual = temperature.fit(temperatures, vbe1, vbe2, alpha, ORDER)
     result = {
         "generated_by": "make fit (benches/fit.py at the typical corner); do not edit",
+        "frontend": "frontend_matched with sw1 and sw2 attached, mean of its twelve steering states",
         "alpha": alpha,
         "range_c": [LOW, HIGH],
         "coefficients": [float(value) for value in coefficients],

@@ -7,10 +7,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path.cwd()))
 
-from benches.runner import REFERENCE, ROOT, BenchError, environment, includes, printed, simulate  # noqa: E402
+from benches import model as error_model  # noqa: E402
+from benches.runner import ROOT, BenchError, environment, printed, simulate  # noqa: E402
 from model import loop, measure, netlist, temperature  # noqa: E402
 
-CYCLES = 256
+LENGTH_CODES = range(0, 5)
 PERIOD = 250e-9
 RAMP = 10e-6
 CLOCK = 16e-6
@@ -62,9 +63,10 @@ def offset_levels(cells_text, folder):
     return path
 
 
-def sensor_deck(header, cells, vdd, controller, levels):
-    # start at START + 0.1 us, two reset clocks, then CYCLES counted clocks; done follows the last edge
-    stop = START + (CYCLES + 6) * PERIOD
+def sensor_deck(header, cells, vdd, controller, levels, length):
+    # start at START + 0.1 us, two reset clocks, then the counted clocks; done follows the last edge
+    stop = START + ((256 << length) + 6) * PERIOD
+    code = [vdd * (length >> bit & 1) for bit in (2, 1, 0)]
     bits = " ".join(f"c{bit}" for bit in reversed(range(COUNT_BITS)))
     outputs = " ".join(f"a{bit}" for bit in reversed(range(COUNT_BITS)))
     return f"""ardtherm sensor run
@@ -84,12 +86,14 @@ rclock clock_source clk 200
 
 xdut vdd 0 clk rst chop bs ardtherm
 
-* controller stimulus: reset released, one start, len = 0
+* controller stimulus: reset released, one start, the length code on len
 vrstn rstn_level 0 pwl(0 0 {START - 3e-6} 0 {START - 3e-6 + 1e-9} {vdd})
 vstart start_level 0 pwl(0 0 {START + 0.1e-6} 0 {START + 0.1e-6 + 1e-9} {vdd} {START + 0.4e-6} {vdd} {START + 0.4e-6 + 1e-9} 0)
-vlen len_level 0 0
+vlen2 len2_level 0 {code[0]}
+vlen1 len1_level 0 {code[1]}
+vlen0 len0_level 0 {code[2]}
 
-abridge_in [clk rstn_level start_level len_level len_level len_level bs] [dclk drstn dstart dlen2 dlen1 dlen0 dbs] to_digital
+abridge_in [clk rstn_level start_level len2_level len1_level len0_level bs] [dclk drstn dstart dlen2 dlen1 dlen0 dbs] to_digital
 .model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2}
 actrl [dclk drstn dstart dlen2 dlen1 dlen0 dbs] [drst dchop {bits} ddone] controller
 .model controller d_cosim simulation="ivlng" sim_args=["{controller}"]
@@ -123,31 +127,28 @@ echo "count_levels {" ".join(f'$&bit{bit}' for bit in range(COUNT_BITS))}"
 """
 
 
-def reference_deck(header, cells):
-    return f"""ardtherm front end at the corner temperature
-{includes(header, cells)}
-{REFERENCE}
-.control
-op
-let first = v(vbe1)
-let second = v(vbe2)
-echo "frontend_vbe $&first $&second"
-.endc
-.end
-"""
+def model_count(header, cells, folder, levels, celsius_value, cycles):
+    """Count of the error model over the same conversion, its parameters from block runs at this corner
+    and temperature: the macro's front end, the bench's own skewed copy of the first OTA, no noise."""
+    parameters = error_model.run_blocks(header, cells, folder, [celsius_value], matched=False, ota="ota_offset",
+                                        ota_levels=levels, noise=False)
+    frontend = error_model.frontend_on(parameters["frontend"], [celsius_value], parameters["impedance"])
+    bits, _ = error_model.modulator(parameters, frontend, celsius_value).run(cycles)
+    return int(bits.sum()), frontend
 
 
-def main():
+def main(length):
+    cycles = 256 << length
     header, cells, folder = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
     controller = ROOT / "build" / "ardtherm_ctrl.vvp"
     if not controller.is_file():
         raise BenchError(f"{controller} is missing; run make first")
     text = Path(cells).read_text()
-    first, second = netlist.integrator(text, "caps1"), netlist.integrator(text, "caps2")
+    first = netlist.integrator(text, "caps1")
 
     levels = offset_levels(text, folder)
-    log, cpu = simulate(folder, "sensor", sensor_deck(header, cells, vdd, controller, levels))
+    log, cpu = simulate(folder, "sensor", sensor_deck(header, cells, vdd, controller, levels, length))
     count = measure.count_from_levels(printed(log, "count_levels", COUNT_BITS), vdd)
     wave = measure.read_wrdata(folder / "sensor.txt", SAVED)
     time = wave["time"]
@@ -157,14 +158,13 @@ def main():
         raise BenchError(f"expected one conversion, saw {len(start)} rst releases and {len(finish)} done edges")
     mu_ref, vbe1, vbe2 = measure.reference_mu(
         time, wave["v(xdut.vbe1)"], wave["v(xdut.vbe2)"], wave["v(xdut.p1e)"], wave["v(xdut.p2e)"],
-        start[0], finish[0], first.alpha, vdd / 2, CYCLES)
+        start[0], finish[0], first.alpha, vdd / 2, cycles)
     idd = -measure.mean_over(time, wave["i(vsupply)"], start[0], finish[0])
 
-    reference_log, _ = simulate(folder, "reference", reference_deck(header, cells))
-    static_vbe1, static_vbe2 = printed(reference_log, "frontend_vbe", 2)
-    model_count = int(loop.Loop(first, second).run(static_vbe1, static_vbe2, CYCLES).sum())
+    counted, frontend = model_count(header, cells, folder, levels, float(environment("SIGNOFF_TEMP")), cycles)
+    static_vbe1, static_vbe2 = frontend.vbe1[0, 0], frontend.vbe2[0, 0]
 
-    mu = count / CYCLES
+    mu = count / cycles
     figures = {
         "count": count,
         "mu": mu,
@@ -176,17 +176,27 @@ def main():
         "dvbe_mv": (vbe2 - vbe1) * 1e3,
         "alpha": first.alpha,
         "idd_ua": idd * 1e6,
-        "mu_model": model_count / CYCLES,
-        "mu_diff": abs(model_count - count) / CYCLES,
+        "mu_model": counted / cycles,
+        "mu_diff": abs(counted - count) / cycles,
         "cpu_s": cpu,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
+def length_code(arguments):
+    """The conversion's len code from '--len N' (0 when absent): 256 << N clocks."""
+    if not arguments:
+        return 0
+    if len(arguments) != 2 or arguments[0] != "--len" or not arguments[1].isdigit() \
+            or int(arguments[1]) not in LENGTH_CODES:
+        raise BenchError(f"usage: sensor.py [--len N], N from {LENGTH_CODES[0]} to {LENGTH_CODES[-1]}")
+    return int(arguments[1])
+
+
 if __name__ == "__main__":
     try:
-        main()
-    except (BenchError, measure.MeasureError, netlist.NetlistError, OSError) as error:
+        main(length_code(sys.argv[1:]))
+    except (BenchError, measure.MeasureError, netlist.NetlistError, OSError, ValueError) as error:
         print(f"sensor: {error}", file=sys.stderr)
         sys.exit(1)

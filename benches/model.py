@@ -1,0 +1,174 @@
+#!/usr/bin/env python3
+"""Temperature error and resolution of ardtherm from its error model, with parameters from block runs."""
+
+import csv
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+sys.path.insert(0, str(Path.cwd()))
+
+from benches import blocks  # noqa: E402
+from benches.runner import BenchError, environment  # noqa: E402
+from model import loop, temperature  # noqa: E402
+
+CYCLES = 2048
+SHORT_CYCLES = 512
+TRIM_CYCLES = 32768
+LOW, HIGH, STEP = -20.0, 110.0, 0.1
+SIDE_KEYS = {
+    "vbe_sampling": "vbe_sampling",
+    "dvbe_sampling": "dvbe_sampling",
+    "integration": "integration",
+    "output_sampling": "output_sampling",
+    "top_parasitic": "top_parasitic",
+    "integration_parasitic": "integration_parasitic",
+    "vbe_bottom_parasitic": "bottom_parasitic_vbe",
+    "dvbe_bottom_parasitic": "bottom_parasitic_dvbe",
+}
+
+
+def integrator(capacitances, *gains):
+    """An Integrator from the capacitances of both sides and the gain runs of its OTA."""
+    sides = []
+    for side in ("p", "n"):
+        values = capacitances.get(side)
+        if not isinstance(values, dict) or any(key not in values for key in SIDE_KEYS.values()):
+            raise BenchError(f"the capacitor run gave no complete side {side}")
+        sides.append(loop.Side(**{field: values[key] for field, key in SIDE_KEYS.items()}))
+    return loop.Integrator(sides[0], sides[1], gain_curve(*gains))
+
+
+def gain_curve(*curves):
+    """The lowest gain at each output level over the given runs, as a Gain."""
+    outputs = np.concatenate([np.asarray(curve["output"], float) for curve in curves])
+    gains = np.concatenate([np.asarray(curve["gain"], float) for curve in curves])
+    if not curves or outputs.shape != gains.shape or not np.all(np.isfinite(outputs)) or not np.all(np.isfinite(gains)):
+        raise BenchError("a gain run gave levels and gains that do not pair up")
+    levels = np.unique(np.round(outputs, 3))
+    lowest = [gains[np.round(outputs, 3) == level].min() for level in levels]
+    return loop.Gain(tuple(levels), tuple(lowest))
+
+
+def frontend_on(sweep, celsius_values, impedance):
+    """VBE1 and VBE2 of every state on a temperature grid, by cubic splines through the block run."""
+    temperatures = np.asarray(sweep["temperatures"], float)
+    vbe1, vbe2 = np.asarray(sweep["vbe1"], float), np.asarray(sweep["vbe2"], float)
+    if vbe1.shape != vbe2.shape or vbe1.ndim != 2 or vbe1.shape[1] != len(temperatures):
+        raise BenchError(f"the front-end sweep gave VBE arrays of shape {vbe1.shape} and {vbe2.shape}")
+    celsius_values = np.atleast_1d(np.asarray(celsius_values, float))
+    if len(temperatures) > 1 and (celsius_values.min() < temperatures.min() or celsius_values.max() > temperatures.max()):
+        raise BenchError("the front-end sweep does not cover the temperatures asked for")
+    if len(temperatures) == 1:
+        low, step = np.repeat(vbe1, len(celsius_values), axis=1), np.repeat(vbe2 - vbe1, len(celsius_values), axis=1)
+    else:
+        low = CubicSpline(temperatures, vbe1, axis=1)(celsius_values)
+        step = CubicSpline(temperatures, vbe2 - vbe1, axis=1)(celsius_values)
+    return loop.FrontEnd(low.T, (low + step).T, **impedance)
+
+
+def run_blocks(header, cells, folder, temperatures=blocks.TEMPERATURES, matched=True, ota="ota",
+               ota_levels=None, noise=True):
+    """Every block run of this corner and sample. The sensor bench asks for its own front end at one
+    temperature, its own copy of the first OTA and no noise, because its transient is noiseless."""
+    return {
+        "frontend": blocks.frontend_states(header, cells, folder, temperatures, matched=matched),
+        "impedance": blocks.frontend_impedance(header, cells, folder, matched=matched),
+        "caps1": blocks.capacitors(header, cells, folder, "caps1"),
+        "caps2": blocks.capacitors(header, cells, folder, "caps2"),
+        "gain1": [blocks.ota_gain(header, cells, folder, "vcmo1", chop) for chop in (0, 1)],
+        # integrator 2 holds its chopper in state 0
+        "gain2": [blocks.ota_gain(header, cells, folder, "vcmo2", 0)],
+        "offset": blocks.ota_offset(header, cells, folder, subckt=ota, extra_include=ota_levels),
+        "noise": blocks.integrator_noise(header, cells, folder) if noise else {"output_noise_rms": 0.0},
+    }
+
+
+def modulator(parameters, frontend, celsius_values):
+    offset = parameters["offset"]
+    return loop.Modulator(
+        first=integrator(parameters["caps1"], *parameters["gain1"]),
+        second=integrator(parameters["caps2"], *parameters["gain2"]),
+        frontend=frontend,
+        # the block run gives v(inn) - v(inp) at zero output; the loop takes v(vgp) - v(vgn)
+        offset_chop=(-offset["offset_chop0"], -offset["offset_chop1"]),
+        output_noise=parameters["noise"]["output_noise_rms"],
+        temperature=celsius_values,
+    )
+
+
+def conversions(parameters, seed):
+    """Readings after the trim over the temperature grid, for 2048 and 512 clocks, and the trim."""
+    coefficients = temperature.load()
+    grid = np.round(np.arange(LOW, HIGH + STEP / 2, STEP), 1)
+    impedance = parameters["impedance"]
+
+    trimming = modulator(parameters, frontend_on(parameters["frontend"], [temperature.TRIM_CELSIUS], impedance),
+                         np.array([temperature.TRIM_CELSIUS]))
+    trim_bits, _ = trimming.run(TRIM_CYCLES, seed=seed)
+    trim = temperature.trim(trim_bits.mean(), coefficients)
+
+    sensor = modulator(parameters, frontend_on(parameters["frontend"], grid, impedance), grid)
+    readings, means = {}, {}
+    for cycles, offset in ((CYCLES, 1), (SHORT_CYCLES, 2)):
+        bits, _ = sensor.run(cycles, seed=seed + offset)
+        means[cycles] = temperature.mean_of(bits)
+        readings[cycles] = temperature.celsius(means[cycles], coefficients, trim) - grid
+    return grid, readings, means[CYCLES], trim, trim_bits.mean()
+
+
+def main():
+    header, cells, folder = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), Path(environment("SIGNOFF_DIR"))
+    seed = 1000 * int(os.environ.get("SIGNOFF_SEED") or 0)
+
+    parameters = run_blocks(header, cells, folder)
+    grid, readings, means, trim, trim_mu = conversions(parameters, seed)
+    errors, short_errors = readings[CYCLES], readings[SHORT_CYCLES]
+    worst = temperature.worst(errors)
+
+    with open(folder / "errors.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["celsius", "mu_2048", "error_2048_c", "error_512_c"])
+        writer.writerows(zip(grid, means, np.round(errors, 5), np.round(short_errors, 5)))
+
+    first = integrator(parameters["caps1"], *parameters["gain1"])
+    frontend = parameters["frontend"]
+    dvbe = np.asarray(frontend["vbe2"]) - np.asarray(frontend["vbe1"])
+    mu = loop.ideal_mu(np.asarray(frontend["vbe1"]), np.asarray(frontend["vbe2"]), first.alpha)
+    offset = parameters["offset"]
+    usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = {
+        "temp_error_c": abs(worst),
+        "temp_error_signed_c": worst,
+        "temp_error_at_c": float(grid[np.argmax(np.abs(errors))]),
+        "resolution_c": temperature.resolution(grid, errors),
+        "resolution_128us_c": temperature.resolution(grid, short_errors),
+        "temp_error_128us_c": float(np.max(np.abs(short_errors))),
+        "trim_x": trim,
+        "trim_mu": trim_mu,
+        "mu_cold": float(mu[:, 0].mean()),
+        "mu_hot": float(mu[:, -1].mean()),
+        "alpha_1": first.alpha,
+        "dvbe_state_spread_pct": float(np.max(np.ptp(dvbe, axis=0) / dvbe.mean(axis=0)) * 100),
+        "gain1_db": float(20 * np.log10(first.gain(0.0))),
+        "offset_chop0_mv": offset["offset_chop0"] * 1e3,
+        "offset_chop1_mv": offset["offset_chop1"] * 1e3,
+        "residual_offset_mv": (offset["offset_chop0"] + offset["offset_chop1"]) / 2 * 1e3,
+        "noise_per_cycle_uv": float(np.max(modulator(parameters, frontend_on(frontend, grid, parameters["impedance"]),
+                                                     grid).sampling_noise()) * 1e6),
+        "cpu_s": sum(u.ru_utime + u.ru_stime for u in usage),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
