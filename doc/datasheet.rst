@@ -1,0 +1,263 @@
+ardtherm datasheet
+==================
+
+ardtherm is a temperature sensor macro for IHP SG13G2 at 1.2 V. Two diode-connected npn13G2 groups,
+biased at one and five 4 uA units, give VBE1 and dVBE = VBE2 - VBE1. A second-order charge-balancing
+delta-sigma modulator integrates a VBE packet or an opposite 12 dVBE packet in every 250 ns clock, as
+its own bitstream bs selects, so that the mean of bs is
+
+    mu = alpha dVBE / (VBE1 + alpha dVBE),   alpha = 12
+
+The conversion controller ardtherm_ctrl counts the ones of bs over a conversion of 2048 clocks (512 us
+at 4 MHz) and inverts the chopper of the first integrator's OTA halfway through, so that the OTA's
+offset cancels within every conversion. The reading is
+
+    X = 2048 / count - 1,   T = f(X + trim)
+
+where f is the fourth-order polynomial in ``model/temperature_fit.json`` and trim is one number per die
+from a trim conversion at 30 C.
+
+Ports
+-----
+
+The analog macro:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 78
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 V to 1.32 V
+   * - clk
+     - input
+     - 4 MHz clock, 50 % duty. phi1 follows the high half and phi2 the low half
+   * - rst
+     - input
+     - High holds both integrators reset and bs low
+   * - chop
+     - input
+     - Chopper state of the first integrator's OTA
+   * - bs
+     - output
+     - Bitstream, decided at the start of phi1, valid from 20 ns after the rising clock edge to the next
+       rising edge
+
+The conversion controller (``rtl/ardtherm_ctrl.sv``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 78
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - The macro's clock
+   * - rst_n
+     - input
+     - Asynchronous reset, active low. Its release is synchronised over two clocks, and a start can be
+       taken from the third rising edge after it
+   * - start
+     - input
+     - Taken on its rising edge while idle. A start during a conversion is ignored, and a start held
+       high gives one conversion
+   * - len[2:0]
+     - input
+     - Conversion length N = 256 * 2^len clocks for len 0 to 4 (3 is the length in use), 4096 for 5 and
+       6, and 32768 for 7, the trim conversion. Latched with the start
+   * - bs
+     - input
+     - From the macro, sampled on the falling clock edge
+   * - rst
+     - output
+     - To the macro. High while idle and for two clocks after the start, low for the N counted clocks
+   * - chop
+     - output
+     - To the macro. Cleared when the start is taken and inverted on the rising edge after N/2
+       counted clocks
+   * - count[15:0]
+     - output
+     - Ones of bs over the N clocks. Loaded at the end of the conversion and held until the next one
+       ends
+   * - done
+     - output
+     - Cleared when a start is taken and set when the new count is loaded
+
+While rst_n is low, rst is high and chop, count and done are 0, also before the first clock.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Item
+     - Value
+     - Note
+   * - Clock
+     - 4 MHz, 50 % duty
+     - From the chip, through its own source impedance
+   * - Conversion (len = 3)
+     - 2048 clocks, 512 us
+     - Plus two reset clocks after the start
+   * - Short conversion (len = 1)
+     - 512 clocks, 128 us
+     - Resolution below
+   * - Trim conversion (len = 7)
+     - 32768 clocks, 8.2 ms
+     - Once per die at 30 C
+   * - Phases phi1, phi2
+     - at least 110 ns each
+     - Non-overlap at least 2 ns, made on chip by clkgen
+   * - bs valid
+     - 20 ns after the rising edge
+     - Until the next rising edge
+
+Operation
+---------
+
+A conversion starts on the rising edge of start. The controller holds rst high for two more clocks, so
+both integrators start from a differential reset, and then counts the ones of bs over N clocks, with
+chop low for the first N/2 and high for the second. When the count is loaded, done rises, and count
+holds until the next conversion ends.
+
+The front end that the error model reads is the element-matching one: the 1x current role steps to
+the next of six units after every dVBE packet, and the two BJT groups swap roles at every full
+rotation, so each of the twelve states takes one dVBE packet per rotation. The macro's front end is
+still the first cut without steering (signoff/pending), so the figures of the model below are those of
+the element-matching front end and the figures of the transistor runs those of the first cut.
+
+The one-point trim is a constant offset on X. At 30 C, run one conversion with len = 7, compute
+mu_trim = count / 32768 and trim = X30 - (1/mu_trim - 1), where X30 solves f(X30) = 30 C. Every later
+reading is T = f(2048/count - 1 + trim). An offset on X is a PTAT correction of VBE1, the shape of the
+HBT's IS corner, the bias current's level and their mismatch.
+
+Performance
+-----------
+
+Every model figure comes from ``make datasheet-plots`` (``signoff sim signoff/ardtherm.toml model
+--corner tt,slow_cold,fast_hot --samples 8``) on commit 653c11a: the error model with every parameter
+from block runs at the corner and mismatch sample, on the extracted layout of ota, cmfb, sw1 and caps1
+and the schematics of the other cells. Each corner ran the die without mismatch and 8 fixed-seed
+mismatch samples. Each reading covers -20 C to 110 C in 0.1 C steps with its own noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - Temperature error after the trim, worst of 9 dies (C, model)
+     - 0.53
+     - 0.66
+     - 0.60
+     - at most 2.0 (stretch 1.0)
+   * - Resolution of one 512 us conversion, die without mismatch (C rms, model)
+     - 0.122
+     - 0.127
+     - 0.128
+     - at most 0.2
+   * - Resolution of one 128 us conversion, die without mismatch (C rms, model)
+     - 0.487
+     - 0.478
+     - 0.481
+     - stretch, at most 0.5
+   * - Bitstream mean at -20 C and 110 C (model)
+     - 0.370, 0.539
+     - 0.369, 0.537
+     - 0.370, 0.540
+     -
+   * - Supply current of the running modulator (uA, schematic)
+     - 162.8
+     - 108.1
+     - 279.9
+     - at most 400 at tt
+   * - First OTA offset before chopping, sigma of 8 samples (mV, extracted layout)
+     - 1.43
+     - 1.40
+     - 1.56
+     - not binding
+
+Over the 8 mismatch samples the resolution of one 512 us conversion stays within 0.122 and 0.132 C rms
+and that of one 128 us conversion within 0.481 and 0.501 C rms. A single 128 us reading errs by up to
+1.55 C. At the crossing of wcs HBT against bcs passives (ss, 1.08 V) the worst error of 9 dies is
+0.89 C (``doc/crossings_model.rst``).
+
+The noise in these figures is an estimate. ngspice has no periodic noise analysis and its devices are
+silent in a transient, so the model adds a seeded increment to integrator 1 in every cycle: kT/C of the
+capacitors that join its summing node, and the output noise of integrator 1 held in phi2 from .noise,
+with the OTA's flicker noise counted as if it were not chopped. The quantization of the count
+dominates, and the resolution without noise is about 0.12 C rms.
+
+The supply currents are the mean over the conversion of the sensor bench in the CI run of d3bddf5,
+each corner at its own temperature. The offset sigma is the first OTA's input offset with the chopper
+held, from the block runs of the same model runs. After chopping, the offset left is 0.033 to 0.043 mV
+sigma.
+
+.. image:: temperature_error.png
+
+The left plot is the transfer of the die without mismatch at each corner. The right plot is the
+error after the trim of all 27 dies, each as a running mean over 2 C so that the quantization of single
+readings (up to about 0.3 C at 2048 clocks) does not hide the systematic part. The plot is made by
+``benches/datasheet_plots.py`` from the same run.
+
+The routed ardtherm_ctrl draws 25.1 uW at 4 MHz at the typical corner, from the flow's power report with
+an input activity of 0.1 and 0.5 on bs (CI run of the flow bench, see the README).
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 14 48
+
+   * - Part
+     - Area (um2)
+     - Source
+   * - ota, drawn
+     - 12474
+     - Extracted layout, ``signoff/integrator1.toml`` in the CI run of c127cb7
+   * - cmfb, drawn
+     - 1226
+     - Same run
+   * - sw1, drawn
+     - 1079
+     - Same run
+   * - caps1, drawn
+     - 7664
+     - Same run
+   * - Drawn core of integrator 1
+     - 22443
+     - Sum of the four cells, without the wiring between them
+   * - Integrator 2
+     - 19300
+     - Estimate: the drawn ota and cmfb again, sw2 at sw1's 60 um2 a device, caps2 at caps1's ratio of
+       drawn area to MIM area (4.8)
+   * - bias
+     - 15000
+     - Estimate: 9408 um2 of MIM decoupling at 1.2 times its area, MOS gates at the drawn ota's ratio of
+       cell area to gate area (22), the rppd resistor at 3 times its area
+   * - frontend_matched
+     - 18100
+     - Estimate: 6659 um2 of MIM decoupling at 1.2, MOS gates at 22, eight npn13G2 at 50 um2 each
+   * - latch, clkgen, swlogic
+     - 2000
+     - Estimate: 201 devices at 10 um2 a device
+   * - Analog macro
+     - 92000
+     - Sum with 20 % for the wiring between blocks
+   * - ardtherm_ctrl
+     - 19008
+     - Core area of the routed controller in the flow bench (die 32400 um2)
+
+The estimates take the device areas of the schematics in ``build/netlist``. Neither the area nor the
+offset sigma is a limit of the specification.
