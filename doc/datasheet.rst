@@ -196,7 +196,8 @@ The noise in these figures is an estimate. ngspice has no periodic noise analysi
 silent in a transient, so the model adds a seeded increment to integrator 1 in every cycle: kT/C of the
 capacitors that join its summing node, and the output noise of integrator 1 held in phi2 from .noise,
 with the OTA's flicker noise counted as if it were not chopped. The quantization of the count
-dominates, and the resolution without noise is about 0.12 C rms.
+dominates: the same model of the die without mismatch at tt, run once without noise outside the
+bench, gives 0.119 C rms at 512 us against 0.122 C rms with it.
 
 The supply currents are the mean over the conversion of the sensor bench in the CI run of d3bddf5,
 each corner at its own temperature. The offset sigma is the first OTA's input offset with the chopper

@@ -374,6 +374,66 @@ Gate contact of a 0.3 um finger
    0.3 um devices of sw1 get their gate contact 0.4 um above the diffusion from the layout script,
    and their contact Metal1 is grown to the minimum area.
 
+Error model
+-----------
+
+Trim found no crossing
+   The first trim searched f(X) = 30 C between X = 0.3 and 4.0 and found no sign change, because the
+   fourth-order f rises again on both sides of the span it was fitted over (f(0.3) = 287 C and
+   f(4.0) = 343 C). The search now scans X from 0.5 to 3.0 (mu from 0.25 to 0.67) and needs exactly one
+   crossing there.
+
+Trim of 0.011 on the die without mismatch
+   With f fitted on the first-cut front end without switches, the model of the die without mismatch at
+   tt needed a trim of -0.011 in X, about 0.9 C at 30 C, because the element-matching front end with
+   sw1 and sw2 attached reads a slightly different X. f is now fitted on the model's own front-end
+   sweep at tt (frontend_matched with sw1 and sw2, mean of its twelve states), which leaves a trim of
+   0.0001 there (``make fit``).
+
+Front-end sweep with the states inside
+   A nested sweep with the twelve steering states inside the temperature took 20 to 29 s of CPU and fell
+   back to gmin stepping 73 to 96 times, because every state step swings the steering gates by vdd.
+   With the temperature inside and the states outside it takes 3.7 to 5 s with one fallback per state
+   step, and the two orders agree to 0.7 uV at reltol 1e-6.
+
+OTA gain from operating points
+   Reading the OTA's gain from an operating point and an .ac at each output level needed gmin and source
+   stepping and took about 11 s a call. A .dc sweep of the servo's output target from -0.44 V to
+   0.44 V in 10 mV steps, with the gain taken as the central slope, agrees with the .ac gain to 0.01 %
+   and costs 1.5 to 2.3 s.
+
+Noise per cycle larger than kT/C
+   The .noise run of integrator 1 held in phi2 gives 0.80 to 1.20 mV rms at its output over 1 kHz to
+   1 GHz, three times the kT/C of the capacitors on its summing node (0.34 mV a cycle), because the
+   OTA's flicker noise is counted as if it were not chopped. The model keeps this upper estimate. The
+   resolution stays within 0.122 to 0.132 C rms over the corners and samples, against 0.119 C rms for
+   the die without mismatch at tt run once without noise, so the quantization of the count sets it.
+
+Controller
+----------
+
+Held start restarted every conversion
+   ardtherm_ctrl took start as a level, so a start held high began a new conversion at every done, and
+   a reader that kept it high never saw a stable count. A start is now taken on its rising edge, and a
+   start held high gives one conversion.
+
+Outputs unknown before the first clock
+   With rst_n low from power-up, the controller's registers see no reset edge until the first clock,
+   so rst, chop, count and done were unknown on the supply ramp (904 unknowns in the reset test, and
+   the rotator of the element-matching front end was never cleared in a whole-circuit copy). The
+   outputs now take their reset values from rst_n itself, and rst_n's release passes two flip-flops, so
+   a release near a clock edge cannot leave part of the state running.
+
+Controller layout
+-----------------
+
+The routed ardtherm_ctrl needs CORNERS = slow fast with both Liberty sets, because the stock flow
+repairs one corner otherwise; HOLD_SLACK_MARGIN = 0.1 ns for the fast corner's 5 % derate; track
+pitches of 0.48 um and 0.42 um on Metal1 to Metal5, the cells' grid, with a layer adjustment of 0.3;
+CTS_CLUSTER_SIZE = 8, because the Liberty's fanout limit of 8 binds the clock tree too; fill cells
+without decap cells, which break rule M1.b; and a core of 140 um, because the power ring needs a core
+of 100 um or more, 20 um inside the die. abc hangs with a long TMPDIR, so the bench sets TMPDIR=/tmp.
+
 Benches
 -------
 

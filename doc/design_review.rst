@@ -58,15 +58,16 @@ Findings on the plan
      - 4 uA units, the switches on VBE1 sized against their leakage, and the model fed by VBE1 and VBE2
        with sw1 and sw2 attached.
      - Leakage bench (``benches/leakage.sp``), which prints dVBE with and without sw1 and sw2 at the
-       corner's temperature; the model bench at fast_hot (not built yet, listed in signoff/pending).
+       corner's temperature; the model bench, whose front-end sweep has sw1 and sw2 attached, at every
+       corner and sample.
    * - 6
      - The error budget left out the quantization of the reading, and a trim taken from one conversion
        multiplies it. The worst error after a Kelvin-scaling trim was 2.37 C.
      - serious
      - The trim is a constant offset on X = 1/mu - 1, taken from a long count, and the reading's own
        0.28 C is in the budget.
-     - Model pytest cases with known trims and the model bench's temp_error (not built yet, listed in
-       signoff/pending).
+     - Model pytest cases with known trims (``tests/test_temperature.py``) and the model bench's
+       temp_error, with the trim from one 32768-clock conversion, at every corner and sample.
    * - 7
      - With a 2 uA unit VBE1 settles in 144 ns at 110 C, longer than the 110 ns phase.
      - moderate
@@ -133,22 +134,24 @@ Cases from the second reading
      - serious
      - ardtherm_ctrl clears done when it accepts a start and sets it when the new count is loaded. count
        holds its old value during the conversion.
-     - The controller's self-checking bench (not built yet, listed in signoff/pending).
+     - The controller's self-checking bench (``benches/controller.py``), which checks done and count
+       against a reference model through back-to-back conversions and starts in every state.
    * - 3
      - The trim was to come from conversions without reset, which the controller cannot make, so 16
        conversions of 2048 clocks give the same count and the trim keeps up to 0.28 C of quantization.
      - serious
      - len = 7 runs one conversion of 32768 clocks with one reset and one chop inversion at its middle,
        and count is 16 bits wide. The trim uses that length.
-     - The controller's self-checking bench and the model's trim (not built yet, listed in
-       signoff/pending).
+     - The controller's self-checking bench, which runs len = 7, and the model bench, whose trim comes
+       from one 32768-clock conversion.
    * - 4
      - The model took capacitor ratios from the netlist, where all units are equal, so no mismatch
        sample held a capacitor mismatch and temp_error_c could not see a poorly matched array.
      - serious
      - The model bench takes the VBE, dVBE and integration capacitances of each sample from a short
        fixed-seed mismatch run of caps1.
-     - The model bench's temp_error (not built yet, listed in signoff/pending).
+     - The model bench's temp_error, which takes each side's capacitor groups of caps1 and caps2 from an
+       .ac run of every mismatch sample.
 
 Review of the first circuit
 ---------------------------
@@ -177,8 +180,9 @@ so. No limit was eased.
        trim stays an offset on X.
      - ``benches/frontend_mismatch.sp`` (ratio error per sample with the swap held and averaged, and
        the spread of VBE1 over the six 1x units) with the rows frontend_ratio_error and
-       frontend_vbe1_spread, on the element-matching front end, which is not in the macro yet; the
-       model's temp_error per sample (not built yet). Both are listed in signoff/pending.
+       frontend_vbe1_spread, on the element-matching front end, which is not in the macro yet (listed in
+       signoff/pending); the model's temp_error per sample, which reads that front end in each of its
+       twelve states.
    * - 14
      - Offset paths outside the OTA's three choppers (gain boosters, PMOS cascodes, charge injection at
        the virtual ground) are not cancelled. 0.22 mV sigma after chopping moves mu by about 1.2e-3,
@@ -213,7 +217,7 @@ so. No limit was eased.
        about 190 to 350 ohm per device that moves with the bias current over the corners.
      - moderate
      - The model takes VBE1 and VBE2 from block runs at each corner.
-     - The frontend bench per corner; the model (not built yet).
+     - The frontend bench per corner; the model bench's front-end sweep at every corner and sample.
    * - 18
      - Start-up at slow_cold rested on sub-threshold injection from a gate at vcmo2, near threshold at
        ss and -20 C (9.5 us against 0.6 us at tt).
@@ -228,12 +232,12 @@ so. No limit was eased.
      - moderate
      - The budget books the front end's residue after element matching, the trim's own error and one
        leakage target (net leakage into VBE1 below 3 nA at 110 C).
-     - The model's temp_error per corner and sample (not built yet); the leakage bench.
+     - The model's temp_error per corner and sample; the leakage bench.
    * - 20
      - The crossing of passives against transistors paired the HBT with the passives, so wcs HBT with
        bcs passives, where the HBT's IS shift and the bias current's shift add, never ran.
      - moderate
      - The crossings pair MOS and HBT against the passives: ss with wcs HBT and bcs passives, ff with
        bcs HBT and wcs passives.
-     - ``make crossings`` (configuration ``crossings/crossings.toml``); the model's run there is not
-       built yet.
+     - ``make crossings`` (configuration ``crossings/crossings.toml``) and ``make crossings-model``,
+       which runs the model at ss with wcs HBT and bcs passives (``doc/crossings_model.rst``).

@@ -45,7 +45,7 @@ conversion of 2048 clocks takes 512 us at 4 MHz.
 | clkgen | xschem | Non-overlapping phases with early copies |
 | swlogic | xschem | Switch drives gated by bs and rst, break-before-make chopper drives |
 | reference, reference_matched, integrator1, integrator2, ardtherm | SPICE | Levels above the leaf cells (`spice/`) |
-| ardtherm_ctrl | SystemVerilog | Conversion controller (`rtl/`) |
+| ardtherm_ctrl | SystemVerilog | Conversion controller (`rtl/`), routed by OpenROAD-flow-scripts (`flow/`) |
 
 ## Ports
 
@@ -57,12 +57,35 @@ conversion of 2048 clocks takes 512 us at 4 MHz.
 | chop | input | Chopper state of integrator 1's OTA |
 | bs | output | Bitstream, decided at the start of phi1, valid from 20 ns after the rising clock edge |
 
-ardtherm_ctrl has clk, rst_n (asynchronous), start, len[2:0], bs in, and rst, chop, count[15:0] and done
-out. A start asserts rst for two clocks, then the ones of bs are counted on the falling clock edge over
-N = 256 * 2^len clocks (len 5 and 6 are held at 4096). len = 7 runs one long conversion of 32768 clocks
-for the trim. chop is inverted on the rising edge after N/2 clocks. done is cleared when a start is
-accepted and set when the new count is loaded, and count holds the previous result until then. A start
-during a conversion is ignored.
+ardtherm_ctrl takes a start on its rising edge, holds rst for two clocks and counts the ones of bs over
+N = 256 * 2^len clocks (2048 in use, 32768 for the trim), with chop inverted after N/2. Its ports, the
+timing and the reading of a count as temperature, with the one-point trim, are given in
+[doc/datasheet.rst](doc/datasheet.rst).
+
+## Error model
+
+`model/` is the modulator's error model in Python (numpy, scipy). `model/loop.py` holds the loop:
+both sides of each integrator with their own capacitors, the OTA's DC gain over the output swing and
+the parasitics of the summing node (charge conservation per side), OTA 1's offset in each chop state,
+the front end's VBE1 and VBE2 in each of its twelve steering states on the controller's
+element-matching schedule (the 1x unit steps after every dVBE packet, the groups swap at every wrap),
+the residue of the kicks that the capacitors and their bottom-plate parasitics give VBE1 and VBE2 at
+each phase edge, and a seeded noise increment per cycle (kT/C and the .noise estimate of integrator 1).
+`model/temperature.py` turns counts into temperature, finds the trim and takes the worst error and the
+resolution.
+
+The model bench (`benches/model.py`, cells bias, frontend, frontend_matched, ota, cmfb, sw1, sw2,
+caps1, caps2) runs its block runs (`benches/blocks.py`) through signoff at every corner and mismatch
+sample: the front end with sw1 and sw2 attached over -20 C to 110 C in every steering state, its
+output impedance, the capacitor groups of caps1 and caps2 per side, the OTA gain over the swing, OTA 1's
+offset in both chop states and the noise of integrator 1 from .noise. It finds the trim from one
+32768-clock conversion at 30 C and reads 2048-clock and 512-clock conversions from -20 C to 110 C in
+0.1 C steps. One run takes 16 to 24 s of CPU. The sensor bench's mu_diff runs the same model with
+its own block runs at the sensor's corner and temperature, on the macro's first-cut front end and its
+own skewed copy of OTA 1, without noise.
+
+The noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices
+are silent in a transient.
 
 ## Layout of integrator 1
 
@@ -96,6 +119,8 @@ of the array adds to the sampling capacitors.
 |---|---|---|
 | injector_gate_on_vdd (signoff/ardtherm.toml) | The start-up injector's gate drawn on vdd instead of the node that the running core pulls low | bias_startup_off: the injector passes 1726 nA at tt against 1 nA |
 | caps1_unit_in_wrong_array (signoff/integrator1.toml) | One integration unit of the P array of caps1 drawn as a VBE sampling unit | alpha_1_drawn: 7.72 against 11.988 to 12.012 |
+| caps1_dvbe_unit_open (signoff/ardtherm.toml) | The bottom plate of one dVBE unit of caps1's P side left unconnected, in the schematic and the layout alike, so LVS matches | temp_error_typical: the model reads 4.73 C at tt against 2.0 (alpha 11.5) |
+| chop_one_clock_late (signoff/ardtherm.toml) | chop compared with the count before its increment, so it inverts one clock late | controller_bench: 51 failures against 0 |
 
 Each fault is a patch in tests/faults that `signoff run` applies to a copy of the project.
 
@@ -216,13 +241,12 @@ ss_low_hot, 59.8 deg at ff_low_cold) and the operating point that both OTA decks
 ss_wcs_hbt_bcs_passives were mended by integrator 2's output load in caps2 and its 8 uA sink in the
 bias cell (doc/design_notes.rst, OTA).
 
-The model rows (temperature error, resolution) and the controller's bench and flow are not built yet.
 The front end with element matching (cells/frontend_matched.sch, cells/rotator.sch,
 spice/reference_matched.spice) has its own rows in signoff/ardtherm.toml: the ratio error after
 matching and the spread of VBE1 per mismatch sample (frontend_mismatch), and the settling of VBE1 and
-VBE2 into the real switches, capacitors, clkgen and swlogic (frontend_settling). It is not in the macro
-yet, because the whole circuit with it has not been run through a conversion. `signoff/pending` lists
-this with every other open item.
+VBE2 into the real switches, capacitors, clkgen and swlogic (frontend_settling). The error model reads
+it in each of its twelve steering states. It is not in the macro yet, because the whole circuit with it
+has not been run through a conversion. `signoff/pending` lists this with every other open item.
 
 ## Use
 
@@ -233,7 +257,7 @@ and VBE2:
 
     make sensor
 
-The tests: pytest of the measurement code and the loop model, then `signoff run` on both
+The tests: pytest of the measurement code, the error model and the block-run parsers, then `signoff run` on both
 configurations, signoff/integrator1.toml (the drawn core: DRC, LVS, extraction, its own row and the
 layout fault) and signoff/ardtherm.toml (every row of the specification):
 
@@ -242,13 +266,21 @@ layout fault) and signoff/ardtherm.toml (every row of the specification):
 Other targets: `make fit` refits T(X) at typical, `make packet` prints one VBE and one dVBE step of
 integrator 1, `make leakage` prints dVBE with and without the switches attached at fast_hot, and
 `make crossings` runs each block's shortest bench at the crossings and writes doc/crossings.rst.
-`make layout` draws the four cells of integrator 1 into build/layout, and `make layout-plot` redraws
-doc/integrator1_layout.png.
+`make crossings-model` runs the error model at ss with wcs HBT and bcs passives on the die without
+mismatch and 8 samples and writes doc/crossings_model.rst. `make datasheet-plots` runs the model at the
+three corners with 8 samples and redraws doc/temperature_error.png (needs matplotlib). `make flow`
+takes ardtherm_ctrl through OpenROAD-flow-scripts on ihp-sg13g2 at 4 MHz (flow/config.mk,
+flow/constraint.sdc) under build/flow, in about 100 s on two cores. `make conversion` runs one full
+2048-clock conversion of the whole circuit at typical against the model (conversion/conversion.toml),
+which takes hours of CPU and is not part of CI. `make layout` draws the four cells of integrator 1 into
+build/layout, and `make layout-plot` redraws doc/integrator1_layout.png.
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout, the IHP SG13G2 kit under `PDK_ROOT`,
-Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command installed on the machine.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout, Yosys with read_slang,
+OpenROAD with OpenROAD-flow-scripts in `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with
+numpy, scipy and pytest (matplotlib for the datasheet plot only), and `signoff`, the sign-off command
+installed on the machine.
 `signoff run signoff/ardtherm.toml` judges every row of the specification. Only its last line
 `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which CI prints.
