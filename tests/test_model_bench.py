@@ -1,0 +1,55 @@
+import numpy as np
+import pytest
+
+from benches import model
+from benches.runner import BenchError
+
+SIDE = {"vbe_sampling": 38e-15, "dvbe_sampling": 456e-15, "integration": 190e-15, "output_sampling": 0.0,
+        "top_parasitic": 60e-15, "integration_parasitic": 10e-15, "bottom_parasitic_vbe": 4e-15,
+        "bottom_parasitic_dvbe": 40e-15, "bottom_parasitic_output": 0.0}
+
+
+def test_gain_curve_takes_the_lower_gain_of_either_run_in_either_order():
+    chop0 = {"output": [-0.4, 0.0, 0.4], "gain": [2000.0, 2500.0, 1800.0]}
+    chop1 = {"output": [-0.4, 0.0, 0.4], "gain": [1900.0, 2600.0, 1850.0]}
+    for first, second in ((chop0, chop1), (chop1, chop0)):
+        curve = model.gain_curve(first, second)
+        assert curve(-0.4) == pytest.approx(1900.0)
+        assert curve(0.0) == pytest.approx(2500.0)
+        assert curve(0.4) == pytest.approx(1800.0)
+
+
+def test_gain_curve_with_unpaired_levels_fails():
+    with pytest.raises(BenchError):
+        model.gain_curve({"output": [0.0, 0.4], "gain": [2500.0]})
+    with pytest.raises(BenchError):
+        model.gain_curve({"output": [0.0], "gain": [float("nan")]})
+
+
+def test_integrator_reads_both_sides_and_fails_on_a_missing_one():
+    curve = {"output": [0.0], "gain": [2500.0]}
+    negative = dict(SIDE, dvbe_sampling=460e-15)
+    integrator = model.integrator({"p": SIDE, "n": negative}, curve)
+    assert integrator.alpha == pytest.approx((456 + 460) / (2 * 38))
+    assert integrator.positive.vbe_bottom_parasitic == pytest.approx(4e-15)
+    with pytest.raises(BenchError):
+        model.integrator({"p": SIDE}, curve)
+    with pytest.raises(BenchError):
+        model.integrator({"p": SIDE, "n": {k: v for k, v in SIDE.items() if k != "top_parasitic"}}, curve)
+
+
+def test_frontend_is_interpolated_inside_the_sweep_only():
+    temperatures = list(range(-20, 111, 10))
+    kelvin = np.array(temperatures) + 273.15
+    vbe1 = np.tile(1.2 - 0.002 * kelvin, (12, 1))
+    vbe2 = vbe1 + 8.617e-5 * kelvin * np.log(5)
+    sweep = {"temperatures": temperatures, "vbe1": vbe1.tolist(), "vbe2": vbe2.tolist()}
+    impedance = {"r_vbe1": 5e3, "r_vbe2": 1.5e3, "c_vbe1": 1e-12, "c_vbe2": 1e-12}
+    frontend = model.frontend_on(sweep, [27.0, 33.3], impedance)
+    assert frontend.vbe1.shape == (2, 12)
+    assert frontend.vbe1[1, 0] == pytest.approx(1.2 - 0.002 * 306.45, abs=1e-9)
+    assert frontend.vbe2[1, 5] - frontend.vbe1[1, 5] == pytest.approx(8.617e-5 * 306.45 * np.log(5), rel=1e-6)
+    with pytest.raises(BenchError):
+        model.frontend_on(sweep, [115.0], impedance)
+    with pytest.raises(BenchError):
+        model.frontend_on(dict(sweep, vbe2=vbe2[:, :-1].tolist()), [27.0], impedance)
