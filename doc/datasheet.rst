@@ -176,7 +176,7 @@ mismatch samples. Each reading covers -20 C to 110 C in 0.1 C steps with its own
      - 0.369, 0.537
      - 0.370, 0.540
      -
-   * - Supply current of the running modulator (uA, schematic)
+   * - Supply current of the running modulator (uA, whole circuit with the drawn core extracted)
      - 162.8
      - 108.1
      - 279.9

@@ -174,12 +174,15 @@ HELD = Rotation(units=1, swap_at_wrap=False)
 
 @dataclass(frozen=True)
 class Modulator:
+    """The whole loop. offset_chop holds v(vgp) - v(vgn) of OTA 1 at zero output for chop low and high,
+    output_noise the phi2 output noise of integrator 1 (V rms), temperature the die's in C, one for all
+    lanes or one a lane."""
     first: Integrator
     second: Integrator
     frontend: FrontEnd
     offset_chop: tuple = (0.0, 0.0)
     output_noise: float = 0.0
-    temperature: object = 27.0
+    temperature: float | np.ndarray = 27.0
 
     def __post_init__(self):
         if self.second.positive.output_sampling <= 0 or self.second.negative.output_sampling <= 0:
