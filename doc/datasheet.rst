@@ -145,7 +145,8 @@ Every model figure comes from ``make datasheet-plots`` (``signoff sim signoff/ar
 --corner tt,slow_cold,fast_hot --samples 8``) on commit 653c11a: the error model with every parameter
 from block runs at the corner and mismatch sample, on the extracted layout of ota, cmfb, sw1 and caps1
 and the schematics of the other cells. Each corner ran the die without mismatch and 8 fixed-seed
-mismatch samples. Each reading covers -20 C to 110 C in 0.1 C steps with its own noise.
+mismatch samples. Each reading covers -20 C to 110 C in 0.1 C steps with its own noise. The CI run
+of 9f80229 gave the same figures for every row of the model.
 
 .. list-table::
    :header-rows: 1
@@ -199,8 +200,8 @@ with the OTA's flicker noise counted as if it were not chopped. The quantization
 dominates: the same model of the die without mismatch at tt, run once without noise outside the
 bench, gives 0.119 C rms at 512 us against 0.122 C rms with it.
 
-The supply currents are the mean over the conversion of the sensor bench in the CI run of d3bddf5,
-each corner at its own temperature. The offset sigma is the first OTA's input offset with the chopper
+The supply currents are the mean over the conversion of the sensor bench in the CI run of 9f80229,
+each corner at its own temperature, without ardtherm_ctrl. The offset sigma is the first OTA's input offset with the chopper
 held, from the block runs of the same model runs. After chopping, the offset left is 0.033 to 0.043 mV
 sigma.
 
@@ -211,8 +212,9 @@ error after the trim of all 27 dies, each as a running mean over 2 C so that the
 readings (up to about 0.3 C at 2048 clocks) does not hide the systematic part. The plot is made by
 ``benches/datasheet_plots.py`` from the same run.
 
-The routed ardtherm_ctrl draws 25.1 uW at 4 MHz at the typical corner, from the flow's power report with
-an input activity of 0.1 and 0.5 on bs (CI run of the flow bench, see the README).
+The routed ardtherm_ctrl draws 27.4 uW at 4 MHz at the typical corner (about 23 uA at 1.2 V), from the
+flow's power report with an input activity of 0.1 and 0.5 on bs (flow bench in the CI run of 9f80229),
+so macro and controller together draw about 186 uA at tt.
 
 Area
 ----
@@ -226,7 +228,7 @@ Area
      - Source
    * - ota, drawn
      - 12474
-     - Extracted layout, ``signoff/integrator1.toml`` in the CI run of c127cb7
+     - Extracted layout, ``signoff/integrator1.toml`` in the CI run of 9f80229
    * - cmfb, drawn
      - 1226
      - Same run
@@ -258,7 +260,7 @@ Area
      - Sum with 20 % for the wiring between blocks
    * - ardtherm_ctrl
      - 19008
-     - Core area of the routed controller in the flow bench (die 32400 um2)
+     - Core area of the routed controller in the flow bench, CI run of 9f80229 (die 32400 um2)
 
 The estimates take the device areas of the schematics in ``build/netlist``. Neither the area nor the
 offset sigma is a limit of the specification.

@@ -821,3 +821,13 @@ Slower switch-drive edges tried
    runs shared the machine with two others, so their CPU is not comparable with the CI figures, and
    tt and fast_hot were not run at that tolerance. Neither sizing cuts the CPU or proves a looser
    tolerance, so clkgen, swlogic and the sensor deck keep their present form.
+
+Sensor run CPU
+   In the CI run of 9f80229 each sensor run took 5090 to 5240 s of CPU beside the four others, against
+   3956 to 4113 s in the CI run of d3bddf5, with the same circuit and the same counts. The controller's
+   RTL changed in between, so two copies of that run's tt deck, stopped at 22 us (6 us of clocking),
+   ran side by side on the otherwise idle machine after it, one with the present ardtherm_ctrl and one
+   with the one of d3bddf5: 28645 and 28702 timepoints in 527 s and 510 s of CPU. The window as landed
+   at d3bddf5 took 28703 timepoints in 320 s at the design review. The new RTL adds no timepoints, and
+   each timepoint cost this machine about 1.6 times as much CPU as then, so the rise comes from the
+   machine, not from the deck. The run time of the sensor bench stays listed in signoff/pending.

@@ -117,24 +117,30 @@ of the array adds to the sampling capacitors.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| injector_gate_on_vdd (signoff/ardtherm.toml) | The start-up injector's gate drawn on vdd instead of the node that the running core pulls low | bias_startup_off: the injector passes 1726 nA at tt against 1 nA |
+| injector_gate_on_vdd (signoff/ardtherm.toml) | The start-up injector's gate drawn on vdd instead of the node that the running core pulls low | bias_startup_off: the injector passes 620 to 2370 nA over the three corners against 1 nA |
 | caps1_unit_in_wrong_array (signoff/integrator1.toml) | One integration unit of the P array of caps1 drawn as a VBE sampling unit | alpha_1_drawn: 7.72 against 11.988 to 12.012 |
 | caps1_dvbe_unit_open (signoff/ardtherm.toml) | The bottom plate of one dVBE unit of caps1's P side left unconnected, in the schematic and the layout alike, so LVS matches | temp_error_typical: the model reads 4.73 C at tt against 2.0 (alpha 11.5) |
 | chop_one_clock_late (signoff/ardtherm.toml) | chop compared with the count before its increment, so it inverts one clock late | controller_bench: 51 failures against 0 |
 
-Each fault is a patch in tests/faults that `signoff run` applies to a copy of the project.
+Each fault is a patch in tests/faults that `signoff run` applies to a copy of the project. The figures
+are those of the CI run of 9f80229.
 
 ## Results
 
-Every figure below comes from one CI run: `.ci/run` on a clean clone of commit d3bddf5, on an 8-core
-machine with nothing else running. The drawn ota, cmfb, sw1 and caps1 are simulated as their extracted
-layout (capacitance only) in every bench, and the other cells as schematics. It ended with SIGNOFF PASS
-for signoff/integrator1.toml and SIGNOFF OPEN for signoff/ardtherm.toml, every failed item on the
-pending list, in 72 minutes. Rows with samples ran 8 fixed-seed mismatch samples at tt, and the table
-gives their range.
+Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 9f80229, with an empty
+HOME, on an 8-core machine with nothing else running. The drawn ota, cmfb, sw1 and caps1 are simulated
+as their extracted layout (capacitance only) in every bench, and the other cells as schematics. It
+ended with SIGNOFF PASS for signoff/integrator1.toml and SIGNOFF OPEN for signoff/ardtherm.toml, every
+failed item on the pending list, in 91.7 minutes and 29 577 s of CPU (user and system time of .ci/run
+and all it started, from GNU time). Rows with samples ran 8 fixed-seed mismatch samples at tt, and the
+model rows 8 samples at each corner; the table gives their range.
 
 | Row | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
+| temp_error: worst error after the trim, -20 to 110 C, 8 samples (C, model) | 0.35 to 0.53 | 0.32 to 0.66 | 0.37 to 0.60 | at most 2.0 (stretch 1.0) |
+| temp_error_typical: the same, die without mismatch (C, model) | 0.38 | | | at most 2.0 (own row) |
+| resolution: one 2048-clock conversion (C rms, model) | 0.122 | 0.127 | 0.128 | at most 0.2 |
+| resolution_128us_stretch: one 512-clock conversion (C rms, model) | 0.487 | 0.478 | 0.481 | stretch, at most 0.5 |
 | supply_current: mean supply current of the running modulator (uA) | 162.8 | | | at most 400 |
 | ota1_gain: OTA 1 DC gain (dB, extracted layout) | 68.09 | 68.38 | 64.41 | at least 55 |
 | ota1_pm: OTA 1 phase margin, worst of phi1, both phi2 packets and both chop states (deg, extracted layout) | 65.33 | 67.43 | 65.03 | at least 60 |
@@ -153,6 +159,11 @@ gives their range.
 | frontend_settling_margin: to the sampling edge (ns, schematic) | 42.7 | 28.5 | 56.9 | at least 0 (own row) |
 | function: mu_error, each corner at its temperature | 0.0009 | 0.0006 | 0.0000 | at most 0.015 |
 | model_agreement: mu_diff | 0 | 0 | 0 | at most 0.015 |
+| controller_bench: failures of the self-checking Icarus bench | 0 | | | at most 0 |
+| controller_reset: unknown outputs in the reset test | 0 | | | at most 0 |
+| flow_setup_slack: routed ardtherm_ctrl, slow corner, 5 % derate (ns) | 105.05 | | | at least 0 |
+| flow_hold_slack: fast corner, 5 % derate (ns) | 0.126 | | | at least 0 |
+| flow_violations: routing violations | 0 | | | at most 0 |
 
 At tt and -20 C and 110 C, function_tt gave mu_error 0.0000 and 0.0004 (limit 0.010), and the
 element-matching front end settled VBE1 in 84.2 and 74.5 ns and VBE2 in 90.1 and 68.8 ns, with 35.1 and
@@ -185,22 +196,30 @@ cause is not found yet (signoff/pending, frontend_element_matching).
 
 The whole-circuit figures come from the sensor bench in the same run (whole circuit with the drawn
 core extracted and the first-cut front end, ardtherm_ctrl in the loop, first OTA skewed by about 15 mV
-of input offset). mu_static is mu from the static VBE1 and VBE2 of the bias and front end at the same
-corner. cpu_s is the CPU time of each sensor run, with all five side by side.
+of input offset). mu_static is mu from VBE1 and VBE2 of the bias and front end with sw1 and sw2
+attached at the same corner and temperature. mu_model is the error model's count over the same 256
+clocks, with its parameters from the sensor bench's own block runs (the same front end, caps1 and caps2,
+both OTAs' gain and the skewed OTA's offset in both chop states), and temp_c reads mu through T(X)
+without trim. cpu_s is the CPU time of each sensor run, with all five side by side, and each run holds
+524 PSP instances.
 
-| Run | count | mu | mu_ref | mu_static | mu_error | mu_diff | temp_c | idd_ua | cpu_s |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, -20 C | 95 | 0.3711 | 0.3711 | 0.3710 | 0.0000 | 0 | -20.0 | 137.1 | 4113 |
-| tt, 27 C | 111 | 0.4336 | 0.4345 | 0.4344 | 0.0009 | 0 | 26.4 | 162.8 | 4067 |
-| tt, 110 C | 139 | 0.5430 | 0.5425 | 0.5425 | 0.0004 | 0 | 110.4 | 222.2 | 4019 |
-| slow_cold | 95 | 0.3711 | 0.3704 | 0.3704 | 0.0006 | 0 | -20.0 | 108.1 | 4098 |
-| fast_hot | 139 | 0.5430 | 0.5430 | 0.5430 | 0.0000 | 0 | 110.4 | 279.9 | 3956 |
+| Run | count | mu | mu_ref | mu_static | mu_error | mu_model | mu_diff | temp_c | idd_ua | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, -20 C | 95 | 0.3711 | 0.3711 | 0.3710 | 0.0000 | 0.3711 | 0 | -18.9 | 137.1 | 5200 |
+| tt, 27 C | 111 | 0.4336 | 0.4345 | 0.4344 | 0.0009 | 0.4336 | 0 | 28.0 | 162.8 | 5165 |
+| tt, 110 C | 139 | 0.5430 | 0.5425 | 0.5425 | 0.0004 | 0.5430 | 0 | 113.1 | 222.2 | 5133 |
+| slow_cold | 95 | 0.3711 | 0.3704 | 0.3704 | 0.0006 | 0.3711 | 0 | -18.9 | 108.1 | 5237 |
+| fast_hot | 139 | 0.5430 | 0.5430 | 0.5430 | 0.0000 | 0.5430 | 0 | 113.1 | 279.9 | 5092 |
 
-The counts equal those of the schematic run (CI run of 94f3e30). Each sensor run took about 4000 s of
-CPU beside the four others, against the 15 minutes aimed at, and the whole CI run 72 minutes. Every
-looser simulator tolerance tried so far stopped when a Newton iteration ran away in the MOS logic at a
-clock edge, and slower switch-drive edges did not change that. The trials are recorded in
-doc/design_notes.rst.
+The counts equal those of the schematic run (CI run of 94f3e30) and of the CI run of d3bddf5. The
+untrimmed temp_c moved from -20.0, 26.4 and 110.4 C because T(X) is now fitted on the element-matching
+front end that the model reads, not on the first cut that the macro still holds. The model rows took
+16 to 24 s of CPU a run (530 s for all 27), the flow 315 s and the controller bench a few seconds. Each
+sensor run took 5090 to 5240 s of CPU beside the four others, against about 4000 s in the CI run of
+d3bddf5 with the same circuit (see doc/design_notes.rst, Sensor run CPU), so the sensor runs alone are
+about 26 000 of the 29 577 s. Every looser simulator tolerance tried so far stopped when a Newton
+iteration ran away in the MOS logic at a clock edge, and slower switch-drive edges did not change that.
+The trials are recorded in doc/design_notes.rst.
 
 ### Crossings
 
