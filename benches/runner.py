@@ -9,15 +9,6 @@ from pathlib import Path
 ROOT = Path.cwd()
 LEVELS = ["spice/reference.spice", "spice/integrator1.spice", "spice/integrator2.spice", "spice/ardtherm.spice"]
 
-# bias and front end with the two OTA reference pins loaded as in the macro
-REFERENCE = """xref vdd 0 ibo1 ibo2 vcmi vcmo1 vcmo2 vbe1 vbe2 reference
-vdd vdd 0 {vdd}
-vload1 vdd load1 0
-vload2 vdd load2 0
-xload1 ibo1 ibo1 load1 load1 sg13_lv_pmos w=4u l=1u ng=1 m=1
-xload2 ibo2 ibo2 load2 load2 sg13_lv_pmos w=4u l=1u ng=1 m=1
-"""
-
 
 class BenchError(RuntimeError):
     pass
