@@ -107,11 +107,12 @@ crst rst 0 20f
 cchop chop 0 20f
 
 * d_cosim brings XSPICE event nodes, and with them ngspice holds trtol at 1, so every clock edge takes
-* about twice the timepoints of a plain deck. Looser tolerances are faster, but then at some edge of
-* clkgen or swlogic the Newton iteration of the PSP MOS devices (which have no voltage limiting) runs
-* away to kilovolts until their junction model returns NaN. ngspice then stops with a timestep too small
-* and names the npn13G2 Q1A, only because it is the last device loaded, so the run keeps the configured
-* tolerances.
+* about twice the timepoints of a plain deck. A looser trtol or charge tolerance is faster, but then at
+* some edge of clkgen or swlogic the Newton iteration of the PSP MOS devices (which have no voltage
+* limiting) runs away to kilovolts until their junction model returns NaN, so the run keeps trtol at 1
+* and the default chgtol. reltol 3e-4 has run every corner to the end with the counts of 1e-4 and takes
+* about a quarter fewer timepoints.
+.option reltol=3e-4
 
 .control
 save {" ".join(SAVED)} {" ".join(f"v(a{bit})" for bit in range(COUNT_BITS))}
