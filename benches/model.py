@@ -32,15 +32,20 @@ SIDE_KEYS = {
 }
 
 
-def integrator(capacitances, *gains):
-    """An Integrator from the capacitances of both sides and the gain runs of its OTA."""
-    sides = []
+def sides(capacitances):
+    """Both Sides of an integrator from its capacitor run."""
+    found = []
     for side in ("p", "n"):
         values = capacitances.get(side)
         if not isinstance(values, dict) or any(key not in values for key in SIDE_KEYS.values()):
             raise BenchError(f"the capacitor run gave no complete side {side}")
-        sides.append(loop.Side(**{field: values[key] for field, key in SIDE_KEYS.items()}))
-    return loop.Integrator(sides[0], sides[1], gain_curve(*gains))
+        found.append(loop.Side(**{field: values[key] for field, key in SIDE_KEYS.items()}))
+    return found
+
+
+def integrator(capacitances, *gains):
+    """An Integrator from the capacitances of both sides and the gain runs of its OTA."""
+    return loop.Integrator(*sides(capacitances), gain_curve(*gains))
 
 
 def gain_curve(*curves):
@@ -56,8 +61,13 @@ def gain_curve(*curves):
 
 def frontend_on(sweep, celsius_values, impedance):
     """VBE1 and VBE2 of every state on a temperature grid, by cubic splines through the block run."""
-    temperatures = np.asarray(sweep["temperatures"], float)
-    vbe1, vbe2 = np.asarray(sweep["vbe1"], float), np.asarray(sweep["vbe2"], float)
+    if any(key not in sweep for key in ("temperatures", "vbe1", "vbe2")):
+        raise BenchError("the front-end sweep gave no temperatures, VBE1 or VBE2")
+    try:
+        temperatures = np.asarray(sweep["temperatures"], float)
+        vbe1, vbe2 = np.asarray(sweep["vbe1"], float), np.asarray(sweep["vbe2"], float)
+    except (TypeError, ValueError):
+        raise BenchError("the front-end sweep holds ragged or non-numeric VBE arrays") from None
     if vbe1.shape != vbe2.shape or vbe1.ndim != 2 or vbe1.shape[1] != len(temperatures):
         raise BenchError(f"the front-end sweep gave VBE arrays of shape {vbe1.shape} and {vbe2.shape}")
     celsius_values = np.atleast_1d(np.asarray(celsius_values, float))
@@ -121,6 +131,15 @@ def conversions(parameters, seed):
     return grid, readings, means[CYCLES], trim, trim_bits.mean()
 
 
+def matching_residue(parameters, grid):
+    """Worst relative X error of the element matching over the temperature grid and where it falls."""
+    frontend = frontend_on(parameters["frontend"], grid, {})
+    first, second = (loop.Integrator(*sides(parameters[name])) for name in ("caps1", "caps2"))
+    residue = loop.matching_residue(first, second, frontend, CYCLES)
+    worst = temperature.worst(residue)
+    return worst * 100, float(grid[np.argmax(np.abs(residue))])
+
+
 def main():
     header, cells, folder = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), Path(environment("SIGNOFF_DIR"))
     seed = 1000 * int(os.environ.get("SIGNOFF_SEED") or 0)
@@ -129,6 +148,7 @@ def main():
     grid, readings, means, trim, trim_mu = conversions(parameters, seed)
     errors, short_errors = readings[CYCLES], readings[SHORT_CYCLES]
     worst = temperature.worst(errors)
+    residue_pct, residue_at = matching_residue(parameters, grid)
 
     with open(folder / "errors.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -148,6 +168,8 @@ def main():
         "resolution_c": temperature.resolution(grid, errors),
         "resolution_128us_c": temperature.resolution(grid, short_errors),
         "temp_error_128us_c": float(np.max(np.abs(short_errors))),
+        "residue_x_pct": residue_pct,
+        "residue_x_at_c": residue_at,
         "trim_x": trim,
         "trim_mu": trim_mu,
         "mu_cold": float(mu[:, 0].mean()),

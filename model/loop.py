@@ -219,10 +219,11 @@ class Modulator:
         decay1, decay2 = self.frontend.decay(1), self.frontend.decay(2)
         return first1 * decay1, first2 * decay2, second1 * decay1, second2 * decay2
 
-    def run(self, cycles, seed=None, held_swap=False, lanes=None):
+    def run(self, cycles, seed=None, held_swap=False, lanes=None, schedule=None):
         """Bitstreams of one conversion from reset, shape (lanes, cycles), with the chop inverted after
         cycles // 2 and the front end's state of every cycle, shape (lanes, cycles). Without a seed
-        the run is noiseless, as the transistors are in a transient."""
+        the run is noiseless, as the transistors are in a transient. schedule replaces the controller's
+        steering schedule."""
         if cycles < 2:
             raise ValueError(f"cycles must be at least 2, not {cycles}")
         lanes = lanes or self.frontend.vbe1.shape[0]
@@ -231,7 +232,7 @@ class Modulator:
         noise = self.sampling_noise()
         generator = None if seed is None else np.random.default_rng(seed)
 
-        schedule = self.schedule(held_swap)
+        schedule = schedule or self.schedule(held_swap)
         unit, swap = schedule.start(lanes)
         rows = np.arange(lanes) % self.frontend.vbe1.shape[0]
         first = [np.zeros(lanes), np.zeros(lanes)]
@@ -277,3 +278,32 @@ def ideal_mu(vbe1, vbe2, alpha):
     """Bitstream mean that balances the charge: alpha dVBE / (VBE1 + alpha dVBE)."""
     dvbe = vbe2 - vbe1
     return alpha * dvbe / (vbe1 + alpha * dvbe)
+
+
+def matching_residue(first, second, frontend, cycles, schedule=None):
+    """Relative X error, one a lane, that the steering sequence of an ideal loop leaves against the mean of
+    the twelve states, X = mean VBE1 / (alpha mean dVBE).
+
+    The loop keeps only the capacitors of both integrators (no finite gain, offset, noise or kicks), so the
+    sequence of states is all that differs. Its X is read from the packets it took,
+
+        X = <VBE1 over the VBE packets> / (alpha <dVBE over the dVBE packets>),
+
+    which is 1/mu - 1 with integrator 1's end state added back. A plain count is not used because one count
+    in 2048 is up to 0.2 % of X, twice the residue to be judged.
+    """
+    if frontend.states != 12:
+        raise ValueError(f"the element-matching residue needs the front end's 12 steering states, not {frontend.states}")
+    loop = Modulator(Integrator(first.positive, first.negative), Integrator(second.positive, second.negative),
+                     FrontEnd(frontend.vbe1, frontend.vbe2))
+    bits, states = loop.run(cycles, schedule=schedule)
+    taken = bits.astype(bool)
+
+    rows = np.arange(bits.shape[0])[:, None]
+    vbe1 = frontend.vbe1[rows, states]
+    dvbe = frontend.vbe2[rows, states] - vbe1
+    alpha = first.alpha
+    taken_x = (np.sum(vbe1 * taken, axis=1) / taken.sum(axis=1)) / \
+        (alpha * np.sum(dvbe * ~taken, axis=1) / (~taken).sum(axis=1))
+    mean_x = frontend.vbe1.mean(axis=1) / (alpha * (frontend.vbe2 - frontend.vbe1).mean(axis=1))
+    return taken_x / mean_x - 1

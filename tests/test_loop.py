@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model import temperature
-from model.loop import FrontEnd, Gain, Integrator, Modulator, Rotation, Side, ideal_mu
+from model.loop import FrontEnd, Gain, Integrator, Modulator, Rotation, Side, ideal_mu, matching_residue
 
 UNIT = 38e-15
 FIRST = Integrator.symmetric(Side(UNIT, 12 * UNIT, 5 * UNIT))
@@ -147,3 +147,49 @@ def test_noise_is_seeded_and_small_against_a_count():
     assert np.array_equal(first, again)
     spread = first.sum(axis=1)
     assert 0 < spread.std() < 2.0
+
+
+class EveryClock(Rotation):
+    """The first-cut schedule's stepping: the 1x unit moves on every clock, whatever the packet."""
+
+    def step(self, unit, swap, bs):
+        return super().step(unit, swap, np.zeros_like(bs))
+
+
+def ratio_errors(mu, unit_errors, swap_error):
+    """Twelve states with dVBE scaled by 1 + unit error +- half the swap error, at VBE1 for a known mu."""
+    dvbe = 0.06
+    vbe1 = np.repeat((12 * dvbe * (1 - np.asarray(mu)) / np.asarray(mu))[:, None], 12, axis=1)
+    errors = np.concatenate([np.asarray(unit_errors) + swap_error / 2, np.asarray(unit_errors) - swap_error / 2])
+    return FrontEnd(vbe1, vbe1 + dvbe * (1 + errors))
+
+
+UNIT_ERRORS = [0.01, -0.008, 0.004, -0.002, 0.006, -0.01]
+# mu near 1/3 and 1/2, where a bitstream of period 3 or 2 can lock to the rotation
+NEAR_LOCK = [1 / 3 + np.linspace(-2e-3, 2e-3, 21), 1 / 2 + np.linspace(-2e-3, 2e-3, 21)]
+
+
+def test_residue_is_zero_without_mismatch():
+    frontend = ratio_errors(np.linspace(0.3, 0.56, 27), np.zeros(6), 0.0)
+    assert np.max(np.abs(matching_residue(FIRST, SECOND, frontend, 2048))) < 1e-12
+
+
+@pytest.mark.parametrize("mu", NEAR_LOCK)
+def test_controller_schedule_cancels_a_ratio_error_that_every_clock_or_a_held_swap_leaves(mu):
+    frontend = ratio_errors(mu, UNIT_ERRORS, 0.03)
+    matched = matching_residue(FIRST, SECOND, frontend, 2048)
+    every_clock = matching_residue(FIRST, SECOND, frontend, 2048, schedule=EveryClock())
+    held = matching_residue(FIRST, SECOND, frontend, 2048, schedule=Rotation(swap_at_wrap=False))
+    # up to six unpaired dVBE packets of some 1000 are left at the end, each off by at most 2.5 %
+    assert np.max(np.abs(matched)) < 2e-4
+    assert np.max(np.abs(every_clock)) > 1e-3
+    assert np.min(np.abs(held)) > 1e-2
+
+
+def test_residue_fails_on_missing_or_garbled_states():
+    with pytest.raises(ValueError, match="12 steering states"):
+        matching_residue(FIRST, SECOND, single(0.7, 0.06), 2048)
+    with pytest.raises(ValueError):
+        matching_residue(FIRST, SECOND, FrontEnd(np.full((1, 11), 0.7), np.full((1, 11), 0.76)), 2048)
+    with pytest.raises(ValueError):
+        matching_residue(FIRST, SECOND, FrontEnd(np.full((1, 12), np.nan), np.full((1, 12), 0.76)), 2048)

@@ -53,3 +53,44 @@ def test_frontend_is_interpolated_inside_the_sweep_only():
         model.frontend_on(sweep, [115.0], impedance)
     with pytest.raises(BenchError):
         model.frontend_on(dict(sweep, vbe2=vbe2[:, :-1].tolist()), [27.0], impedance)
+
+
+CAPACITORS = {"p": SIDE, "n": SIDE}
+SECOND = dict(SIDE, vbe_sampling=19e-15, dvbe_sampling=228e-15, integration=95e-15, output_sampling=38e-15)
+
+
+def sweep_of(states, spread=0.0):
+    temperatures = list(range(-20, 111, 10))
+    kelvin = np.array(temperatures) + 273.15
+    vbe1 = np.tile(1.2 - 0.0018 * kelvin, (states, 1))
+    scale = 1 + spread * np.cos(np.arange(states))[:, None]
+    vbe2 = vbe1 + scale * 8.617e-5 * kelvin * np.log(5)
+    return {"temperatures": temperatures, "vbe1": vbe1.tolist(), "vbe2": vbe2.tolist()}
+
+
+def test_matching_residue_is_zero_for_twelve_equal_states_and_small_for_a_spread():
+    grid = np.round(np.arange(-20.0, 110.05, 1.0), 1)
+    parameters = {"frontend": sweep_of(12), "caps1": CAPACITORS, "caps2": {"p": SECOND, "n": SECOND}}
+    worst, _ = model.matching_residue(parameters, grid)
+    assert abs(worst) < 1e-10
+    worst, at = model.matching_residue(dict(parameters, frontend=sweep_of(12, 0.02)), grid)
+    assert 0 < abs(worst) < 0.02
+    assert -20 <= at <= 110
+
+
+def test_matching_residue_fails_on_missing_or_garbled_states():
+    grid = np.array([27.0])
+    parameters = {"caps1": CAPACITORS, "caps2": {"p": SECOND, "n": SECOND}}
+    with pytest.raises(ValueError, match="12 steering states"):
+        model.matching_residue(dict(parameters, frontend=sweep_of(1)), grid)
+    with pytest.raises(ValueError):
+        model.matching_residue(dict(parameters, frontend=sweep_of(11)), grid)
+    ragged = sweep_of(12)
+    ragged["vbe2"][3] = ragged["vbe2"][3][:-1]
+    with pytest.raises(BenchError, match="ragged"):
+        model.matching_residue(dict(parameters, frontend=ragged), grid)
+    missing = {key: value for key, value in sweep_of(12).items() if key != "vbe2"}
+    with pytest.raises(BenchError, match="no temperatures"):
+        model.matching_residue(dict(parameters, frontend=missing), grid)
+    with pytest.raises(BenchError):
+        model.matching_residue({"frontend": sweep_of(12), "caps1": CAPACITORS, "caps2": {"p": SECOND}}, grid)
