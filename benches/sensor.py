@@ -69,6 +69,7 @@ def sensor_deck(header, cells, vdd, controller, levels, length):
     code = [vdd * (length >> bit & 1) for bit in (2, 1, 0)]
     bits = " ".join(f"c{bit}" for bit in reversed(range(COUNT_BITS)))
     outputs = " ".join(f"a{bit}" for bit in reversed(range(COUNT_BITS)))
+    selects = " ".join(f"d{group}{unit}" for group in ("sela", "selb") for unit in reversed(range(6)))
     return f"""ardtherm sensor run
 .include {header}
 .include {cells}
@@ -93,9 +94,11 @@ vlen2 len2_level 0 {code[0]}
 vlen1 len1_level 0 {code[1]}
 vlen0 len0_level 0 {code[2]}
 
-abridge_in [clk rstn_level start_level len2_level len1_level len0_level bs] [dclk drstn dstart dlen2 dlen1 dlen0 dbs] to_digital
+* the rotation register's clock is the macro's own p1e; swap and the selects are left open because the
+* macro does not take them yet
+abridge_in [clk rstn_level start_level len2_level len1_level len0_level bs xdut.p1e] [dclk drstn dstart dlen2 dlen1 dlen0 dbs dphi1e] to_digital
 .model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2}
-actrl [dclk drstn dstart dlen2 dlen1 dlen0 dbs] [drst dchop {bits} ddone] controller
+actrl [dclk drstn dstart dlen2 dlen1 dlen0 dbs dphi1e] [drst dchop dswap {selects} {bits} ddone] controller
 .model controller d_cosim simulation="ivlng" sim_args=["{controller}"]
 abridge_out [drst dchop {bits} ddone] [rst_drive chop_drive {outputs} done] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n

@@ -6,8 +6,12 @@ module ardtherm_ctrl (
     input  logic        start,
     input  logic [2:0]  len,
     input  logic        bs,
+    input  logic        phi1e,
     output logic        rst,
     output logic        chop,
+    output logic        swap,
+    output logic [5:0]  sela,
+    output logic [5:0]  selb,
     output logic [15:0] count,
     output logic        done
 );
@@ -27,6 +31,11 @@ module ardtherm_ctrl (
     logic        chop_reg;
     logic [15:0] count_reg;
     logic        done_reg;
+    logic        cycle_ran;
+    logic [5:0]  unit;
+    logic        swap_reg;
+    logic        unit_legal;
+    logic [5:0]  pointer;
 
     // conversion length: len 0 to 4 gives 256 << len, 5 and 6 are held at 4, 7 is the long count
     function automatic logic [15:0] clocks_for(input logic [2:0] code);
@@ -48,12 +57,15 @@ module ardtherm_ctrl (
 
     assign rst_n_sync = release_sync[1];
 
-    // bit of the cycle, taken where the packet switches use it
+    // bit of the cycle, taken where the packet switches use it, and whether the cycle took a packet
     always_ff @(negedge clk or negedge rst_n_sync)
-        if (!rst_n_sync)
+        if (!rst_n_sync) begin
             bs_sampled <= 1'b0;
-        else
+            cycle_ran  <= 1'b0;
+        end else begin
             bs_sampled <= bs;
+            cycle_ran  <= ~rst_reg;
+        end
 
     // A start is taken on its rising edge, so a start held high gives one conversion and does not
     // restart when done rises. A start already high when reset is released counts as a rising edge.
@@ -113,11 +125,44 @@ module ardtherm_ctrl (
         end
     end
 
+    // a pointer that is not one-hot goes back to unit 0 and keeps swap
+    always_comb
+        case (unit)
+            6'b000001, 6'b000010, 6'b000100, 6'b001000, 6'b010000, 6'b100000: unit_legal = 1'b1;
+            default: unit_legal = 1'b0;
+        endcase
+
+    // rotation register
+    // A rising edge of phi1e acts on the cycle that ended at the clock edge just before it, whose packet
+    // was taken in phase 2 on the bit in bs_sampled. bs itself is not read, because the latch is deciding
+    // the next bit at this edge, while bs_sampled and cycle_ran change only on the falling edge.
+    // While rst is high (idle and after a start) the pointer is held at unit 0 with swap low. That is also
+    // what the register loads when rst_n is released, so the release needs no synchronizer here.
+    always_ff @(posedge phi1e or negedge rst_n)
+        if (!rst_n) begin
+            unit     <= 6'b000001;
+            swap_reg <= 1'b0;
+        end else if (!cycle_ran) begin
+            unit     <= 6'b000001;
+            swap_reg <= 1'b0;
+        end else if (!unit_legal) begin
+            unit <= 6'b000001;
+        end else if (!bs_sampled) begin
+            unit     <= {unit[4:0], unit[5]};
+            swap_reg <= swap_reg ^ unit[5];
+        end
+
     // Outputs take their reset values from rst_n itself, because with rst_n low from power-up the
     // registers see no reset edge before the first clock.
     assign rst   = rst_reg | ~rst_n;
     assign chop  = chop_reg & rst_n;
     assign count = rst_n ? count_reg : 16'd0;
     assign done  = done_reg & rst_n;
+
+    // the 1x unit goes to group A while swap is low
+    assign pointer = rst_n ? unit : 6'b000001;
+    assign swap    = swap_reg & rst_n;
+    assign sela    = swap ? ~pointer : pointer;
+    assign selb    = swap ? pointer : ~pointer;
 
 endmodule

@@ -4,8 +4,9 @@ module ardtherm_ctrl_reset_tb;
 
     localparam real PERIOD = 250.0;
 
-    // rst_n low from time zero carries no falling edge
+    // rst_n low from time zero carries no falling edge, and neither clock has an edge before the first read
     logic        clk = 1'b0;
+    logic        phi1e = 1'b0;
     logic        clock_running = 1'b0;
     logic        rst_n = 1'b0;
     logic        start = 1'b0;
@@ -13,17 +14,25 @@ module ardtherm_ctrl_reset_tb;
     logic        bs = 1'b0;
     logic        rst;
     logic        chop;
+    logic        swap;
+    logic [5:0]  sela;
+    logic [5:0]  selb;
     logic [15:0] count;
     logic        done;
 
     ardtherm_ctrl dut (
-        .clk(clk), .rst_n(rst_n), .start(start), .len(len), .bs(bs),
-        .rst(rst), .chop(chop), .count(count), .done(done)
+        .clk(clk), .rst_n(rst_n), .start(start), .len(len), .bs(bs), .phi1e(phi1e),
+        .rst(rst), .chop(chop), .swap(swap), .sela(sela), .selb(selb), .count(count), .done(done)
     );
 
     always #(PERIOD / 2)
         if (clock_running)
             clk = ~clk;
+
+    always @(posedge clk) begin
+        #9 phi1e = 1'b1;
+        #110 phi1e = 1'b0;
+    end
 
     int          seed = 7;
     logic [31:0] noise;
@@ -41,12 +50,15 @@ module ardtherm_ctrl_reset_tb;
         if ((^chop) === 1'bx) unknowns = unknowns + 1;
         if ((^count) === 1'bx) unknowns = unknowns + 1;
         if ((^done) === 1'bx) unknowns = unknowns + 1;
+        if ((^swap) === 1'bx) unknowns = unknowns + 1;
+        if ((^sela) === 1'bx) unknowns = unknowns + 1;
+        if ((^selb) === 1'bx) unknowns = unknowns + 1;
     endtask
 
     // every 5 ns, and at every output change
     always #5 sample();
 
-    always @(rst or chop or count or done)
+    always @(rst or chop or swap or sela or selb or count or done)
         #0 sample();
 
     task automatic clocks(input int number);

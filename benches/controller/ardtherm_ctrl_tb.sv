@@ -4,26 +4,38 @@ module ardtherm_ctrl_tb;
 
     localparam real PERIOD = 250.0;
     localparam real BS_DELAY = 20.0;
+    localparam real PHI1E_DELAY = 9.0;
+    localparam real PHI1E_HIGH = 110.0;
     localparam int REPORTED = 20;
 
-    typedef enum int {ZEROS, ONES, ALTERNATE, RANDOM, EDGES} pattern_t;
+    typedef enum int {ZEROS, ONES, ALTERNATE, THIRDS, RANDOM, EDGES} pattern_t;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        start = 1'b0;
     logic [2:0]  len = 3'd0;
     logic        bs = 1'b1;
+    logic        phi1e = 1'b0;
     logic        rst;
     logic        chop;
+    logic        swap;
+    logic [5:0]  sela;
+    logic [5:0]  selb;
     logic [15:0] count;
     logic        done;
 
     ardtherm_ctrl dut (
-        .clk(clk), .rst_n(rst_n), .start(start), .len(len), .bs(bs),
-        .rst(rst), .chop(chop), .count(count), .done(done)
+        .clk(clk), .rst_n(rst_n), .start(start), .len(len), .bs(bs), .phi1e(phi1e),
+        .rst(rst), .chop(chop), .swap(swap), .sela(sela), .selb(selb), .count(count), .done(done)
     );
 
     always #(PERIOD / 2) clk = ~clk;
+
+    // phi1e rises after phi2's switches have opened, as the macro's clkgen gives it
+    always @(posedge clk) begin
+        #(PHI1E_DELAY) phi1e = 1'b1;
+        #(PHI1E_HIGH) phi1e = 1'b0;
+    end
 
     int failures = 0;
     int planned = 0;
@@ -54,11 +66,23 @@ module ardtherm_ctrl_tb;
     int          known_loaded = 0;
     logic        check_known = 1'b0;
 
+    // rotation: the cycle that has just ended at a rising edge either ran in reset, which clears the
+    // pointer at the next phi1e edge, or took a packet, and a dVBE packet (bit 0) steps the pointer there
+    int          model_unit = 0;
+    logic        model_swap = 1'b0;
+    logic        model_clear_next = 1'b1;
+    logic        model_step_next = 1'b0;
+    int          known_zeros = 0;
+    logic        check_rotation_known = 1'b0;
+    logic        rotation_forced = 1'b0;
+
     always @(negedge clk)
         model_bit = bs;
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            model_clear_next = 1'b1;
+            model_step_next  = 1'b0;
             synchronized     = 0;
             model_start_last = 1'b0;
             model_busy       = 1'b0;
@@ -68,8 +92,12 @@ module ardtherm_ctrl_tb;
             model_done       = 1'b0;
             model_count      = 16'd0;
         end else if (synchronized < 2) begin
+            model_clear_next = 1'b1;
+            model_step_next  = 1'b0;
             synchronized = synchronized + 1;
         end else begin
+            model_clear_next = model_rst;
+            model_step_next  = !model_rst && !model_bit;
             if (model_busy) begin
                 model_elapsed = model_elapsed + 1;
                 if (model_elapsed > 2)
@@ -90,6 +118,8 @@ module ardtherm_ctrl_tb;
                     end
                     known_loaded = known_ones;
                     check_known = 1'b1;
+                    known_zeros = model_length - known_ones;
+                    check_rotation_known = !rotation_forced;
                 end
             end else if (start && !model_start_last) begin
                 model_busy    = 1'b1;
@@ -103,6 +133,32 @@ module ardtherm_ctrl_tb;
         end
     end
 
+    always @(posedge phi1e or negedge rst_n) begin
+        if (!rst_n) begin
+            model_unit       = 0;
+            model_swap       = 1'b0;
+            model_clear_next = 1'b1;
+            model_step_next  = 1'b0;
+        end else if (model_clear_next) begin
+            model_unit      = 0;
+            model_swap      = 1'b0;
+            rotation_forced = 1'b0;
+        end else if (model_step_next) begin
+            if (model_unit == 5) begin
+                model_unit = 0;
+                model_swap = ~model_swap;
+            end else begin
+                model_unit = model_unit + 1;
+            end
+        end
+    end
+
+    function automatic logic [5:0] group_a(input int unit_index, input logic swapped);
+        logic [5:0] unit_bit;
+        unit_bit = 6'b000001 << unit_index;
+        return swapped ? ~unit_bit : unit_bit;
+    endfunction
+
     // comparison against the model
 
     task automatic compare(input string where);
@@ -115,7 +171,43 @@ module ardtherm_ctrl_tb;
                 $display("%t %s: rst %b chop %b count %0d done %b, model %b %b %0d %b", $time, where,
                          rst, chop, count, done, model_rst, model_chop, model_count, model_done);
         end
+        if (!rotation_forced)
+            compare_rotation(where, model_unit, model_swap);
     endtask
+
+    task automatic compare_rotation(input string where, input int unit_index, input logic swapped);
+        logic [5:0] expected;
+        expected = group_a(unit_index, swapped);
+        if (swap !== swapped || sela !== expected || selb !== ~expected) begin
+            failures = failures + 1;
+            if (failures <= REPORTED)
+                $display("%t %s: swap %b sela %b selb %b, expected unit %0d swap %b", $time, where, swap,
+                         sela, selb, unit_index, swapped);
+        end
+    endtask
+
+    function automatic logic one_hot(input logic [5:0] value);
+        return $countones(value) == 1;
+    endfunction
+
+    // at every phi1e edge; after the last packet of a conversion the pointer has taken one step for
+    // each zero of the stream
+    always @(posedge phi1e) begin
+        #2;
+        if (rotation_forced) begin
+            if (!(one_hot(sela) && selb === ~sela) && !(one_hot(selb) && sela === ~selb)) begin
+                failures = failures + 1;
+                $display("%t a pointer forced out of one-hot is still sela %b selb %b one phi1e clock later",
+                         $time, sela, selb);
+            end
+        end else begin
+            compare_rotation("phi1e edge", model_unit, model_swap);
+        end
+        if (check_rotation_known) begin
+            check_rotation_known = 1'b0;
+            compare_rotation("after the last packet", known_zeros % 6, (known_zeros / 6) % 2);
+        end
+    end
 
     always @(negedge clk) begin
         compare("clock low");
@@ -170,6 +262,11 @@ module ardtherm_ctrl_tb;
                     stream[i] = 1'b1;
                 known_ones = length / 2;
             end
+            THIRDS: begin
+                for (int i = 0; i < length; i += 3)
+                    stream[i] = 1'b1;
+                known_ones = (length + 2) / 3;
+            end
             RANDOM: begin
                 seed_state = next_random(seed_state);
                 ones = seed_state % (length + 1);
@@ -196,8 +293,9 @@ module ardtherm_ctrl_tb;
         endcase
     endtask
 
-    // bs settles 20 ns after the rising edge, as the latch drives it
+    // bs is unknown while the latch decides and settles 20 ns after the rising edge
     always @(posedge clk) begin
+        bs = 1'bx;
         #(BS_DELAY);
         if (model_busy && model_elapsed >= 2)
             bs = stream[model_elapsed - 2];
@@ -249,6 +347,24 @@ module ardtherm_ctrl_tb;
         next_edge();
         #(BS_DELAY - 1);
         start = 1'b0;
+    endtask
+
+    // the pointer forced out of one-hot between two phi1e edges of a running conversion
+    logic [5:0] forced_value;
+
+    task automatic force_pointer(input int edges, input logic [5:0] value);
+        wait_elapsed(edges);
+        #60;
+        forced_value = value;
+        force dut.unit = forced_value;
+        #1;
+        release dut.unit;
+        rotation_forced = 1'b1;
+        #1;
+        if (sela !== (swap ? ~value : value)) begin
+            failures = failures + 1;
+            $display("%t the forced pointer %b did not reach sela (%b)", $time, value, sela);
+        end
     endtask
 
     task automatic reset_pulse(input real after_edge, input real width);
@@ -351,6 +467,18 @@ module ardtherm_ctrl_tb;
         idle(4);
         convert(EDGES, 3'd7, 112);
         convert(ALTERNATE, 3'd3, 113);
+        idle(4);
+
+        // pointers that are not one-hot, then a conversion checked in full
+        prepare(ZEROS, 256, 114);
+        take_start(3'd0);
+        planned = planned + 1;
+        force_pointer(2 + 40, 6'b010010);
+        force_pointer(2 + 100, 6'b000000);
+        force_pointer(2 + 170, 6'b111111);
+        wait_done();
+        idle(2);
+        convert(THIRDS, 3'd1, 115);
         idle(4);
 
         if (model_conversions != planned || dut_conversions != planned) begin
