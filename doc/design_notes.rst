@@ -409,6 +409,16 @@ Noise per cycle larger than kT/C
    resolution stays within 0.122 to 0.132 C rms over the corners and samples, against 0.119 C rms for
    the die without mismatch at tt run once without noise, so the quantization of the count sets it.
 
+Residue of the element matching read from the count
+   One count in 2048 is up to 0.2 % of X, twice the 0.1 % that the residue of the element matching is
+   judged against, so the residue is not read from the count. The model bench runs each die's
+   per-state VBE1 and VBE2 through an ideal loop of 2048 clocks on the controller's schedule over the
+   0.1 C grid, and takes X from the packets the loop took, the mean VBE1 of the VBE packets over alpha
+   times the mean dVBE of the dVBE packets. That is 1/mu - 1 with integrator 1's end state added back.
+   At tt the 8 samples gave -0.057 to +0.018 % (signoff sim of the model bench at tt on 805815c),
+   against 0.15 to 0.77 % in magnitude for a rotation on every clock and 1.5 to 5.9 % for a held swap
+   on the same dice.
+
 Controller
 ----------
 
@@ -424,6 +434,13 @@ Outputs unknown before the first clock
    outputs now take their reset values from rst_n itself, and rst_n's release passes two flip-flops, so
    a release near a clock edge cannot leave part of the state running.
 
+Rotation register on phi1e
+   The rotation register of the element matching lives in ardtherm_ctrl and is clocked by the
+   macro's phi1e, which rises 8 to 10 ns after the rising clock edge, once phi2's switches have
+   opened. At that edge the latch is deciding the next bit, so the register reads the bit of the cycle
+   that just ended from bs_sampled, taken on the falling clock edge where the packet switches use it,
+   and never bs itself. A pointer that is not one-hot goes back to unit 0 at the next phi1e edge.
+
 Controller layout
 -----------------
 
@@ -433,6 +450,11 @@ pitches of 0.48 um and 0.42 um on Metal1 to Metal5, the cells' grid, with a laye
 CTS_CLUSTER_SIZE = 8, because the Liberty's fanout limit of 8 binds the clock tree too; fill cells
 without decap cells, which break rule M1.b; and a core of 140 um, because the power ring needs a core
 of 100 um or more, 20 um inside the die. abc hangs with a long TMPDIR, so the bench sets TMPDIR=/tmp.
+
+phi1e is a second clock of 250 ns. The crossing from clk (bs_sampled and cycle_ran, launched on the
+falling edge, and rst_n) is bounded to 100 ns with no hold check, because the falling edge is about
+half a period from either phi1e edge. swap and the selects are bounded to 5 ns after phi1e, because the
+front end's settling counts from that edge, and this bound sets the setup slack of the routed block.
 
 Benches
 -------
