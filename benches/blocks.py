@@ -101,13 +101,11 @@ def run(folder, name, text):
 # front end with both switch cells held in phi1
 
 SWITCHES = ["xsw1", "xsw2", "vhi", "vlo"]
-STEERING = ["vstate", "bchop", ".func", *(f"b{group}{unit}" for group in "ab" for unit in range(6))]
+STEERING = ["vstate", "bswap", ".func", *(f"b{group}{unit}" for group in "ab" for unit in range(6))]
 
 
-def frontend_circuit(matched):
+def frontend_circuit():
     switches = elements("benches/leakage.sp", SWITCHES)
-    if not matched:
-        return elements("benches/leakage.sp", ["vdd", "xref", "xload1", "xload2"]) + "\n" + switches
     front = elements("benches/frontend_mismatch.sp", ["vdd", "vunits", "xbias", "xload1", "xload2", "xfe", *STEERING])
     return front + "\n" + switches
 
@@ -139,15 +137,13 @@ def parse_frontend_states(log, temperatures, states):
     return {"temperatures": list(temperatures), "vbe1": vbe1, "vbe2": vbe2}
 
 
-def frontend_states(header, cells, folder, temperatures=TEMPERATURES, matched=True):
+def frontend_states(header, cells, folder, temperatures=TEMPERATURES):
     """VBE1 and VBE2 (V) of the front end loaded by sw1 and sw2 in phi1, [state][temperature].
 
-    State k < 6 steers unit k to the 1x group with chop low, state 6 + k the same with chop high.
-    The first-cut front end (matched=False) has one state.
+    State k < 6 steers unit k to the 1x group with swap low, state 6 + k the same with swap high.
     """
     temperatures = list(temperatures)
-    states = STATES if matched else 1
-    analysis = f"dc {sweep(temperatures)}" + (f" vstate 0 {STATES - 1} 1" if matched else "")
+    analysis = f"dc {sweep(temperatures)} vstate 0 {STATES - 1} 1"
     # a tight reltol keeps dVBE to a microvolt, as in the ratio error bench. Each step of the state, in the
     # outer sweep, starts Newton far from its solution and may need gmin stepping.
     control = f"""option reltol=1e-6
@@ -156,11 +152,10 @@ let vbe1_points = v(vbe1)
 let vbe2_points = v(vbe2)
 print line vbe1_points
 print line vbe2_points"""
-    name = ("frontend_states" if matched else "frontend_states_first_cut") + \
-        ("" if temperatures == TEMPERATURES else f"_at_{temperatures[0]:g}c")
+    name = "frontend_states" + ("" if temperatures == TEMPERATURES else f"_at_{temperatures[0]:g}c")
     text = deck("ardtherm front end loaded by the switches, every steering state over temperature",
-                header, cells, frontend_circuit(matched), control)
-    return parse_frontend_states(run(folder, name, text), temperatures, states)
+                header, cells, frontend_circuit(), control)
+    return parse_frontend_states(run(folder, name, text), temperatures, STATES)
 
 
 # front end impedance at the sampling nodes
@@ -193,12 +188,12 @@ def parse_impedance(log):
     return result
 
 
-def frontend_impedance(header, cells, folder, matched=True):
+def frontend_impedance(header, cells, folder):
     """Output resistance (ohm, at 1 kHz) and node capacitance (F, at 1 MHz) of VBE1 and VBE2.
 
     State 0 at the corner temperature, with sw1, sw2, caps1 and caps2 attached in phi1.
     """
-    text = frontend_circuit(matched) + "\n" + attached_capacitors(Path(cells).read_text()) + """
+    text = frontend_circuit() + "\n" + attached_capacitors(Path(cells).read_text()) + """
 itest1 0 vbe1 dc 0 ac 0
 itest2 0 vbe2 dc 0 ac 0"""
     measures = []
@@ -465,7 +460,6 @@ def main():
     header, cells, folder = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), Path(environment("SIGNOFF_DIR"))
     results = {
         "states": frontend_states(header, cells, folder),
-        "first_cut": frontend_states(header, cells, folder, matched=False),
         "states_27c": frontend_states(header, cells, folder, temperatures=[27]),
         "impedance": frontend_impedance(header, cells, folder),
         "caps1": capacitors(header, cells, folder, "caps1"),

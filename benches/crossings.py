@@ -11,7 +11,7 @@ from pathlib import Path
 
 CONFIG = "crossings/crossings.toml"
 CORNERS = ["ss_low_hot", "ff_low_hot", "ff_low_cold", "ss_wcs_hbt_bcs_passives", "ff_bcs_hbt_wcs_passives"]
-BENCHES = ["startup", "frontend", "ota1", "ota2", "switches", "packet", "latch", "mismatch_phases"]
+BENCHES = ["startup", "frontend_settling", "ota1", "ota2", "switches", "packet", "latch", "mismatch_phases"]
 DESCRIPTION = {
     "ss_low_hot": "ss, 1.08 V, 110 C, wcs passives and HBT",
     "ff_low_hot": "ff, 1.08 V, 110 C, bcs passives and HBT",

@@ -5,7 +5,7 @@ vunits vdd vdd_units 0
 xbias vdd 0 ibo1 ibo2 vbp vbpc vcmi vcmo1 vcmo2 bias
 xload1 ibo1 ibo1 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 xload2 ibo2 ibo2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-xfe vdd_units 0 vbp vbpc chop a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5 vbe1 vbe2 frontend_matched
+xfe vdd_units 0 vbp vbpc swap a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5 vbe1 vbe2 frontend_matched
 
 * replica of the front end's cascode-bias reference branch, whose current is taken off the supply current
 * of the front end so that the rest is the six units
@@ -27,10 +27,10 @@ xr5b ref5 ref5 0 0 0 npn13G2_5t Nx=1 mm_ok=0
 xr5c ref5 ref5 0 0 0 npn13G2_5t Nx=1 mm_ok=0
 xr5d ref5 ref5 0 0 0 npn13G2_5t Nx=1 mm_ok=0
 
-* static steering levels for the twelve states of a conversion: states 0 to 5 hold chop low with the
-* 1x role on units 0 to 5, states 6 to 11 the same with chop high; unit k feeds group a while ak is high
+* static steering levels for the twelve states of a conversion: states 0 to 5 hold swap low with the
+* 1x role on units 0 to 5, states 6 to 11 the same with swap high; unit k feeds group a while ak is high
 vstate state 0 0
-bchop chop 0 v = {vdd} * u(v(state) - 5.5)
+bswap swap 0 v = {vdd} * u(v(state) - 5.5)
 .func toa(k) {u(0.5 - abs(v(state) - 6 * u(v(state) - 5.5) - k)) + u(v(state) - 5.5)
 + - 2 * u(0.5 - abs(v(state) - 6 * u(v(state) - 5.5) - k)) * u(v(state) - 5.5)}
 ba0 a0 0 v = {vdd} * toa(0)
@@ -47,7 +47,7 @@ bb4 b4 0 v = {vdd} * (1 - toa(4))
 bb5 b5 0 v = {vdd} * (1 - toa(5))
 
 .control
-* at the default reltol the reference pair once came out 1 mV off at the chop step (slow_cold, seed 4),
+* at the default reltol the reference pair once came out 1 mV off at the swap step (slow_cold, seed 4),
 * which read as 0.23 % of ratio error
 option reltol=1e-6
 dc vstate 0 11 1

@@ -1,6 +1,6 @@
 frontend settling into the real switches and capacitors of both integrators
 
-.include $ROOT/spice/reference_matched.spice
+.include $ROOT/spice/reference.spice
 
 .param period=250n
 .param start=50n
@@ -24,7 +24,34 @@ vbs bs_src 0 pwl(0 0 {start+3*period+40n} 0 {start+3*period+40.5n} {vdd} {start+
 + {start+5*period+40.5n} 0 {start+6*period+40n} 0 {start+6*period+40.5n} {vdd})
 rbs bs_src bs 200
 
-xref vdd 0 clk rst chop ibo1 ibo2 vcmi vcmo1 vcmo2 vbe1 vbe2 reference_matched
+* Selects of the 1x unit and swap on ardtherm_ctrl's schedule for this bitstream, from unit 3 with swap
+* low: steps on rising edges 2 and 3, the wrap to unit 0 with swap high on rising edge 4 and a plain step
+* to unit 1 on rising edge 7, each after a cycle with bs = 0. A select moves with the rising edge of p1e
+* that follows its clock edge, as early as a register clocked by phi1e can move it.
+.func onehot(k, unit) {1 - min(abs(k - unit), 1)}
+.func sel(k, unit, swap) {onehot(k, unit) + swap - 2 * onehot(k, unit) * swap}
+.func moved(edge) {max(u(time - edge - 60n),
++ u(time - edge) * min(max((v(p1e) - 0.3 * vdd) / (0.4 * vdd), 0), 1))}
+.func level(k) {sel(k, 3, 0) + (sel(k, 4, 0) - sel(k, 3, 0)) * moved(start + period)
++ + (sel(k, 5, 0) - sel(k, 4, 0)) * moved(start + 2 * period)
++ + (sel(k, 0, 1) - sel(k, 5, 0)) * moved(start + 3 * period)
++ + (sel(k, 1, 1) - sel(k, 0, 1)) * moved(start + 6 * period)}
+bswap swap 0 v = {vdd} * moved(start + 3 * period)
+bsa0 sela0 0 v = {vdd} * level(0)
+bsa1 sela1 0 v = {vdd} * level(1)
+bsa2 sela2 0 v = {vdd} * level(2)
+bsa3 sela3 0 v = {vdd} * level(3)
+bsa4 sela4 0 v = {vdd} * level(4)
+bsa5 sela5 0 v = {vdd} * level(5)
+bsb0 selb0 0 v = {vdd} * (1 - level(0))
+bsb1 selb1 0 v = {vdd} * (1 - level(1))
+bsb2 selb2 0 v = {vdd} * (1 - level(2))
+bsb3 selb3 0 v = {vdd} * (1 - level(3))
+bsb4 selb4 0 v = {vdd} * (1 - level(4))
+bsb5 selb5 0 v = {vdd} * (1 - level(5))
+
+xref vdd 0 swap sela0 sela1 sela2 sela3 sela4 sela5 selb0 selb1 selb2 selb3 selb4 selb5
++ ibo1 ibo2 vcmi vcmo1 vcmo2 vbe1 vbe2 reference
 xload1 ibo1 ibo1 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 xload2 ibo2 ibo2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 
@@ -57,7 +84,7 @@ xq2n vcmo1 q2_n vcmo1 vdd sg13_lv_pmos w=32u l=0.13u ng=16
 xlatch vdd 0 lat rst vcmo2 vcmo2 bs_latch latch
 
 .control
-save v(vbe1) v(vbe2) v(clk) v(p1e) v(p2e)
+save v(vbe1) v(vbe2) v(clk) v(p1e) v(p2e) v(swap) v(sela0) v(sela1)
 tran 0.5n 2.1u 0 1n
 
 let half = 0.5 * vecmax(v(clk))
@@ -73,10 +100,10 @@ let dvbe_max = 0
 let sum1 = 0
 let sumd = 0
 
-* phi1 events start on the rising clock edge, which also steps the 1x unit, and are sampled as p1e
-* falls; phi2 events start on the falling clock edge and are sampled as p2e falls. The sample is taken
+* phi1 events start on the rising clock edge, after which p1e's rise moves the selects, and are sampled
+* as p1e falls; phi2 events start on the falling clock edge and are sampled as p2e falls. The sample is taken
 * where the early phase has fallen to 90 %, because the top-plate switches inject charge before the
-* 50 % point. Rising edge 7 also inverts chop.
+* 50 % point. Rising edge 4 wraps the rotation, and rising edge 7 steps it and inverts chop.
 foreach cycle 4 5 6 7 8
   foreach phase 1 2
     let tedge = -1
@@ -121,8 +148,9 @@ foreach cycle 4 5 6 7 8
   end
 end
 
-if failed > 0 or events < 10 or vecmin(v(vbe1)) < 0.3 or dvbe_min < 0.02
-  echo "error: $&failed of the switch events were not measured, or the front end has no operating point"
+let last = length(time) - 1
+if failed > 0 or events < 10 or vecmin(v(vbe1)) < 0.3 or dvbe_min < 0.02 or v(swap)[last] < opening or v(sela1)[last] > half
+  echo "error: $&failed of the switch events were not measured, the selects did not move, or the front end has no operating point"
 else
   let settle_vbe1_ns = settle1 / 1n
   let settle_vbe2_ns = settle2 / 1n

@@ -3,14 +3,15 @@ ardtherm front end with and without the switches that hang on vbe1 and vbe2
 
 vdd vdd 0 {vdd}
 
-* bare front end
-xbare vdd 0 bare_ibo1 bare_ibo2 bare_vcmi bare_vcmo1 bare_vcmo2 bare_vbe1 bare_vbe2 reference
+* bare front end, both front ends with unit 0 in group a and swap low
+xbare vdd 0 0 vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd bare_ibo1 bare_ibo2 bare_vcmi bare_vcmo1 bare_vcmo2 bare_vbe1 bare_vbe2
++ reference
 xbare_load1 bare_ibo1 bare_ibo1 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 xbare_load2 bare_ibo2 bare_ibo2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 
 * front end with sw1 and sw2 attached, held in the phi1 state (sa, sc and t1 high), where vbe1 faces
 * the most open switches
-xref vdd 0 ibo1 ibo2 vcmi vcmo1 vcmo2 vbe1 vbe2 reference
+xref vdd 0 0 vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd ibo1 ibo2 vcmi vcmo1 vcmo2 vbe1 vbe2 reference
 xload1 ibo1 ibo1 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 xload2 ibo2 ibo2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 xsw1 vdd 0 vbe1 vbe2 vcmi bsp1 bsn1 bdp1 bdn1 tp1 tn1 vcmi vcmi vcmo1 vcmo1

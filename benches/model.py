@@ -71,13 +71,12 @@ def frontend_on(sweep, celsius_values, impedance):
     return loop.FrontEnd(low.T, (low + step).T, **impedance)
 
 
-def run_blocks(header, cells, folder, temperatures=blocks.TEMPERATURES, matched=True, ota="ota",
-               ota_levels=None, noise=True):
-    """Every block run of this corner and sample. The sensor bench asks for its own front end at one
+def run_blocks(header, cells, folder, temperatures=blocks.TEMPERATURES, ota="ota", ota_levels=None, noise=True):
+    """Every block run of this corner and sample. The sensor bench asks for the front end at one
     temperature, its own copy of the first OTA and no noise, because its transient is noiseless."""
     return {
-        "frontend": blocks.frontend_states(header, cells, folder, temperatures, matched=matched),
-        "impedance": blocks.frontend_impedance(header, cells, folder, matched=matched),
+        "frontend": blocks.frontend_states(header, cells, folder, temperatures),
+        "impedance": blocks.frontend_impedance(header, cells, folder),
         "caps1": blocks.capacitors(header, cells, folder, "caps1"),
         "caps2": blocks.capacitors(header, cells, folder, "caps2"),
         "gain1": [blocks.ota_gain(header, cells, folder, "vcmo1", chop) for chop in (0, 1)],

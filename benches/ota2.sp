@@ -1,7 +1,7 @@
 ota2 loop gain of the second-integrator ota in both integrators' context
 
 .include ../build/netlist/bias.spice
-.include ../build/netlist/frontend.spice
+.include ../build/netlist/frontend_matched.spice
 .include ../build/netlist/ota.spice
 .include ../build/netlist/cmfb.spice
 .include ../build/netlist/sw1.spice

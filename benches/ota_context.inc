@@ -5,7 +5,8 @@ vdd vdd 0 {vdd}
 vsense1 vdd vdd_ota1 0
 vsense2 vdd vdd_ota2 0
 xbias vdd 0 ibo1 ibo2 vbp vbpc vcmi vcmo1 vcmo2 bias
-xfrontend vdd 0 vbp vbpc vbe1 vbe2 frontend
+* selects held with unit 0 in group a and swap low
+xfrontend vdd 0 vbp vbpc 0 vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd vbe1 vbe2 frontend_matched
 
 * held gate levels, set per configuration by the control block
 vt1 t1 0 {vdd}

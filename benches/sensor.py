@@ -26,7 +26,8 @@ OFFSET_DEVICES = [
     ("sg13_lv_nmos", "vbn", {"sa", "vss"}, 0.9667),
     ("sg13_lv_pmos", "cmc", {"pa", "vdd"}, 1.10),
 ]
-SAVED = ["v(xdut.vbe1)", "v(xdut.vbe2)", "v(xdut.p1e)", "v(xdut.p2e)", "v(rst)", "v(done)", "i(vsupply)"]
+SAVED = ["v(xdut.vbe1)", "v(xdut.vbe2)", "v(xdut.p1e)", "v(xdut.p2e)", "v(bs)", "v(rst)", "v(done)", "i(vsupply)"]
+SELECTS = ["swap", *(f"sel{group}{unit}" for group in "ab" for unit in reversed(range(6)))]
 
 
 def offset_levels(cells_text, folder):
@@ -69,6 +70,10 @@ def sensor_deck(header, cells, vdd, controller, levels, length):
     code = [vdd * (length >> bit & 1) for bit in (2, 1, 0)]
     bits = " ".join(f"c{bit}" for bit in reversed(range(COUNT_BITS)))
     outputs = " ".join(f"a{bit}" for bit in reversed(range(COUNT_BITS)))
+    steering = " ".join(f"d{name}" for name in SELECTS)
+    drives = " ".join(f"{name}_drive" for name in SELECTS)
+    wires = "\n".join(f"r{name} {name}_drive {name} 200\nc{name} {name} 0 20f" for name in SELECTS)
+    ports = " ".join(f"sel{group}{unit}" for group in "ab" for unit in range(6))
     return f"""ardtherm sensor run
 .include {header}
 .include {cells}
@@ -84,20 +89,24 @@ rsupply ramp vdd 0.5
 vclock clock_source 0 pulse(0 {vdd} {CLOCK} 0.5n 0.5n 124.5n {PERIOD})
 rclock clock_source clk 200
 
-xdut vdd 0 clk rst chop bs ardtherm
+xdut vdd 0 clk rst chop swap {ports} bs phi1e ardtherm
+* phi1e reaches the controller through a wire of its own
+cphi1e phi1e 0 20f
 
-* controller stimulus: reset released, one start, the length code on len
-vrstn rstn_level 0 pwl(0 0 {START - 3e-6} 0 {START - 3e-6 + 1e-9} {vdd})
+* controller stimulus: reset asserted at 10 ns, because the controller acts on rst_n only at an event and a
+* low from t = 0 is none, then released; one start; the length code on len
+vrstn rstn_level 0 pwl(0 {vdd} 10n {vdd} 11n 0 {START - 3e-6} 0 {START - 3e-6 + 1e-9} {vdd})
 vstart start_level 0 pwl(0 0 {START + 0.1e-6} 0 {START + 0.1e-6 + 1e-9} {vdd} {START + 0.4e-6} {vdd} {START + 0.4e-6 + 1e-9} 0)
 vlen2 len2_level 0 {code[0]}
 vlen1 len1_level 0 {code[1]}
 vlen0 len0_level 0 {code[2]}
 
-abridge_in [clk rstn_level start_level len2_level len1_level len0_level bs] [dclk drstn dstart dlen2 dlen1 dlen0 dbs] to_digital
+abridge_in [clk rstn_level start_level len2_level len1_level len0_level bs phi1e]
++ [dclk drstn dstart dlen2 dlen1 dlen0 dbs dphi1e] to_digital
 .model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2}
-actrl [dclk drstn dstart dlen2 dlen1 dlen0 dbs] [drst dchop {bits} ddone] controller
+actrl [dclk drstn dstart dlen2 dlen1 dlen0 dbs dphi1e] [drst dchop {steering} {bits} ddone] controller
 .model controller d_cosim simulation="ivlng" sim_args=["{controller}"]
-abridge_out [drst dchop {bits} ddone] [rst_drive chop_drive {outputs} done] to_analog
+abridge_out [drst dchop {steering} {bits} ddone] [rst_drive chop_drive {drives} {outputs} done] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * controller outputs reach the macro through a wire
@@ -105,6 +114,7 @@ rrst rst_drive rst 200
 rchop chop_drive chop 200
 crst rst 0 20f
 cchop chop 0 20f
+{wires}
 
 * d_cosim brings XSPICE event nodes, and with them ngspice holds trtol at 1, so every clock edge takes
 * about twice the timepoints of a plain deck. Looser tolerances are faster, but then at some edge of
@@ -127,10 +137,18 @@ echo "count_levels {" ".join(f'$&bit{bit}' for bit in range(COUNT_BITS))}"
 """
 
 
+def psp_instances(deck, header):
+    """PSP MOS instances that the deck runs, through every netlist it includes but the kit's."""
+    files = [line.split(None, 1)[1].strip() for line in deck.splitlines() if line.lower().startswith(".include ")]
+    texts = [Path(name).read_text() for name in files if name != str(header)]
+    return netlist.psp_instances(texts, deck.split(".control")[0])
+
+
 def model_count(header, cells, folder, levels, celsius_value, cycles):
     """Count of the error model over the same conversion, its parameters from block runs at this corner
-    and temperature: the macro's front end, the bench's own skewed copy of the first OTA, no noise."""
-    parameters = error_model.run_blocks(header, cells, folder, [celsius_value], matched=False, ota="ota_offset",
+    and temperature: the front end in each of its twelve states on the controller's schedule, the
+    bench's own skewed copy of the first OTA, no noise."""
+    parameters = error_model.run_blocks(header, cells, folder, [celsius_value], ota="ota_offset",
                                         ota_levels=levels, noise=False)
     frontend = error_model.frontend_on(parameters["frontend"], [celsius_value], parameters["impedance"])
     bits, _ = error_model.modulator(parameters, frontend, celsius_value).run(cycles)
@@ -148,7 +166,9 @@ def main(length):
     first = netlist.integrator(text, "caps1")
 
     levels = offset_levels(text, folder)
-    log, cpu = simulate(folder, "sensor", sensor_deck(header, cells, vdd, controller, levels, length))
+    deck = sensor_deck(header, cells, vdd, controller, levels, length)
+    instances = psp_instances(deck, header)
+    log, cpu = simulate(folder, "sensor", deck)
     count = measure.count_from_levels(printed(log, "count_levels", COUNT_BITS), vdd)
     wave = measure.read_wrdata(folder / "sensor.txt", SAVED)
     time = wave["time"]
@@ -157,12 +177,12 @@ def main(length):
     if len(start) != 1 or len(finish) != 1 or finish[0] <= start[0]:
         raise BenchError(f"expected one conversion, saw {len(start)} rst releases and {len(finish)} done edges")
     mu_ref, vbe1, vbe2 = measure.reference_mu(
-        time, wave["v(xdut.vbe1)"], wave["v(xdut.vbe2)"], wave["v(xdut.p1e)"], wave["v(xdut.p2e)"],
+        time, wave["v(xdut.vbe1)"], wave["v(xdut.vbe2)"], wave["v(xdut.p1e)"], wave["v(xdut.p2e)"], wave["v(bs)"],
         start[0], finish[0], first.alpha, vdd / 2, cycles)
     idd = -measure.mean_over(time, wave["i(vsupply)"], start[0], finish[0])
 
     counted, frontend = model_count(header, cells, folder, levels, float(environment("SIGNOFF_TEMP")), cycles)
-    static_vbe1, static_vbe2 = frontend.vbe1[0, 0], frontend.vbe2[0, 0]
+    static_vbe1, static_vbe2 = frontend.vbe1[0].mean(), frontend.vbe2[0].mean()
 
     mu = count / cycles
     figures = {
@@ -179,6 +199,7 @@ def main(length):
         "mu_model": counted / cycles,
         "mu_diff": abs(counted - count) / cycles,
         "cpu_s": cpu,
+        "psp_instances": instances,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,7 +1,7 @@
 bias start-up from a 10 us supply ramp and with the supply already up
 
 .include ../build/netlist/bias.spice
-.include ../build/netlist/frontend.spice
+.include ../build/netlist/frontend_matched.spice
 
 * supply ramp, later a 1 ns step at t = 0
 .param ramp_start=1u ramp_time=10u
@@ -10,7 +10,8 @@ rsource ramp vdd 1
 vbias vdd vdd_bias 0
 
 xdut vdd_bias 0 ibo1 ibo2 vbp vbpc vcmi vcmo1 vcmo2 bias
-xfrontend vdd 0 vbp vbpc vbe1 vbe2 frontend
+* selects held with unit 0 in group a and swap low
+xfrontend vdd 0 vbp vbpc 0 vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd vbe1 vbe2 frontend_matched
 
 * ota bias pins
 vsense1 vdd ib1 0

@@ -8,7 +8,7 @@ C {iopin.sym} -1900 -900 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -1900 -870 0 0 {name=p_vss lab=vss}
 C {ipin.sym} -1900 -840 0 0 {name=p_vbp lab=vbp}
 C {ipin.sym} -1900 -810 0 0 {name=p_vbpc lab=vbpc}
-C {ipin.sym} -1900 -780 0 0 {name=p_chop lab=chop}
+C {ipin.sym} -1900 -780 0 0 {name=p_swap lab=swap}
 C {ipin.sym} -1900 -750 0 0 {name=p_a0 lab=a0}
 C {ipin.sym} -1900 -720 0 0 {name=p_a1 lab=a1}
 C {ipin.sym} -1900 -690 0 0 {name=p_a2 lab=a2}
@@ -239,37 +239,37 @@ C {lab_pin.sym} 1220 -180 0 0 {name=l165 lab=vdd}
 C {lab_pin.sym} 1180 -150 0 0 {name=l166 lab=b5}
 C {lab_pin.sym} 1220 -120 0 0 {name=l167 lab=gb5}
 C {lab_pin.sym} 1220 -150 0 0 {name=l168 lab=vdd}
-T {group outputs, a on vbe1 while chop is low} -1400 50 0 0 0.25 0.25 {}
+T {group outputs, a on vbe1 while swap is low} -1400 50 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1400 200 0 0 {name=MOA1 w=12u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1380 170 0 0 {name=l169 lab=nqa}
-C {lab_pin.sym} -1420 200 0 0 {name=l170 lab=chop}
+C {lab_pin.sym} -1420 200 0 0 {name=l170 lab=swap}
 C {lab_pin.sym} -1380 230 0 0 {name=l171 lab=vbe1}
 C {lab_pin.sym} -1380 200 0 0 {name=l172 lab=vdd}
 T {pmos only, because an nmos is off at 0.77 V and 1.08 V, wide against the 1.2 kohm of the 5x group} -1330 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1100 200 0 0 {name=MOB2 w=12u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1080 170 0 0 {name=l173 lab=nqb}
-C {lab_pin.sym} -1120 200 0 0 {name=l174 lab=chop}
+C {lab_pin.sym} -1120 200 0 0 {name=l174 lab=swap}
 C {lab_pin.sym} -1080 230 0 0 {name=l175 lab=vbe2}
 C {lab_pin.sym} -1080 200 0 0 {name=l176 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 200 0 0 {name=MOB1 w=12u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 170 0 0 {name=l177 lab=nqb}
-C {lab_pin.sym} -820 200 0 0 {name=l178 lab=chop_n}
+C {lab_pin.sym} -820 200 0 0 {name=l178 lab=swap_n}
 C {lab_pin.sym} -780 230 0 0 {name=l179 lab=vbe1}
 C {lab_pin.sym} -780 200 0 0 {name=l180 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 200 0 0 {name=MOA2 w=12u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -480 170 0 0 {name=l181 lab=nqa}
-C {lab_pin.sym} -520 200 0 0 {name=l182 lab=chop_n}
+C {lab_pin.sym} -520 200 0 0 {name=l182 lab=swap_n}
 C {lab_pin.sym} -480 230 0 0 {name=l183 lab=vbe2}
 C {lab_pin.sym} -480 200 0 0 {name=l184 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 200 0 0 {name=MIP w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 170 0 0 {name=l185 lab=vdd}
-C {lab_pin.sym} -220 200 0 0 {name=l186 lab=chop}
-C {lab_pin.sym} -180 230 0 0 {name=l187 lab=chop_n}
+C {lab_pin.sym} -220 200 0 0 {name=l186 lab=swap}
+C {lab_pin.sym} -180 230 0 0 {name=l187 lab=swap_n}
 C {lab_pin.sym} -180 200 0 0 {name=l188 lab=vdd}
-T {chop inverter} -130 180 0 0 0.2 0.2 {}
+T {swap inverter} -130 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 350 0 0 {name=MIN w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 320 0 0 {name=l189 lab=chop_n}
-C {lab_pin.sym} -220 350 0 0 {name=l190 lab=chop}
+C {lab_pin.sym} -180 320 0 0 {name=l189 lab=swap_n}
+C {lab_pin.sym} -220 350 0 0 {name=l190 lab=swap}
 C {lab_pin.sym} -180 380 0 0 {name=l191 lab=vss}
 C {lab_pin.sym} -180 350 0 0 {name=l192 lab=vss}
 T {two groups of 4 separate nx = 1 devices, because the kit draws its area mismatch per instance} -1400 500 0 0 0.25 0.25 {}

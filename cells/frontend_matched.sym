@@ -23,9 +23,9 @@ T {vbp} -75 -245 0 0 0.15 0.15 {}
 B 5 -102.5 -202.5 -97.5 -197.5 {name=vbpc dir=in}
 L 7 -100 -200 -80 -200 {}
 T {vbpc} -75 -205 0 0 0.15 0.15 {}
-B 5 -102.5 -162.5 -97.5 -157.5 {name=chop dir=in}
+B 5 -102.5 -162.5 -97.5 -157.5 {name=swap dir=in}
 L 7 -100 -160 -80 -160 {}
-T {chop} -75 -165 0 0 0.15 0.15 {}
+T {swap} -75 -165 0 0 0.15 0.15 {}
 B 5 -102.5 -122.5 -97.5 -117.5 {name=a0 dir=in}
 L 7 -100 -120 -80 -120 {}
 T {a0} -75 -125 0 0 0.15 0.15 {}

@@ -58,11 +58,19 @@ def edges_in(edges, start, stop):
     return edges[(edges > start) & (edges <= stop)]
 
 
-def reference_mu(time, vbe1, vbe2, phase1_early, phase2_early, start, stop, alpha, threshold, cycles):
-    """mu from VBE1 and VBE2 sampled where the capacitors take them: the falling edges of phi1e and phi2e.
+def reference_mu(time, vbe1, vbe2, phase1_early, phase2_early, bitstream, start, stop, alpha, threshold, cycles):
+    """mu that balances the charge of the cycles actually run, from VBE1 and VBE2 sampled where the
+    capacitors take them (the falling edges of phi1e and phi2e) and the bit of each cycle (read as
+    phi2e falls, inside the window where bs is stable).
 
-    Every cycle of the window must show exactly one falling edge of each early phase, and the two must
-    alternate, phi1e first.
+    The front end's state changes from cycle to cycle, so each cycle n gets its own samples. A VBE
+    packet (bs = 1) moves Cv (VBE1(phi1) + VBE1(phi2)) and a dVBE packet (bs = 0) moves
+    -Cd (dVBE(phi1) + dVBE(phi2)). With V the mean of (VBE1(phi1) + VBE1(phi2)) / 2 over the VBE cycles
+    and D the mean of (dVBE(phi1) + dVBE(phi2)) / 2 over the dVBE cycles, the charge balances for
+    mu V = (1 - mu) alpha D, so mu = alpha D / (V + alpha D). V and V + D are returned with it.
+
+    Every cycle of the window must show exactly one falling edge of each early phase, the two must
+    alternate, phi1e first, and the window must hold both kinds of packet.
     """
     if not alpha > 0:
         raise MeasureError(f"alpha must be positive, not {alpha}")
@@ -73,11 +81,17 @@ def reference_mu(time, vbe1, vbe2, phase1_early, phase2_early, start, stop, alph
                            f"found {len(first)} of phi1e and {len(second)} of phi2e")
     if np.any(first >= second) or np.any(second[:-1] >= first[1:]):
         raise MeasureError("the falling edges of phi1e and phi2e do not alternate, phi1e first")
-    at = np.concatenate([first, second])
-    low, high = sample(time, vbe1, at).mean(), sample(time, vbe2, at).mean()
-    if not 0 < low < high:
-        raise MeasureError(f"sampled VBE1 {low} and VBE2 {high} are not 0 < VBE1 < VBE2")
-    return ideal_mu(low, high, alpha), low, high
+    bits = sample(time, bitstream, second) > threshold
+    if bits.all() or not bits.any():
+        raise MeasureError(f"the window holds {int(bits.sum())} VBE packets in {cycles} cycles, "
+                           "so one kind of packet is missing")
+    low = (sample(time, vbe1, first) + sample(time, vbe1, second)) / 2
+    step = (sample(time, vbe2, first) - sample(time, vbe1, first)
+            + sample(time, vbe2, second) - sample(time, vbe1, second)) / 2
+    vbe, dvbe = low[bits].mean(), step[~bits].mean()
+    if not 0 < vbe or not 0 < dvbe:
+        raise MeasureError(f"sampled VBE1 {vbe} and dVBE {dvbe} are not both positive")
+    return ideal_mu(vbe, vbe + dvbe, alpha), vbe, vbe + dvbe
 
 
 def mean_over(time, wave, start, stop):

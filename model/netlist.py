@@ -68,3 +68,50 @@ def integrator(text, cell):
     if missing:
         raise NetlistError(f"{cell} has no {', '.join(missing)} capacitor")
     return Side(**sizes)
+
+
+PSP_MODELS = re.compile(r"^(sg13_lv_nmos|sg13_lv_pmos|sg13_hv_\w+)$", re.I)
+
+
+def instance_model(line):
+    """Subcircuit or model that an x line calls: its last word that is not a parameter."""
+    words = [word for word in line.split() if "=" not in word]
+    return words[-1].lower() if len(words) > 2 else None
+
+
+def psp_instances(texts, top):
+    """PSP MOS instances under the x lines of top, expanded through the subcircuits that texts define.
+
+    A subcircuit defined twice, or one that calls itself, is an error. Calls of subcircuits that texts
+    do not define (the kit's own devices) count only if they are PSP MOS devices.
+    """
+    bodies = {}
+    for text in texts:
+        joined = re.sub(r"\n\+", " ", text)
+        for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", joined):
+            name = match[1].lower()
+            if name in bodies:
+                raise NetlistError(f"subcircuit {name} is defined twice")
+            bodies[name] = [line.strip() for line in match[2].split("\n")]
+    counted = {}
+
+    def count(lines, path):
+        total = 0
+        for line in lines:
+            if not line.lower().startswith("x"):
+                continue
+            model = instance_model(line)
+            if model is None:
+                raise NetlistError(f"cannot read the instance line {line!r}")
+            if PSP_MODELS.match(model):
+                total += 1
+            elif model in bodies:
+                if model in path:
+                    raise NetlistError(f"subcircuit {model} calls itself")
+                if model not in counted:
+                    counted[model] = count(bodies[model], path | {model})
+                total += counted[model]
+        return total
+
+    top_lines = [line.strip() for line in re.sub(r"\n\+", " ", top).split("\n")]
+    return count(top_lines, frozenset())

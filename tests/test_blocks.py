@@ -128,7 +128,7 @@ def test_faults_raise(parser, name, line, fault, message):
 
 
 def test_decks_reuse_the_benches():
-    states = blocks.frontend_circuit(True)
+    states = blocks.frontend_circuit()
     assert all(f"\nb{group}{unit} " in states for group in "ab" for unit in range(6))
     assert "xsw2 vdd 0 vbe1 vbe2" in states
     second = blocks.ota_circuit("vcmo2", 0)

@@ -18,8 +18,12 @@ def phases(time):
     return first, second
 
 
+BITS = np.array([1, 0, 1, 1, 0, 1, 0, 0])
+
+
 def synthetic():
-    """VBE waves that dip after every phase edge and sit at known values where phi1e and phi2e fall."""
+    """VBE waves that dip after every phase edge and sit at known values where phi1e and phi2e fall,
+    and a bitstream that settles 10 ns into each cycle."""
     time = np.arange(0, CYCLES * PERIOD + 1e-12, 0.1e-9)
     first, second = phases(time)
     inside = np.mod(time, PERIOD)
@@ -28,24 +32,45 @@ def synthetic():
     vbe2 = 0.760 + 0.001 * cycle + np.where(inside < 125e-9, 0.0, 0.004)
     # packet dips just after each rising edge, recovered long before the falling edges
     dip = np.where((inside < 20e-9) | ((inside >= 125e-9) & (inside < 145e-9)), -0.050, 0.0)
-    return time, vbe1 + dip, vbe2 + dip, first, second
+    index = np.clip(cycle.astype(int) - (inside < 10e-9), 0, CYCLES - 1)
+    bits = VDD * BITS[index] * (cycle >= (inside < 10e-9))
+    return time, vbe1 + dip, vbe2 + dip, first, second, bits
 
 
 def expected_mu():
     cycle = np.arange(CYCLES)
-    low = np.concatenate([0.700 + 0.001 * cycle, 0.702 + 0.001 * cycle]).mean()
-    high = np.concatenate([0.760 + 0.001 * cycle, 0.764 + 0.001 * cycle]).mean()
-    return ideal_mu(low, high, ALPHA), low, high
+    low = (0.701 + 0.001 * cycle)[BITS == 1].mean()
+    step = 0.061
+    return ideal_mu(low, low + step, ALPHA), low, low + step
 
 
 def test_reference_mu_uses_the_falling_edges_of_the_early_phases():
-    time, vbe1, vbe2, first, second = synthetic()
-    mu, low, high = measure.reference_mu(time, vbe1, vbe2, first, second, 0.0, CYCLES * PERIOD,
+    time, vbe1, vbe2, first, second, bits = synthetic()
+    mu, low, high = measure.reference_mu(time, vbe1, vbe2, first, second, bits, 0.0, CYCLES * PERIOD,
                                          ALPHA, VDD / 2, CYCLES)
     want, want_low, want_high = expected_mu()
     assert low == pytest.approx(want_low, abs=1e-6)
     assert high == pytest.approx(want_high, abs=1e-6)
     assert mu == pytest.approx(want, abs=1e-6)
+
+
+def test_reference_mu_balances_the_cycles_it_ran():
+    time, vbe1, vbe2, first, second, bits = synthetic()
+    mu = measure.reference_mu(time, vbe1, vbe2, first, second, bits, 0.0, CYCLES * PERIOD, ALPHA, VDD / 2,
+                              CYCLES)[0]
+    cycle = np.arange(CYCLES)
+    low = 0.701 + 0.001 * cycle
+    # the charge of the cycles run balances only for the returned mu
+    assert mu * low[BITS == 1].mean() == pytest.approx((1 - mu) * ALPHA * 0.061, rel=1e-6)
+    plain = ideal_mu(low.mean(), low.mean() + 0.061, ALPHA)
+    assert abs(mu - plain) > 1e-4
+
+
+def test_one_kind_of_packet_fails():
+    time, vbe1, vbe2, first, second, _ = synthetic()
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.reference_mu(time, vbe1, vbe2, first, second, np.full_like(time, VDD), 0.0, CYCLES * PERIOD,
+                             ALPHA, VDD / 2, CYCLES)
 
 
 def test_time_average_would_read_differently():
@@ -55,7 +80,7 @@ def test_time_average_would_read_differently():
 
 
 def test_rising_edges_give_other_samples():
-    time, vbe1, _, first, _ = synthetic()
+    time, vbe1, _, first, _, _ = synthetic()
     falling = measure.falling_edges(time, first, VDD / 2)
     rising = measure.rising_edges(time, first, VDD / 2)
     assert len(falling) == CYCLES
@@ -66,28 +91,28 @@ def test_rising_edges_give_other_samples():
 
 
 def test_swapped_phases_fail():
-    time, vbe1, vbe2, first, second = synthetic()
+    time, vbe1, vbe2, first, second, bits = synthetic()
     with pytest.raises(measure.MeasureError, match="alternate"):
-        measure.reference_mu(time, vbe1, vbe2, second, first, 0.0, CYCLES * PERIOD, ALPHA, VDD / 2, CYCLES)
+        measure.reference_mu(time, vbe1, vbe2, second, first, bits, 0.0, CYCLES * PERIOD, ALPHA, VDD / 2, CYCLES)
 
 
 def test_swapped_vbe_fails():
-    time, vbe1, vbe2, first, second = synthetic()
+    time, vbe1, vbe2, first, second, bits = synthetic()
     with pytest.raises(measure.MeasureError, match="VBE1"):
-        measure.reference_mu(time, vbe2, vbe1, first, second, 0.0, CYCLES * PERIOD, ALPHA, VDD / 2, CYCLES)
+        measure.reference_mu(time, vbe2, vbe1, first, second, bits, 0.0, CYCLES * PERIOD, ALPHA, VDD / 2, CYCLES)
 
 
 def test_alpha_scales_the_reference():
-    time, vbe1, vbe2, first, second = synthetic()
-    single = measure.reference_mu(time, vbe1, vbe2, first, second, 0.0, CYCLES * PERIOD, ALPHA, VDD / 2, CYCLES)[0]
-    double = measure.reference_mu(time, vbe1, vbe2, first, second, 0.0, CYCLES * PERIOD, 2 * ALPHA, VDD / 2, CYCLES)[0]
+    time, vbe1, vbe2, first, second, bits = synthetic()
+    single = measure.reference_mu(time, vbe1, vbe2, first, second, bits, 0.0, CYCLES * PERIOD, ALPHA, VDD / 2, CYCLES)[0]
+    double = measure.reference_mu(time, vbe1, vbe2, first, second, bits, 0.0, CYCLES * PERIOD, 2 * ALPHA, VDD / 2, CYCLES)[0]
     assert double > single + 0.05
 
 
 def test_missing_cycle_fails():
-    time, vbe1, vbe2, first, second = synthetic()
+    time, vbe1, vbe2, first, second, bits = synthetic()
     with pytest.raises(measure.MeasureError, match="expected"):
-        measure.reference_mu(time, vbe1, vbe2, first, second, 0.0, (CYCLES - 1) * PERIOD, ALPHA, VDD / 2, CYCLES)
+        measure.reference_mu(time, vbe1, vbe2, first, second, bits, 0.0, (CYCLES - 1) * PERIOD, ALPHA, VDD / 2, CYCLES)
 
 
 def test_mean_over_a_ramp():

@@ -32,3 +32,30 @@ def test_values():
     assert netlist.value("2meg") == pytest.approx(2e6)
     with pytest.raises(netlist.NetlistError):
         netlist.value("five")
+
+
+HIERARCHY = """.subckt inv a y vdd vss
+xn y a vss vss sg13_lv_nmos w=1u l=0.13u
+xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u
+.ends
+.subckt pair a y vdd vss
+xone a m vdd vss inv
+xtwo m y vdd vss
++ inv
+xq c b e vss npn13G2 Nx=1
+xhv d g s vss sg13_hv_nmos w=1u l=0.45u
+.ends
+.subckt unused a
+xn a a 0 0 sg13_lv_nmos w=1u l=0.13u
+.ends
+"""
+
+
+def test_psp_instances_follow_the_hierarchy():
+    top = "vdd vdd 0 1.2\nxdut in out vdd 0 pair\nxextra in out vdd 0\n+ inv\n* xcomment a b inv"
+    assert netlist.psp_instances([HIERARCHY], top) == 2 * 2 + 1 + 2
+
+
+def test_psp_instances_fail_on_a_double_definition():
+    with pytest.raises(netlist.NetlistError, match="twice"):
+        netlist.psp_instances([HIERARCHY, HIERARCHY], "xdut a y vdd 0 inv")
