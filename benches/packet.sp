@@ -69,7 +69,7 @@ foreach run 0 1 2 3
   alterparam swap_after = $&level
   reset
   save v(outp) v(outn) v(vbe1) v(vbe2) v(swap) v(sela0) v(sela1) v(sela5) v(p1e)
-  tran 0.5n 20.605u
+  tran 0.5n 20.605u 0 5n
 
   * steps read 100 ns into the phi1 after each packet, where integrator 1 holds its output
   let before = -1

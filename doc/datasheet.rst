@@ -41,10 +41,20 @@ The analog macro:
    * - chop
      - input
      - Chopper state of the first integrator's OTA
+   * - swap
+     - input
+     - Low: the 1x unit is in BJT group A. High: it is in group B
+   * - sela0 to sela5, selb0 to selb5
+     - input
+     - Cascode selects of the six front-end units, each to group A or group B
    * - bs
      - output
      - Bitstream, decided at the start of phi1, valid from 20 ns after the rising clock edge to the next
        rising edge
+   * - phi1e
+     - output
+     - Buffered copy of the early phase 1, rising 8 to 10 ns after the rising clock edge, once phi2's
+       switches have opened. It clocks the controller's rotation register
 
 The conversion controller (``rtl/ardtherm_ctrl.sv``):
 
@@ -73,6 +83,9 @@ The conversion controller (``rtl/ardtherm_ctrl.sv``):
    * - bs
      - input
      - From the macro, sampled on the falling clock edge
+   * - phi1e
+     - input
+     - From the macro. Clocks the rotation register on its rising edge
    * - rst
      - output
      - To the macro. High while idle and for two clocks after the start, low for the N counted clocks
@@ -80,6 +93,15 @@ The conversion controller (``rtl/ardtherm_ctrl.sv``):
      - output
      - To the macro. Cleared when the start is taken and inverted on the rising edge after N/2
        counted clocks
+   * - swap
+     - output
+     - To the macro. Toggles when the unit pointer wraps from unit 5 to unit 0
+   * - sela[5:0]
+     - output
+     - To the macro. The one-hot unit pointer while swap is low, its complement while swap is high
+   * - selb[5:0]
+     - output
+     - To the macro. The complement of the pointer while swap is low, the pointer while swap is high
    * - count[15:0]
      - output
      - Ones of bs over the N clocks. Loaded at the end of the conversion and held until the next one
@@ -88,7 +110,10 @@ The conversion controller (``rtl/ardtherm_ctrl.sv``):
      - output
      - Cleared when a start is taken and set when the new count is loaded
 
-While rst_n is low, rst is high and chop, count and done are 0, also before the first clock.
+While rst_n is low, rst is high, chop, swap, count and done are 0 and the pointer is unit 0, also
+before the first clock. The pointer steps on the rising edge of phi1e after every cycle whose bit was
+0, and is held at unit 0 with swap low while rst is high. A pointer that is not one-hot returns to
+unit 0 at the next edge of phi1e.
 
 Timing
 ------
@@ -129,9 +154,8 @@ holds until the next conversion ends.
 
 The front end that the error model reads is the element-matching one: the 1x current role steps to
 the next of six units after every dVBE packet, and the two BJT groups swap roles at every full
-rotation, so each of the twelve states takes one dVBE packet per rotation. The macro's front end is
-still the first cut without steering (signoff/pending), so the figures of the model below are those of
-the element-matching front end and the figures of the transistor runs those of the first cut.
+rotation, so each of the twelve states takes one dVBE packet per rotation. This is the macro's front
+end, and ardtherm_ctrl drives its steering.
 
 The one-point trim is a constant offset on X. At 30 C, run one conversion with len = 7, compute
 mu_trim = count / 32768 and trim = X30 - (1/mu_trim - 1), where X30 solves f(X30) = 30 C. Every later

@@ -64,9 +64,9 @@ Decoupling on vbe1 and vbe2 tried and removed
    from 92.8 ns to 144 ns, so the outputs carry only their wiring again.
 
 Element matching in the front end
-   The six units are each steered by two cascodes to group A or group B, the groups swap roles with
-   chop, and a rotator of three flip-flops (a Johnson counter cleared by rst and stepped by the rising
-   clock) moves the 1x role over the six units. Four npn13G2 a group were kept: eight lowered dVBE only
+   The six units are each steered by two cascodes to group A or group B. ardtherm_ctrl drives swap and
+   the twelve cascode selects from its rotation register, clocked by the macro's phi1e, which the macro
+   buffers from p1e with two inverters. Four npn13G2 a group were kept: eight lowered dVBE only
    from 1.9 % to 1.7 % above (k/q) T ln 5 at slow_cold and settled 2 to 4 ns slower, while element
    matching already leaves about 0.02 % sigma of ratio error (frontend_mismatch, 8 samples at each
    corner).
@@ -164,18 +164,12 @@ Edge kick counted as unsettled at ff and -20 C
    At ss, 1.08 V and 110 C the bench gives 99.1 ns for VBE1 with 26.2 ns of margin.
 
 Whole circuit with the element-matching front end
-   A copy of the sensor deck at slow_cold, with the macro's reference level replaced by
-   reference_matched, stopped with a timestep too small (trouble named in QA0) at 5.79 us, on the
-   supply ramp at about 0.63 V, after 36 s of CPU, as the same run did at 5.9 us before these changes.
-   In that deck the controller's rst stays low until the first clock edge at 16 us, because its
-   asynchronous reset sees no falling edge of rst_n, so the rotator is not cleared while the supply
-   ramps. With rst held high until 17 us on the copy (a behavioural maximum of rst and a level, in the
-   copy only), the run passed the ramp and the first 10 us of clocking (to 26 us, about 5.5 us of them
-   converting) in 956 s of CPU, with VBE1 at 735.41 mV as in frontend_settling. With the supply at its
-   final value from the start instead of the ramp, and rst not held, the transient operating point
-   failed in the same device. A clear of the rotator at power-up, or a controller that asserts rst
-   before its first clock, is the candidate fix. The front end stays out of the macro until a whole
-   conversion with it has run.
+   A first copy of the sensor deck with the element-matching front end stopped with a timestep too
+   small on the supply ramp at slow_cold, because the rotator cell of that time was not cleared while
+   the controller's rst stayed low until its first clock. The rotation now lives in ardtherm_ctrl,
+   whose outputs follow rst_n before any clock, and the sensor deck drives rst_n low at 10 ns, after
+   time zero, so that the co-simulated controller sees an event. In the packet bench at tt a wrap with
+   the selects moved at the clock edge, not at p1e, read -0.85 % of dVBE against 0.002 % at p1e.
 
 OTA
 ---
@@ -853,3 +847,55 @@ Sensor run CPU
    at d3bddf5 took 28703 timepoints in 320 s at the design review. The new RTL adds no timepoints, and
    each timepoint cost this machine about 1.6 times as much CPU as then, so the rise comes from the
    machine, not from the deck. The run time of the sensor bench stays listed in signoff/pending.
+
+Parallel fingers merged in the extracted OTA and sw1
+   Magic's extraction names every finger of the drawn OTA apart (111 PSP instances against 54 in its
+   schematic), and the sensor deck holds the OTA twice. The build now merges the fingers that share
+   drain and source, gate, bulk and length into one device with the summed width, junction areas and
+   perimeters and ng set to the number of fingers, and drops the two dummies whose four terminals are
+   one net (layout/merge_fingers.py, make pex). signoff takes the result through the cells' extracted
+   key, and netgen matches it with the schematic. The ota1 bench at tt gave 68.09 dB, a phase margin of
+   67.02 deg and a common-mode margin of 84.38 deg on the merged netlist, against 68.09 dB, 65.33 deg
+   and 84.22 deg finger by finger (signoff sim at tt, and the CI run of 9f80229). The margin differs
+   although the devices, areas and parasitic capacitors are the same, so PSP treats ng fingers of one
+   instance not exactly as the same fingers apart; the cause was not traced further.
+
+   Copies of the CI run's tt sensor deck stopped at 22 us (6 us of clocking), run four side by side
+   on the otherwise idle machine:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck
+        - PSP instances
+        - Timepoints
+        - CPU (s)
+      * - as in the CI run of 9f80229
+        - 524
+        - 28645
+        - 576
+      * - OTA and sw1 merged
+        - 406
+        - 28618
+        - 465
+      * - reltol 3e-4
+        - 524
+        - 21231
+        - 497
+      * - OTA and sw1 merged, reltol 3e-4
+        - 406
+        - 21242
+        - 345
+
+   With both, full runs of the first-cut macro gave the CI counts with about a third less CPU, four to
+   eight runs side by side: slow_cold count 95, mu_error 0.00065, mu_diff 0 in 3490 s (signoff sim at
+   slow_cold on 7e1b266), and tt at 27 C, -20 C and 110 C counts 111, 95 and 139 in about 3450 s
+   each, against 5090 to 5240 s in the CI run of 9f80229. The sensor deck sets reltol 3e-4 itself, and
+   every other bench keeps the configured 1e-4.
+
+Packet bench steps bound by the print step
+   The packet bench's transient took a print step of 0.5 ns without a maximum step, so ngspice held
+   every step to 0.5 ns over the whole 20.6 us, and its four runs (held, step, held, wrap) took about
+   27 minutes of CPU at tt beside other runs. With a maximum step of 5 ns the time step follows the
+   truncation error, and the same bench took 8.8 minutes with the same figures within 2e-5 (signoff sim
+   at tt).

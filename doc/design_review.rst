@@ -72,8 +72,7 @@ Findings on the plan
      - With a 2 uA unit VBE1 settles in 144 ns at 110 C, longer than the 110 ns phase.
      - moderate
      - 4 uA units, and integrator 2 on a half-size unit capacitor.
-     - Front-end bench (``benches/frontend.sp``), settling after a switched load like the real one;
-       ``benches/frontend_settling.sp`` on the real sw1, sw2, caps1, caps2, clkgen and swlogic for the
+     - ``benches/frontend_settling.sp`` on the real sw1, sw2, caps1, caps2, clkgen and swlogic for the
        element-matching front end, with the rows frontend_settle_vbe1, frontend_settle_vbe2 and
        frontend_settling_margin at every corner and at -20 C and 110 C.
    * - 8
@@ -217,7 +216,7 @@ so. No limit was eased.
        about 190 to 350 ohm per device that moves with the bias current over the corners.
      - moderate
      - The model takes VBE1 and VBE2 from block runs at each corner.
-     - The frontend bench per corner; the model bench's front-end sweep at every corner and sample.
+     - frontend_settling per corner; the model bench's front-end sweep at every corner and sample.
    * - 18
      - Start-up at slow_cold rested on sub-threshold injection from a gate at vcmo2, near threshold at
        ss and -20 C (9.5 us against 0.6 us at tt).
@@ -241,3 +240,100 @@ so. No limit was eased.
        bcs HBT and wcs passives.
      - ``make crossings`` (configuration ``crossings/crossings.toml``) and ``make crossings-model``,
        which runs the model at ss with wcs HBT and bcs passives (``doc/crossings_model.rst``).
+
+Review of the corners, the element-matching front end and the drawn core
+------------------------------------------------------------------------
+
+The corners, mismatch rows, crossings, the drawn core of integrator 1 and the element-matching front
+end as a cell of its own were read as a whole, with a profile of a CI sensor run, window runs of the
+sensor deck with fewer PSP instances and short runs of per-state front-end values through a
+behavioural loop. The amended plan was then read once more by a reader who had only the specification
+and the plan. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 21
+     - The rotation stepped on every clock and a dVBE packet is taken only when bs = 0, so a bitstream
+       of period 2 or 3 (near mu = 1/2 and 1/3) gave the dVBE packets to the same subset of units, and
+       the swap once per conversion is averaged in mu, not in dVBE. Per-state values of the mismatch
+       samples through the loop left X errors of up to 0.22 % against 0.1 % booked.
+     - serious
+     - ardtherm_ctrl steps the 1x unit after every cycle that took a dVBE packet and toggles swap at
+       every wrap.
+     - The row frontend_residue (model bench, each corner and sample); the controller bench checks the
+       schedule at every phi1e edge.
+   * - 22
+     - mu_diff compared the count with an ideal loop on static VBE1 and VBE2, and one count in 256 is
+       about 3 C, so a model several degrees wrong would pass.
+     - serious
+     - mu_diff runs the full error model with parameters from block runs at the same corner and
+       temperature. A fit of integrator 1's per-cycle increments against the packets is still to be
+       built.
+     - The sensor bench's mu_diff. The packet fit against the model is open (signoff/pending).
+   * - 23
+     - The element-matching front end could not enter the macro: the rotator's Johnson counter had an
+       illegal loop that turned on three units a group, and the co-simulated controller never saw
+       rst_n low from time zero, so the rotator was not cleared on the supply ramp.
+     - serious
+     - The rotation register is a one-hot pointer in ardtherm_ctrl with outputs that follow rst_n
+       before any clock, and a pointer that is not one-hot returns to unit 0 at the next edge. The
+       sensor deck drives rst_n low after time zero.
+     - The controller bench with a forced illegal pointer, the reset test with rst_n low from time zero
+       and no clock, and the sensor bench with the matched front end at every corner.
+   * - 24
+     - Charge injection outside the OTA's choppers is unmeasured. An imbalance of 0.11 fC between the
+       P and N top plates equals the 0.22 mV booked for residual offset.
+     - serious
+     - A clocked mismatch bench of integrator 1 alone, with system-level chopping if its residue
+       exceeds its share.
+     - Not built yet (signoff/pending).
+   * - 25
+     - The packet bench read the dVBE step inside phi2, before p2e opened, and the VBE step in the next
+       phi1.
+     - moderate
+     - Both steps are read 100 ns into the following phi1.
+     - The packet bench (packet_vbe_step, packet_dvbe_step).
+   * - 26
+     - A CI sensor run spent 60 % of its CPU in the compiled PSP model and 15 % in its exp, log and pow,
+       with 524 PSP instances, 111 in each OTA because the extraction names every finger apart. On 2
+       cores the five sensor runs alone would take about two hours.
+     - serious
+     - A budget of instances and CPU per run: the OTA and sw1 simulated from their extraction with
+       parallel fingers merged, reltol 3e-4 in the sensor deck, the rotation in the controller.
+       Integrator 2's leaner OTA and a leaner swlogic are not built yet.
+     - cpu_s and psp_instances of every sensor run, and the CPU of all of .ci/run, in the README.
+   * - 27
+     - Some figures in the pending list and the notes were not those of the run they named, and
+       frontend_settling never ran at the crossings.
+     - minor
+     - Figures are taken from the run they name; the crossings run frontend_settling.
+     - ``make crossings``; the README.
+   * - 28
+     - Controller outputs changing at the rising clock edge would resteer the front end while phi2's
+       top-plate switches are still closed. A swap then cuts the dVBE packet in flight by about 12 %.
+     - serious
+     - The rotation register is clocked by the macro's phi1e, a buffered copy of p1e, so the selects
+       change only after phi2's switches have opened.
+     - The rows packet_dvbe_wrap and packet_dvbe_rotation_step at every corner, each against the same
+       packet with the selects held, within 0.05 % of dVBE. With the selects moved at the clock edge
+       the wrap case reads -0.85 % at tt.
+   * - 29
+     - A comparison of integrator 1's state with the model run open-loop on the transistors' bitstream
+       drifts by the bench's 14.6 mV skew, 38 mV a cycle, so no limit on a state difference holds.
+     - serious
+     - Fit the per-cycle increments against bs, chop and the front end's state, and compare the packets
+       with the model's.
+     - Not built yet (signoff/pending).
+   * - 30
+     - Decoding a one-hot pointer and swap into twelve cascode drives inside the macro takes about 60
+       transistors, and integrator 2 still ran on the extracted OTA.
+     - serious
+     - ardtherm_ctrl drives the twelve selects and swap directly, so the front end holds no logic.
+     - psp_instances of the sensor bench.

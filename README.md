@@ -35,8 +35,7 @@ conversion of 2048 clocks takes 512 us at 4 MHz.
 | Cell | View | Contents |
 |---|---|---|
 | bias | xschem | Beta multiplier (rppd), start-up injector gated by a node that the running core pulls low, sinks of 10 uA for ota1 and 8 uA for ota2, front-end gate biases, vcmi/vcmo1/vcmo2 ladder with decoupling |
-| frontend | xschem | Six cascoded PMOS unit sources (1 to Q1, 5 to Q2), Q1 and Q2 as four npn13G2 each |
-| frontend_matched, rotator | xschem | Front end with two BJT groups that swap roles with chop and a Johnson counter that rotates the 1x unit over six units; signed off by its own rows, not yet in the macro |
+| frontend_matched | xschem | Six cascoded PMOS unit sources of 4 uA, each steered by its cascodes to one of two groups of four npn13G2; ardtherm_ctrl drives swap and the twelve cascode selects |
 | ota | xschem, drawn | Folded cascode with PMOS input pair, gain-boosted NMOS cascodes, choppers at the input, the folding nodes, the boosters and the PMOS load |
 | cmfb | xschem, drawn | Switched-capacitor common-mode feedback |
 | sw1, sw2 | xschem (sw1 drawn) | Bottom-plate, top-plate and reset switches; sw2 also samples integrator 1 |
@@ -44,7 +43,7 @@ conversion of 2048 clocks takes 512 us at 4 MHz.
 | latch | xschem | StrongARM latch with SR output latch |
 | clkgen | xschem | Non-overlapping phases with early copies |
 | swlogic | xschem | Switch drives gated by bs and rst, break-before-make chopper drives |
-| reference, reference_matched, integrator1, integrator2, ardtherm | SPICE | Levels above the leaf cells (`spice/`) |
+| reference, integrator1, integrator2, ardtherm | SPICE | Levels above the leaf cells (`spice/`); ardtherm buffers p1e onto its phi1e port |
 | ardtherm_ctrl | SystemVerilog | Conversion controller (`rtl/`), routed by OpenROAD-flow-scripts (`flow/`) |
 
 ## Ports
@@ -55,10 +54,15 @@ conversion of 2048 clocks takes 512 us at 4 MHz.
 | clk | input | 4 MHz clock, 50 % duty; phi1 follows the high half |
 | rst | input | High holds both integrators reset and bs low |
 | chop | input | Chopper state of integrator 1's OTA |
+| swap | input | Which BJT group takes the 1x unit: group A while low |
+| sela0 to sela5, selb0 to selb5 | input | Cascode selects of the six front-end units, to group A or group B |
 | bs | output | Bitstream, decided at the start of phi1, valid from 20 ns after the rising clock edge |
+| phi1e | output | Buffered copy of the early phase 1, the clock of ardtherm_ctrl's rotation register |
 
 ardtherm_ctrl takes a start on its rising edge, holds rst for two clocks and counts the ones of bs over
-N = 256 * 2^len clocks (2048 in use, 32768 for the trim), with chop inverted after N/2. Its ports, the
+N = 256 * 2^len clocks (2048 in use, 32768 for the trim), with chop inverted after N/2. Its
+rotation register steps the 1x unit on the rising edge of phi1e after every cycle whose bit took the
+dVBE packet, and toggles swap each time the unit wraps from 5 to 0. Its ports, the
 timing and the reading of a count as temperature, with the one-point trim, are given in
 [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -81,8 +85,8 @@ output impedance, the capacitor groups of caps1 and caps2 per side, the OTA gain
 offset in both chop states and the noise of integrator 1 from .noise. It finds the trim from one
 32768-clock conversion at 30 C and reads 2048-clock and 512-clock conversions from -20 C to 110 C in
 0.1 C steps. One run takes 16 to 24 s of CPU. The sensor bench's mu_diff runs the same model with
-its own block runs at the sensor's corner and temperature, on the macro's first-cut front end and its
-own skewed copy of OTA 1, without noise.
+its own block runs at the sensor's corner and temperature, on the front end in each of its twelve states on
+the controller's schedule and its own skewed copy of OTA 1, without noise.
 
 The noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices
 are silent in a transient.
@@ -260,12 +264,13 @@ ss_low_hot, 59.8 deg at ff_low_cold) and the operating point that both OTA decks
 ss_wcs_hbt_bcs_passives were mended by integrator 2's output load in caps2 and its 8 uA sink in the
 bias cell (doc/design_notes.rst, OTA).
 
-The front end with element matching (cells/frontend_matched.sch, cells/rotator.sch,
-spice/reference_matched.spice) has its own rows in signoff/ardtherm.toml: the ratio error after
-matching and the spread of VBE1 per mismatch sample (frontend_mismatch), and the settling of VBE1 and
-VBE2 into the real switches, capacitors, clkgen and swlogic (frontend_settling). The error model reads
-it in each of its twelve steering states. It is not in the macro yet, because the whole circuit with it
-has not been run through a conversion. `signoff/pending` lists this with every other open item.
+The front end with element matching (cells/frontend_matched.sch) is the macro's front end.
+ardtherm_ctrl drives its swap and cascode selects from a register clocked by the macro's phi1e. Its
+rows are the ratio error after matching and the spread of VBE1 per mismatch sample
+(frontend_mismatch), the settling of VBE1 and VBE2 into the real switches, capacitors, clkgen and
+swlogic (frontend_settling), the dVBE packet against a resteer after it (packet_dvbe_wrap,
+packet_dvbe_rotation_step), and the residue of the matching through the loop per die
+(frontend_residue, model bench). `signoff/pending` lists every open item.
 
 ## Use
 
