@@ -8,10 +8,10 @@ export PDK := ihp-sg13g2
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists controller layout pex layout-plot check-env test sensor conversion fit leakage packet flow crossings crossings-model datasheet-plots clean
+.PHONY: all netlists controller layout layout-plot check-env test sensor conversion fit leakage packet flow crossings crossings-model datasheet-plots clean
 .DELETE_ON_ERROR:
 
-all: netlists controller layout pex
+all: netlists controller layout
 
 check-env:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set" >&2; exit 1; }
@@ -37,15 +37,6 @@ build/layout/%.mag: layout/%.tcl layout/lib/wiring.tcl | check-env
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	@test -s $@ || { echo "error: magic wrote no $@" >&2; exit 1; }
-
-# the drawn cells that the sensor deck holds twice or more, as simulated: Magic's extraction with the
-# parallel fingers merged, so every finger is not a PSP instance of its own
-MERGED := ota sw1
-pex: $(MERGED:%=build/pex/%.spice)
-
-build/pex/%.spice: build/layout/%.mag build/netlist/%.spice layout/merge_fingers.py
-	signoff extract signoff/integrator1.toml $*
-	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 build/layout/%.gds: build/layout/%.mag
 	cd $(@D) && printf 'load %s\ngds write %s\nquit -noprompt\n' $* $* | magic -dnull -noconsole -rcfile $(MAGICRC) >/dev/null

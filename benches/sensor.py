@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path.cwd()))
 
 from benches import model as error_model  # noqa: E402
 from benches.runner import ROOT, BenchError, environment, printed, simulate  # noqa: E402
+from layout import merge_fingers  # noqa: E402
 from model import loop, measure, netlist, temperature  # noqa: E402
 
 LENGTH_CODES = range(0, 5)
@@ -30,7 +31,31 @@ SAVED = ["v(xdut.vbe1)", "v(xdut.vbe2)", "v(xdut.p1e)", "v(xdut.p2e)", "v(bs)", 
 SELECTS = ["swap", *(f"sel{group}{unit}" for group in "ab" for unit in reversed(range(6)))]
 
 
-def offset_levels(cells_text, folder):
+MERGED = ("ota", "sw1")
+
+
+def merged_cells(cells_text, folder):
+    """The bench's own copy of the netlist with the parallel fingers of the drawn OTA and sw1 merged, so
+    that the deck does not hold every finger as a PSP instance of its own. A schematic netlist has one
+    device per multi-finger transistor already and is copied as it is."""
+    text = cells_text
+    for cell in MERGED:
+        block = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*", text)
+        if not block:
+            raise BenchError(f"the netlist has no .subckt {cell}")
+        if not re.search(r"(?im)^x\S*\s.*\bad=", block[0]):
+            continue
+        try:
+            lines, _, _ = merge_fingers.merge(block[0])
+        except merge_fingers.MergeError as error:
+            raise BenchError(f"{cell}: {error}") from None
+        text = text[:block.start()] + "\n".join(lines) + text[block.end():]
+    path = folder / "cells_merged.spice"
+    path.write_text(text)
+    return path, text
+
+
+def offset_levels(cells_text, folder, name="offset_levels"):
     """The bench's own copies of the first OTA, integrator 1 and the top level, with the OTA skewed."""
     ota = re.search(r"(?ims)^\.subckt\s+ota\s.*?^\.ends\b[^\n]*", cells_text)
     if not ota:
@@ -59,7 +84,7 @@ def offset_levels(cells_text, folder):
     top = (ROOT / "spice" / "ardtherm.spice").read_text()
     if integrator.count("ota_offset") != 1 or top.count(" integrator1") != 1:
         raise BenchError("spice/integrator1.spice or spice/ardtherm.spice no longer has the expected form")
-    path = folder / "offset_levels.spice"
+    path = folder / f"{name}.spice"
     path.write_text("\n".join([text, integrator, top]))
     return path
 
@@ -119,10 +144,8 @@ cchop chop 0 20f
 * d_cosim brings XSPICE event nodes, and with them ngspice holds trtol at 1, so every clock edge takes
 * about twice the timepoints of a plain deck. A looser trtol or charge tolerance is faster, but then at
 * some edge of clkgen or swlogic the Newton iteration of the PSP MOS devices (which have no voltage
-* limiting) runs away to kilovolts until their junction model returns NaN, so the run keeps trtol at 1
-* and the default chgtol. reltol 3e-4 has run every corner to the end with the counts of 1e-4 and takes
-* about a quarter fewer timepoints.
-.option reltol=3e-4
+* limiting) runs away to kilovolts until their junction model returns NaN, so the run keeps trtol at 1,
+* the default chgtol and the configured reltol. At reltol 3e-4 the fast_hot run stopped that way at 61 us.
 
 .control
 save {" ".join(SAVED)} {" ".join(f"v(a{bit})" for bit in range(COUNT_BITS))}
@@ -167,7 +190,9 @@ def main(length):
     first = netlist.integrator(text, "caps1")
 
     levels = offset_levels(text, folder)
-    deck = sensor_deck(header, cells, vdd, controller, levels, length)
+    merged, merged_text = merged_cells(text, folder)
+    deck = sensor_deck(header, merged, vdd, controller, offset_levels(merged_text, folder, "offset_levels_merged"),
+                       length)
     instances = psp_instances(deck, header)
     log, cpu = simulate(folder, "sensor", deck)
     count = measure.count_from_levels(printed(log, "count_levels", COUNT_BITS), vdd)

@@ -81,6 +81,23 @@ Drift left by the vbpc decoupling
    constant near 650 ns, so VBE1 drifted by 50 to 100 uV a cycle in the first microseconds after rst.
    The cascode bias sink below removes the drift.
 
+Fallback to gmin stepping in the mismatch sweep
+   signoff notes that the frontend_mismatch sweep (twelve steering states, reltol 1e-6) reaches some
+   operating points only by ngspice's fallback. On the deck of sample 1 at tt from the CI run of
+   9f80229, run again by hand, the sweep fell back to dynamic gmin stepping 7 times in 12 points, with
+   a singular-matrix warning at the reference group's npn13G2 xr5d. Every step of the sweep moves the
+   twelve cascode gates by the full supply at once, and the PSP devices have no voltage limiting, so
+   Newton's iteration from the previous state's solution exceeds ngspice's limit of 50 iterations for a
+   sweep point (itl2). With itl2 = 500 the fallbacks dropped to 2. One is the first point, which starts
+   from zero: an operating point of the same circuit from zero fell back at each of the twelve states
+   run one by one. The other comes from the reference groups, whose currents are B-sources computed
+   from the front end's supply current, so an early iterate can drive a diode-connected group backwards
+   and leave its node on gmin alone (the singular-matrix warnings name xr1 and xr5 devices only). With
+   those currents held positive and itl2 = 500 one fallback was left. The fallback ends on the same
+   operating point: ratio_error_matched_pct read -0.00793 % as run, -0.00818 % with itl2 = 500 and
+   -0.00794 % with both changes, against a row of +-0.1 %. The bench keeps its settings, and the note
+   stands for a numerical path, not for a second state of the circuit.
+
 Slow steering gates split a unit
    A 0.3 um / 2 um pass with a 0.3 um / 4 um pull-up left a unit shared between the groups for tens of
    ns, so dVBE in phi1 read 0.1 % high. The pass is a minimum-length PMOS to vbpc and the pull-up to
@@ -853,8 +870,8 @@ Parallel fingers merged in the extracted OTA and sw1
    schematic), and the sensor deck holds the OTA twice. The build now merges the fingers that share
    drain and source, gate, bulk and length into one device with the summed width, junction areas and
    perimeters and ng set to the number of fingers, and drops the two dummies whose four terminals are
-   one net (layout/merge_fingers.py, make pex). signoff takes the result through the cells' extracted
-   key, and netgen matches it with the schematic. The ota1 bench at tt gave 68.09 dB, a phase margin of
+   one net (layout/merge_fingers.py). Given to signoff through the cells' extracted key, the merged
+   netlist matched the schematic in netgen. The ota1 bench at tt gave 68.09 dB, a phase margin of
    67.02 deg and a common-mode margin of 84.38 deg on the merged netlist, against 68.09 dB, 65.33 deg
    and 84.22 deg finger by finger (signoff sim at tt, and the CI run of 9f80229). The margin differs
    although the devices, areas and parasitic capacitors are the same, so PSP treats ng fingers of one
@@ -892,6 +909,18 @@ Parallel fingers merged in the extracted OTA and sw1
    slow_cold on 7e1b266), and tt at 27 C, -20 C and 110 C counts 111, 95 and 139 in about 3450 s
    each, against 5090 to 5240 s in the CI run of 9f80229. The sensor deck sets reltol 3e-4 itself, and
    every other bench keeps the configured 1e-4.
+
+   The CI run of 1bce8f8 took the merged netlist in every bench, with the element-matching front end
+   in the macro. The sensor runs at tt, 27 C, -20 C and 110 C gave the counts 111, 95 and 138 in 3122
+   to 3245 s of CPU with 449 PSP instances, five side by side. Two failures stopped it. The fast_hot
+   sensor run stopped at 61.0 us with a timestep too small in the front end's first npn13G2, the
+   runaway of the looser tolerances above, at reltol 3e-4. At slow_cold the operating point of two
+   block runs with the merged OTA was not found (the sensor's skewed OTA in chop state 1, and the model
+   bench's noise run of integrator 1 on the die without mismatch and on 4 of 8 samples), while the same
+   skewed-OTA deck with the OTA finger by finger found it (offsets of -12.54 and +12.54 mV). The
+   extracted key was therefore taken away, every block run simulates the extraction finger by finger
+   as before, and only the sensor bench merges the fingers of the OTA and sw1 in its own copy of the
+   netlist, with the configured reltol of 1e-4.
 
 Packet bench steps bound by the print step
    The packet bench's transient took a print step of 0.5 ns without a maximum step, so ngspice held

@@ -3,9 +3,10 @@
 
 Usage: merge_fingers.py EXTRACTED.spice MERGED.spice
 
-The input is the flat netlist that `signoff extract` writes. Fingers that share drain and source (in
-either order), gate, bulk, model and length become one device with the summed width, junction areas and
-perimeters and ng set to the number of fingers, as the schematic draws them. A device whose four
+The input is a flat extracted netlist as signoff writes it (`signoff extract`, or a cell of the netlist
+that a bench is given). Fingers that share drain and source (in either order), gate, bulk, model and
+length become one device with the summed width, junction areas and perimeters and ng set to the number
+of fingers, as the schematic draws them. A device whose four
 terminals are one net carries no current and no junction bias, so it is dropped. Every parasitic
 capacitor and every other device is kept as extracted.
 """
