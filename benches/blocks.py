@@ -426,6 +426,9 @@ def integrator_noise(header, cells, folder):
     for name, level in PHI2.items():
         text = source(text, name, level)
     text += "\n.nodeset v(o1p)={11 * vdd / 24} v(o1n)={11 * vdd / 24} v(g1p)={vdd / 4} v(g1n)={vdd / 4}"
+    # a start for the front end's outputs and group nodes, without which the operating point at slow_cold
+    # was lost on some mismatch samples
+    text += "\n.nodeset v(vbe1)=0.65 v(vbe2)=0.69 v(xfrontend.nqa)=0.65 v(xfrontend.nqb)=0.69"
     per_decade = 10
     spot = round(per_decade * math.log10(NOISE_SPOT / NOISE_LOW))
     # KLU gives wrong .noise results, so this deck asks for the sparse solver. The summary of every

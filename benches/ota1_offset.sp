@@ -1,14 +1,13 @@
 ota1 input-referred offset of the first-integrator ota in each chopper state
 
 .include ../build/netlist/bias.spice
-.include ../build/netlist/frontend_matched.spice
 .include ../build/netlist/ota.spice
 
-* supply, bias cell and its front-end load
+* supply and bias cell
+* The front end is left out. It loads only vbp and vbpc, which feed no other cell, and with it the
+* operating point at slow_cold was lost on some mismatch samples.
 vdd vdd 0 {vdd}
 xbias vdd 0 ibo1 ibo2 vbp vbpc vcmi vcmo1 vcmo2 bias
-* selects held with unit 0 in group a and swap low
-xfrontend vdd 0 vbp vbpc 0 vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd vbe1 vbe2 frontend_matched
 xload2 ibo2 ibo2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 
 * chopper drives

@@ -920,7 +920,15 @@ Parallel fingers merged in the extracted OTA and sw1
    skewed-OTA deck with the OTA finger by finger found it (offsets of -12.54 and +12.54 mV). The
    extracted key was therefore taken away, every block run simulates the extraction finger by finger
    as before, and only the sensor bench merges the fingers of the OTA and sw1 in its own copy of the
-   netlist, with the configured reltol of 1e-4.
+   netlist, with the configured reltol of 1e-4. A CI run on that state, stopped early, lost the same
+   operating point in the model bench's offset deck at slow_cold on samples 3 and 5 with the OTA
+   finger by finger, so the merged netlist was not the cause. Every one of those decks converged
+   without the element-matching front end (slow_cold and samples 1, 3, 5 and 8), which the offset and
+   gain decks hold only as a load on vbp and vbpc, and the noise deck of sample 1 converged with a
+   .nodeset of 0.65 V and 0.69 V on the front end's outputs and group nodes (0.819 mV rms, against
+   0.810 mV with VBE1 and VBE2 from ideal sources). The OTA offset and gain decks now leave the front
+   end out, and the noise deck starts from that nodeset. The merged netlist in every bench was not run
+   again.
 
 Packet bench steps bound by the print step
    The packet bench's transient took a print step of 0.5 ns without a maximum step, so ngspice held
