@@ -415,20 +415,25 @@ def parse_noise(log):
     return {"output_noise_rms": total, "input_noise_density": density}
 
 
-def integrator_noise(header, cells, folder):
+def integrator_noise(header, cells, folder, vbe1=None, vbe2=None):
     """Differential output noise of integrator 1 in phi2 (V rms, 1 kHz to 1 GHz) and its ota's
     input-referred noise density at 1 MHz (V/sqrt(Hz)), from .noise with the switches held.
 
     ngspice has no periodic noise analysis and its devices are silent in a transient, so this is the
-    held circuit's noise, with the ota's flicker noise as if it were not chopped.
+    held circuit's noise, with the ota's flicker noise as if it were not chopped. Given vbe1 and vbe2
+    (V), ideal sources at those levels stand for the front end, whose own noise is then left out.
     """
-    text = elements("benches/ota_context.inc", INTEGRATOR1)
+    names = INTEGRATOR1 if vbe1 is None else [name for name in INTEGRATOR1 if name != "xfrontend"]
+    text = elements("benches/ota_context.inc", names)
     for name, level in PHI2.items():
         text = source(text, name, level)
     text += "\n.nodeset v(o1p)={11 * vdd / 24} v(o1n)={11 * vdd / 24} v(g1p)={vdd / 4} v(g1n)={vdd / 4}"
-    # a start for the front end's outputs and group nodes, without which the operating point at slow_cold
-    # was lost on some mismatch samples
-    text += "\n.nodeset v(vbe1)=0.65 v(vbe2)=0.69 v(xfrontend.nqa)=0.65 v(xfrontend.nqb)=0.69"
+    if vbe1 is None:
+        text += "\n.nodeset v(vbe1)=0.65 v(vbe2)=0.69 v(xfrontend.nqa)=0.65 v(xfrontend.nqb)=0.69"
+    else:
+        if not 0 < vbe1 < vbe2 < 1.5:
+            raise BenchError(f"front-end levels {vbe1} V and {vbe2} V are not 0 < VBE1 < VBE2")
+        text += f"\nvfront1 vbe1 0 {vbe1:.9g}\nvfront2 vbe2 0 {vbe2:.9g}"
     per_decade = 10
     spot = round(per_decade * math.log10(NOISE_SPOT / NOISE_LOW))
     # KLU gives wrong .noise results, so this deck asks for the sparse solver. The summary of every

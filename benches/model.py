@@ -81,11 +81,19 @@ def frontend_on(sweep, celsius_values, impedance):
     return loop.FrontEnd(low.T, (low + step).T, **impedance)
 
 
+def noise_run(header, cells, folder, frontend):
+    """Noise of integrator 1 with the front end's state 0 at the run's temperature as ideal sources. With
+    the front end itself in that deck the operating point at slow_cold was lost on some dies."""
+    levels = frontend_on(frontend, [float(environment("SIGNOFF_TEMP"))], {})
+    return blocks.integrator_noise(header, cells, folder, float(levels.vbe1[0, 0]), float(levels.vbe2[0, 0]))
+
+
 def run_blocks(header, cells, folder, temperatures=blocks.TEMPERATURES, ota="ota", ota_levels=None, noise=True):
     """Every block run of this corner and sample. The sensor bench asks for the front end at one
     temperature, its own copy of the first OTA and no noise, because its transient is noiseless."""
+    frontend = blocks.frontend_states(header, cells, folder, temperatures)
     return {
-        "frontend": blocks.frontend_states(header, cells, folder, temperatures),
+        "frontend": frontend,
         "impedance": blocks.frontend_impedance(header, cells, folder),
         "caps1": blocks.capacitors(header, cells, folder, "caps1"),
         "caps2": blocks.capacitors(header, cells, folder, "caps2"),
@@ -93,7 +101,7 @@ def run_blocks(header, cells, folder, temperatures=blocks.TEMPERATURES, ota="ota
         # integrator 2 holds its chopper in state 0
         "gain2": [blocks.ota_gain(header, cells, folder, "vcmo2", 0)],
         "offset": blocks.ota_offset(header, cells, folder, subckt=ota, extra_include=ota_levels),
-        "noise": blocks.integrator_noise(header, cells, folder) if noise else {"output_noise_rms": 0.0},
+        "noise": noise_run(header, cells, folder, frontend) if noise else {"output_noise_rms": 0.0},
     }
 
 

@@ -926,9 +926,12 @@ Parallel fingers merged in the extracted OTA and sw1
    without the element-matching front end (slow_cold and samples 1, 3, 5 and 8), which the offset and
    gain decks hold only as a load on vbp and vbpc, and the noise deck of sample 1 converged with a
    .nodeset of 0.65 V and 0.69 V on the front end's outputs and group nodes (0.819 mV rms, against
-   0.810 mV with VBE1 and VBE2 from ideal sources). The OTA offset and gain decks now leave the front
-   end out, and the noise deck starts from that nodeset. The merged netlist in every bench was not run
-   again.
+   0.810 mV with VBE1 and VBE2 from ideal sources). In the next CI run (dc9542f) the noise deck with
+   that nodeset still lost its operating point on samples 3 and 7 at slow_cold. The OTA offset and gain
+   decks now leave the front end out, and the noise deck takes VBE1 and VBE2 of the front end's state 0
+   at the run's temperature from the model bench's own front-end sweep as ideal sources, which leaves
+   the front end's own noise out of the estimate (about 1 % of the output noise on sample 1 at
+   slow_cold). The merged netlist in every bench was not run again.
 
 Packet bench steps bound by the print step
    The packet bench's transient took a print step of 0.5 ns without a maximum step, so ngspice held

@@ -88,7 +88,8 @@ offset in both chop states and the noise of integrator 1 from .noise. It finds t
 its own block runs at the sensor's corner and temperature, on the front end in each of its twelve states on
 the controller's schedule and its own skewed copy of OTA 1, without noise.
 
-The noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices
+The noise is an estimate from .noise of integrator 1 held in phi2, with VBE1 and VBE2 from ideal sources at
+the front end's levels, because ngspice has no periodic noise analysis and its devices
 are silent in a transient.
 
 ## Layout of integrator 1
@@ -124,7 +125,8 @@ of the array adds to the sampling capacitors.
 | injector_gate_on_vdd (signoff/ardtherm.toml) | The start-up injector's gate drawn on vdd instead of the node that the running core pulls low | bias_startup_off: the injector passes 620 to 2370 nA over the three corners against 1 nA |
 | caps1_unit_in_wrong_array (signoff/integrator1.toml) | One integration unit of the P array of caps1 drawn as a VBE sampling unit | alpha_1_drawn: 7.72 against 11.988 to 12.012 |
 | caps1_dvbe_unit_open (signoff/ardtherm.toml) | The bottom plate of one dVBE unit of caps1's P side left unconnected, in the schematic and the layout alike, so LVS matches | temp_error_typical: the model reads 4.73 C at tt against 2.0 (alpha 11.5) |
-| chop_one_clock_late (signoff/ardtherm.toml) | chop compared with the count before its increment, so it inverts one clock late | controller_bench: 51 failures against 0 |
+| chop_one_clock_late (signoff/ardtherm.toml) | chop compared with the count before its increment, so it inverts one clock late | controller_bench: 61 failures against 0 |
+| rotation_steps_on_vbe_packets (signoff/ardtherm.toml) | the rotation register steps after VBE packets (bs = 1) instead of dVBE packets | controller_bench: 565986 failures against 0 |
 
 Each fault is a patch in tests/faults that `signoff run` applies to a copy of the project. The figures
 are those of the CI run of 9f80229.
@@ -194,9 +196,11 @@ of 94f3e30), because the extracted top plates of caps1 carry about 54 fF each.
 | frontend_ratio_error: dVBE after element matching (%, schematic) | -0.022 | 0.021 | -0.1 to 0.1 (own row) |
 | frontend_vbe1_spread: VBE1 over the six 1x units (mV, schematic) | 0.21 | 0.47 | at most 0.57 (own row) |
 
-signoff noted for the frontend_mismatch bench that an operating point converged only by ngspice's
-fallback. Its log shows dynamic gmin stepping at 7 of the 12 steering states of the sweep, and the
-cause is not found yet (signoff/pending, frontend_element_matching).
+signoff notes for the frontend_mismatch bench that an operating point converged only by ngspice's
+fallback. Every step of its sweep moves the twelve cascode gates by the full supply, and the PSP
+devices have no voltage limiting, so Newton's iteration exceeds the 50 iterations of a sweep point and
+gmin stepping takes over. It ends on the same operating point (doc/design_notes.rst, fallback to gmin
+stepping in the mismatch sweep).
 
 The whole-circuit figures come from the sensor bench in the same run (whole circuit with the drawn
 core extracted and the first-cut front end, ardtherm_ctrl in the loop, first OTA skewed by about 15 mV
