@@ -129,61 +129,69 @@ of the array adds to the sampling capacitors.
 | rotation_steps_on_vbe_packets (signoff/ardtherm.toml) | the rotation register steps after VBE packets (bs = 1) instead of dVBE packets | controller_bench: 565986 failures against 0 |
 
 Each fault is a patch in tests/faults that `signoff run` applies to a copy of the project. The figures
-are those of the CI run of 9f80229.
+of the two controller faults are those of the controller bench on a patched copy; the others are those
+of the CI run of 9f80229.
 
 ## Results
 
-Every figure below comes from one CI run: `.ci/run` on a clean clone of commit 9f80229, with an empty
-HOME, on an 8-core machine with nothing else running. The drawn ota, cmfb, sw1 and caps1 are simulated
-as their extracted layout (capacitance only) in every bench, and the other cells as schematics. It
-ended with SIGNOFF PASS for signoff/integrator1.toml and SIGNOFF OPEN for signoff/ardtherm.toml, every
-failed item on the pending list, in 91.7 minutes and 29 577 s of CPU (user and system time of .ci/run
-and all it started, from GNU time). Rows with samples ran 8 fixed-seed mismatch samples at tt, and the
+The figures below come from the CI run of dc9542f: `.ci/run` on a clean clone with an empty HOME, on
+an 8-core machine with nothing else running, under GNU time. The drawn ota, cmfb, sw1 and caps1 are
+simulated as their extracted layout (capacitance only) in every bench, and the other cells as
+schematics. That run ended with SIGNOFF PASS for signoff/integrator1.toml and SIGNOFF FAIL for
+signoff/ardtherm.toml, in 74.1 minutes and 25 549 s of CPU (user and system time of .ci/run and
+all it started). Besides alpha_1 (signoff/pending), the failed items were two model runs at slow_cold
+(samples 3 and 7), whose noise run lost its operating point, and the ota1 and ota2 decks at slow_cold,
+where an operating point with the element-matching front end in the deck was lost, so the OTA rows have
+no value at slow_cold in that run. Commit 34c3612 mends the noise run (doc/design_notes.rst, parallel
+fingers merged), and the model rows below come from `signoff sim` of the model bench at each corner on
+34c3612, where every run of every corner gave its figures. The OTA decks at slow_cold are not mended
+yet, and the whole .ci/run was not run again on 34c3612. Rows with samples ran 8 fixed-seed mismatch samples at tt, and the
 model rows 8 samples at each corner; the table gives their range.
 
 | Row | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| temp_error: worst error after the trim, -20 to 110 C, 8 samples (C, model) | 0.35 to 0.53 | 0.32 to 0.66 | 0.37 to 0.60 | at most 2.0 (stretch 1.0) |
-| temp_error_typical: the same, die without mismatch (C, model) | 0.38 | | | at most 2.0 (own row) |
-| resolution: one 2048-clock conversion (C rms, model) | 0.122 | 0.127 | 0.128 | at most 0.2 |
-| resolution_128us_stretch: one 512-clock conversion (C rms, model) | 0.487 | 0.478 | 0.481 | stretch, at most 0.5 |
-| supply_current: mean supply current of the running modulator (uA) | 162.8 | | | at most 400 |
-| ota1_gain: OTA 1 DC gain (dB, extracted layout) | 68.09 | 68.38 | 64.41 | at least 55 |
-| ota1_pm: OTA 1 phase margin, worst of phi1, both phi2 packets and both chop states (deg, extracted layout) | 65.33 | 67.43 | 65.03 | at least 60 |
-| ota1_cm_pm: OTA 1 common-mode phase margin (deg, extracted layout) | 84.22 | 82.98 | 84.29 | at least 45 |
-| ota2_pm: OTA 2 phase margin (deg, extracted ota and cmfb, caps2 and sw2 schematic) | 66.60 | 67.04 | 67.04 | at least 60 |
-| ota2_cm_pm: OTA 2 common-mode phase margin (deg) | 82.30 | 81.41 | 82.17 | at least 45 |
-| ota1_gain_swing: OTA 1 gain at +-0.40 V differential (dB) | 67.05 | 67.19 | 62.04 | at least 40 (own row) |
-| ota2_gain_swing: OTA 2 gain at +-0.40 V differential (dB) | 66.87 | 66.39 | 58.53 | at least 40 (own row) |
-| bias_startup: bias start-up after a 10 us ramp (us, schematic) | 0.09 | 0 | 0.64 | at most 20 |
-| bias_startup_zero: start-up from a supply step (us, schematic) | 1.07 | 1.08 | 1.08 | at most 20 (own row) |
+| temp_error: worst error after the trim, -20 to 110 C, 8 samples (C, model) | 0.36 to 0.54 | 0.34 to 0.61 | 0.38 to 0.63 | at most 2.0 (stretch 1.0) |
+| temp_error_typical: the same, die without mismatch (C, model) | 0.33 | | | at most 2.0 (own row) |
+| resolution: one 2048-clock conversion (C rms, model) | 0.125 | 0.124 | 0.125 | at most 0.2 |
+| resolution_128us_stretch: one 512-clock conversion (C rms, model) | 0.478 | 0.479 | 0.479 | stretch, at most 0.5 |
+| frontend_residue: X through the loop on the controller's schedule against the twelve states' mean, 8 samples (%, model) | -0.057 to 0.018 | -0.057 to 0.020 | -0.057 to 0.018 | -0.1 to 0.1 (own row) |
+| supply_current: mean supply current of the running modulator (uA) | 172.4 | | | at most 400 |
+| ota1_gain: OTA 1 DC gain (dB, extracted layout) | 68.09 | no value | 64.41 | at least 55 |
+| ota1_pm: OTA 1 phase margin, worst of phi1, both phi2 packets and both chop states (deg, extracted layout) | 65.33 | no value | 65.03 | at least 60 |
+| ota1_cm_pm: OTA 1 common-mode phase margin (deg, extracted layout) | 84.22 | no value | 84.29 | at least 45 |
+| ota2_pm: OTA 2 phase margin (deg, extracted ota and cmfb, caps2 and sw2 schematic) | 66.60 | no value | 67.04 | at least 60 |
+| ota2_cm_pm: OTA 2 common-mode phase margin (deg) | 82.30 | no value | 82.17 | at least 45 |
+| ota1_gain_swing: OTA 1 gain at +-0.40 V differential (dB) | 67.05 | no value | 62.04 | at least 40 (own row) |
+| ota2_gain_swing: OTA 2 gain at +-0.40 V differential (dB) | 66.87 | no value | 58.53 | at least 40 (own row) |
+| bias_startup: bias start-up after a 10 us ramp (us, schematic) | 0.50 | 1.78 | 0.66 | at most 20 |
+| bias_startup_zero: start-up from a supply step (us, schematic) | 2.98 | 4.21 | 2.18 | at most 20 (own row) |
 | bias_startup_off: injector current once settled (nA, schematic) | 1.4e-7 | 1.3e-10 | 7.0e-5 | at most 1 (own row) |
 | packet_vbe_step: VBE packet step over 2 VBE1 Cs/Ci | 0.9860 | 0.9871 | 0.9837 | 0.95 to 1.05 (own row) |
-| packet_dvbe_step: dVBE packet step over -2 alpha dVBE Cs/Ci | 0.9843 | 0.9856 | 0.9819 | 0.95 to 1.05 (own row) |
-| frontend_settle_vbe1: element-matching front end, VBE1 settled into the real switches and clocks (ns, schematic) | 77.5 | 96.8 | 60.0 | at most 100 (own row) |
-| frontend_settle_vbe2 (ns, schematic) | 82.5 | 85.9 | 68.3 | at most 100 (own row) |
-| frontend_settling_margin: to the sampling edge (ns, schematic) | 42.7 | 28.5 | 56.9 | at least 0 (own row) |
-| function: mu_error, each corner at its temperature | 0.0009 | 0.0006 | 0.0000 | at most 0.015 |
-| model_agreement: mu_diff | 0 | 0 | 0 | at most 0.015 |
+| packet_dvbe_step: dVBE packet step over -2 alpha dVBE Cs/Ci | 0.9856 | 0.9873 | 0.9830 | 0.95 to 1.05 (own row) |
+| packet_dvbe_rotation_step: dVBE packet followed by a unit step, against the selects held (% of dVBE) | 0.0010 | 0.0023 | 0.0011 | -0.05 to 0.05 (own row) |
+| packet_dvbe_wrap: dVBE packet followed by a wrap with swap, against the selects held (% of dVBE) | 0.0019 | 0.0041 | 0.0019 | -0.05 to 0.05 (own row) |
+| frontend_settle_vbe1: VBE1 settled into the real switches and clocks (ns, schematic) | 75.6 | 95.8 | 58.4 | at most 100 (own row) |
+| frontend_settle_vbe2 (ns, schematic) | 69.0 | 69.4 | 50.3 | at most 100 (own row) |
+| frontend_settling_margin: to the sampling edge (ns, schematic) | 49.6 | 29.5 | 66.7 | at least 0 (own row) |
+| function: mu_error, each corner at its temperature | 0.0012 | 0.0022 | 0.0032 | at most 0.015 |
+| model_agreement: mu_diff | 0 | 0 | 0.003906 | at most 0.015 |
 | controller_bench: failures of the self-checking Icarus bench | 0 | | | at most 0 |
 | controller_reset: unknown outputs in the reset test | 0 | | | at most 0 |
-| flow_setup_slack: routed ardtherm_ctrl, slow corner, 5 % derate (ns) | 105.05 | | | at least 0 |
-| flow_hold_slack: fast corner, 5 % derate (ns) | 0.126 | | | at least 0 |
+| flow_setup_slack: routed ardtherm_ctrl, slow corner, 5 % derate (ns) | 3.685 | | | at least 0 |
+| flow_hold_slack: fast corner, 5 % derate (ns) | 0.1005 | | | at least 0 |
 | flow_violations: routing violations | 0 | | | at most 0 |
 
-At tt and -20 C and 110 C, function_tt gave mu_error 0.0000 and 0.0004 (limit 0.010), and the
-element-matching front end settled VBE1 in 84.2 and 74.5 ns and VBE2 in 90.1 and 68.8 ns, with 35.1 and
-50.7 ns of margin to the sampling edge.
-
-The packet steps lie about 1.3 % below those on the schematics (0.9984 and 1.0001 at tt in the CI run
-of 94f3e30), because the extracted top plates of caps1 carry about 54 fF each.
+At tt and -20 C and 110 C, function_tt gave mu_error 0.0015 and 0.0001 (limit 0.010), and
+frontend_settling gave 81.9 and 73.7 ns for VBE1, 77.6 and 56.8 ns for VBE2, with 43.3 and 51.5 ns of
+margin to the sampling edge. The setup slack of the routed controller is set by the 5 ns within which
+swap and the selects must follow phi1e. The flow reported 30.25 uW and a core of 19008 um2.
 
 | Mismatch row (8 samples at tt) | Least | Greatest | Limit |
 |---|---|---|---|
-| bias_startup_mismatch (us) | 0.03 | 0.11 | at most 20 |
-| bias_startup_zero_mismatch (us) | 1.05 | 1.11 | at most 20 |
-| ota1_offset: OTA 1 input offset, chopper held (mV, extracted layout) | -2.62 | 2.16 | -6 to 6 |
-| ota1_residual: OTA 1 offset after chopping, sigma (mV, extracted layout) | 0.0349 | 0.0349 | sigma at most 0.11 |
+| bias_startup_mismatch (us) | 0 | 0.68 | at most 20 |
+| bias_startup_zero_mismatch (us) | 2.79 | 3.04 | at most 20 |
+| ota1_offset: OTA 1 input offset, chopper held (mV, extracted layout) | -3.28 | 2.86 | -6 to 6 |
+| ota1_residual: OTA 1 offset after chopping (mV, extracted layout; sigma 0.018) | -0.026 | 0.029 | sigma at most 0.11 |
 | latch_offset (mV) | -12.34 | 15.86 | -30 to 30 |
 | latch_resolve_offset (ns) | 0.77 | 0.81 | at most 60 |
 | alpha_1 (extracted layout) | **11.977** | **12.028** | 11.988 to 12.012, missed on 4 samples (signoff/pending) |
@@ -202,32 +210,29 @@ devices have no voltage limiting, so Newton's iteration exceeds the 50 iteration
 gmin stepping takes over. It ends on the same operating point (doc/design_notes.rst, fallback to gmin
 stepping in the mismatch sweep).
 
-The whole-circuit figures come from the sensor bench in the same run (whole circuit with the drawn
-core extracted and the first-cut front end, ardtherm_ctrl in the loop, first OTA skewed by about 15 mV
-of input offset). mu_static is mu from VBE1 and VBE2 of the bias and front end with sw1 and sw2
-attached at the same corner and temperature. mu_model is the error model's count over the same 256
-clocks, with its parameters from the sensor bench's own block runs (the same front end, caps1 and caps2,
-both OTAs' gain and the skewed OTA's offset in both chop states), and temp_c reads mu through T(X)
-without trim. cpu_s is the CPU time of each sensor run, with all five side by side, and each run holds
-524 PSP instances.
+The whole-circuit figures come from the sensor bench in the same run: the whole circuit with the drawn
+core extracted, the element-matching front end steered by ardtherm_ctrl in the loop, and the first OTA
+skewed by about 15 mV of input offset. The bench simulates the extracted OTA and sw1 with their
+parallel fingers merged, so each run holds 449 PSP instances. mu_ref balances the charge of the cycles
+actually run, from each cycle's sampled VBE1 and VBE2 and its bit. mu_static is mu from the mean of the
+front end's twelve states at the same corner and temperature. mu_model is the error model's count over
+the same 256 clocks on the controller's schedule, with its parameters from the sensor bench's own block
+runs, and temp_c reads mu through T(X) without trim. cpu_s is the CPU time of each sensor run, with all
+five side by side.
 
 | Run | count | mu | mu_ref | mu_static | mu_error | mu_model | mu_diff | temp_c | idd_ua | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, -20 C | 95 | 0.3711 | 0.3711 | 0.3710 | 0.0000 | 0.3711 | 0 | -18.9 | 137.1 | 5200 |
-| tt, 27 C | 111 | 0.4336 | 0.4345 | 0.4344 | 0.0009 | 0.4336 | 0 | 28.0 | 162.8 | 5165 |
-| tt, 110 C | 139 | 0.5430 | 0.5425 | 0.5425 | 0.0004 | 0.5430 | 0 | 113.1 | 222.2 | 5133 |
-| slow_cold | 95 | 0.3711 | 0.3704 | 0.3704 | 0.0006 | 0.3711 | 0 | -18.9 | 108.1 | 5237 |
-| fast_hot | 139 | 0.5430 | 0.5430 | 0.5430 | 0.0000 | 0.5430 | 0 | 113.1 | 279.9 | 5092 |
+| tt, -20 C | 95 | 0.3711 | 0.3696 | 0.3696 | 0.0015 | 0.3711 | 0 | -18.9 | 145.0 | 4125 |
+| tt, 27 C | 111 | 0.4336 | 0.4324 | 0.4323 | 0.0012 | 0.4336 | 0 | 28.0 | 172.4 | 4112 |
+| tt, 110 C | 138 | 0.5391 | 0.5392 | 0.5391 | 0.0001 | 0.5391 | 0 | 110.0 | 235.3 | 3978 |
+| slow_cold | 95 | 0.3711 | 0.3689 | 0.3689 | 0.0022 | 0.3711 | 0 | -18.9 | 114.8 | 4064 |
+| fast_hot | 139 | 0.5430 | 0.5398 | 0.5397 | 0.0032 | 0.5391 | 0.003906 | 113.1 | 295.5 | 3869 |
 
-The counts equal those of the schematic run (CI run of 94f3e30) and of the CI run of d3bddf5. The
-untrimmed temp_c moved from -20.0, 26.4 and 110.4 C because T(X) is now fitted on the element-matching
-front end that the model reads, not on the first cut that the macro still holds. The model rows took
-16 to 24 s of CPU a run (530 s for all 27), the flow 315 s and the controller bench a few seconds. Each
-sensor run took 5090 to 5240 s of CPU beside the four others, against about 4000 s in the CI run of
-d3bddf5 with the same circuit (see doc/design_notes.rst, Sensor run CPU), so the sensor runs alone are
-about 26 000 of the 29 577 s. Every looser simulator tolerance tried so far stopped when a Newton
-iteration ran away in the MOS logic at a clock edge, and slower switch-drive edges did not change that.
-The trials are recorded in doc/design_notes.rst.
+The model rows took about 20 to 35 s of CPU a run, the flow 322 s and the controller bench a few
+seconds. The sensor runs took 3869 to 4125 s each, against 5090 to 5240 s in the CI run of 9f80229 with 524
+PSP instances and the first-cut front end, so the five runs are 20 148 of the 25 549 s of
+.ci/run. On a machine of 2 cores this is still more than the 100 minutes that CI can give, and
+signoff/pending keeps the run-time target with its attempts (doc/design_notes.rst, sensor run CPU).
 
 ### Crossings
 
