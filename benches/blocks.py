@@ -397,7 +397,7 @@ def ota_offset(header, cells, folder, subckt="ota", extra_include=None):
 PHI2 = {"vt1": "0", "vt2": "{vdd}", "vsa": "0", "vsan": "{vdd}", "vsb": "{vdd}", "vsbn": "0",
         "vsc": "{vdd}", "vscn": "0", "vsd": "0", "vsdn": "{vdd}", "vq1": "0", "vq1n": "{vdd}",
         "vq2": "{vdd}", "vq2n": "0"}
-INTEGRATOR1 = ["vdd", "vsense1", "xbias", "xfrontend", *PHI2, "vrs", "vrsn", "vcha", "vchan", "vchb", "vchbn",
+INTEGRATOR1 = ["vdd", "vsense1", "xbias", "xbiasfe", "xfrontend", *PHI2, "vrs", "vrsn", "vcha", "vchan", "vchb", "vchbn",
                "xota1", "xcmfb1", "xsw1", "xcaps1", "vpr1p", "ipr1p", "vpr1n", "ipr1n", "vpr1c", "ipr1c",
                "vtarget1", "bs1p", "bs1n", "bs1c", "ls1p", "ls1n", "ls1c"]
 NOISE_LOW, NOISE_HIGH, NOISE_SPOT = 1e3, 1e9, 1e6
@@ -423,7 +423,7 @@ def integrator_noise(header, cells, folder, vbe1=None, vbe2=None):
     held circuit's noise, with the ota's flicker noise as if it were not chopped. Given vbe1 and vbe2
     (V), ideal sources at those levels stand for the front end, whose own noise is then left out.
     """
-    names = INTEGRATOR1 if vbe1 is None else [name for name in INTEGRATOR1 if name != "xfrontend"]
+    names = INTEGRATOR1 if vbe1 is None else [name for name in INTEGRATOR1 if name not in ("xbiasfe", "xfrontend")]
     text = elements("benches/ota_context.inc", names)
     for name, level in PHI2.items():
         text = source(text, name, level)

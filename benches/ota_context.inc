@@ -1,12 +1,18 @@
 * both integrators in their own context, for the ota loop benches
 
-* supply, bias cell and its front-end load
+* supply, bias cell and the front end
 vdd vdd 0 {vdd}
 vsense1 vdd vdd_ota1 0
 vsense2 vdd vdd_ota2 0
 xbias vdd 0 ibo1 ibo2 vbp vbpc vcmi vcmo1 vcmo2 bias
+* the front end on a copy of the bias cell. the front end is the only load of vbp and vbpc, and
+* they do not feed back into the bias core, so the copy gives the otas and the front end the same
+* levels as the one cell does; it keeps the front end's nodes out of the Newton path of the otas'
+* operating point, which with one shared cell was lost at slow_cold in the second chop state.
+* the copy's ota bias outputs are tied to vdd, where its sinks stay in saturation.
+xbiasfe vdd 0 vdd vdd vbpf vbpcf vcmif vcmo1f vcmo2f bias
 * selects held with unit 0 in group a and swap low
-xfrontend vdd 0 vbp vbpc 0 vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd vbe1 vbe2 frontend_matched
+xfrontend vdd 0 vbpf vbpcf 0 vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd vbe1 vbe2 frontend_matched
 
 * held gate levels, set per configuration by the control block
 vt1 t1 0 {vdd}

@@ -939,3 +939,30 @@ Packet bench steps bound by the print step
    27 minutes of CPU at tt beside other runs. With a maximum step of 5 ns the time step follows the
    truncation error, and the same bench took 8.8 minutes with the same figures within 2e-5 (signoff sim
    at tt).
+
+OTA decks lost their operating point at slow_cold in the second chop state
+   In the CI run of dc9542f the ota1 and ota2 decks found no operating point at slow_cold, so
+   ota1_gain, ota1_pm, ota1_cm_pm, ota2_pm, ota2_cm_pm and both gain_swing rows had no value there.
+   Both decks hold the element-matching front end in their context as the load of vbp and vbpc. In
+   the ota1 deck at slow_cold, chop state 0 of state 1 converged (68.38 dB, 69.54 deg, cm 82.98 deg)
+   and chop state 1 did not: gmin and source stepping failed, the first NaN showed in the bias core's
+   node vn, and the transient fallback of the operating point did not settle through the decks'
+   servo chokes. Trials on that deck that still failed: without rshunt, rshunt 1e9, gmin 1e-10,
+   srcsteps 50, gminsteps 50, itl1 1000, the sparse solver, a ramped transient operating point,
+   noopiter, and approximate nodesets of the front end's nodes. The KLU solver ended in a transient
+   operating point with o1p and o1n at 0.155 V instead of about 0.495 V, a wrong point. The deck
+   converged with ideal sources in place of the front end, or with nodesets of vbp and vbpc (or of
+   the front end's outputs and group nodes) at their exact levels, which differ at each corner.
+
+   Cause: the front end is the only load of vbp and vbpc, and those levels do not feed back into the
+   bias core, yet with one shared bias cell the front end's nodes sit in the Newton path of the OTAs'
+   operating point, and at slow_cold in the second chop state that path did not converge. Fix: in
+   benches/ota_context.inc the front end hangs on a copy of the bias cell of its own (xbiasfe), whose
+   OTA bias outputs are tied to vdd where its sinks stay in saturation. The copy gives the front end
+   the same levels as the shared cell, as nothing of the front end flows back into the core. With
+   it, signoff sim of ota1 and ota2 at slow_cold met every row (ota1 68.38 dB, 67.43 deg, cm 82.97
+   deg, gain at swing 67.19 dB; ota2 67.04 deg, cm 81.41 deg, 66.39 dB). At tt and fast_hot the
+   same runs gave the figures of the CI run of dc9542f within 0.02 dB and 0.01 deg (ota1 at fast_hot
+   64.41 dB, 65.03 deg, cm 84.29 deg, 62.03 dB at swing; ota2 gain at swing 58.51 dB against 58.53 dB,
+   the largest shift). The noise block run of the
+   model bench keeps its ideal sources for VBE1 and VBE2 and takes neither the front end nor its copy.
