@@ -966,3 +966,5 @@ OTA decks lost their operating point at slow_cold in the second chop state
    64.41 dB, 65.03 deg, cm 84.29 deg, 62.03 dB at swing; ota2 gain at swing 58.51 dB against 58.53 dB,
    the largest shift). The noise block run of the
    model bench keeps its ideal sources for VBE1 and VBE2 and takes neither the front end nor its copy.
+   The CI run of 6a82ef9 gave the same figures at all three corners, and every OTA row met its limit
+   at every corner.

@@ -134,19 +134,16 @@ of the CI run of 9f80229.
 
 ## Results
 
-The figures below come from the CI run of dc9542f: `.ci/run` on a clean clone with an empty HOME, on
+The figures below come from the CI run of 6a82ef9: `.ci/run` on a clean clone with an empty HOME, on
 an 8-core machine with nothing else running, under GNU time. The drawn ota, cmfb, sw1 and caps1 are
 simulated as their extracted layout (capacitance only) in every bench, and the other cells as
-schematics. That run ended with SIGNOFF PASS for signoff/integrator1.toml and SIGNOFF FAIL for
-signoff/ardtherm.toml, in 74.1 minutes and 25 549 s of CPU (user and system time of .ci/run and
-all it started). Besides alpha_1 (signoff/pending), the failed items were two model runs at slow_cold
-(samples 3 and 7), whose noise run lost its operating point, and the ota1 and ota2 decks at slow_cold,
-where an operating point with the element-matching front end in the deck was lost, so the OTA rows have
-no value at slow_cold in that run. Commit 34c3612 mends the noise run (doc/design_notes.rst, parallel
-fingers merged), and the model rows below come from `signoff sim` of the model bench at each corner on
-34c3612, where every run of every corner gave its figures. The OTA decks at slow_cold are not mended
-yet, and the whole .ci/run was not run again on 34c3612. Rows with samples ran 8 fixed-seed mismatch samples at tt, and the
-model rows 8 samples at each corner; the table gives their range.
+schematics. That run exited 0 with SIGNOFF PASS for signoff/integrator1.toml and SIGNOFF OPEN for
+signoff/ardtherm.toml (47 of 48 spec items met; the one open item is alpha_1, which stands in
+signoff/pending), in 68.7 minutes and 23 698 s of CPU (user and system time of .ci/run and all it
+started). Every run of every bench at every corner gave its figures, the OTA decks at slow_cold
+included, which the CI run of dc9542f had lost (doc/design_notes.rst, OTA decks lost their operating
+point at slow_cold in the second chop state). Rows with samples ran 8 fixed-seed mismatch samples at
+tt, and the model rows 8 samples at each corner; the table gives their range.
 
 | Row | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
@@ -156,13 +153,13 @@ model rows 8 samples at each corner; the table gives their range.
 | resolution_128us_stretch: one 512-clock conversion (C rms, model) | 0.478 | 0.479 | 0.479 | stretch, at most 0.5 |
 | frontend_residue: X through the loop on the controller's schedule against the twelve states' mean, 8 samples (%, model) | -0.057 to 0.018 | -0.057 to 0.020 | -0.057 to 0.018 | -0.1 to 0.1 (own row) |
 | supply_current: mean supply current of the running modulator (uA) | 172.4 | | | at most 400 |
-| ota1_gain: OTA 1 DC gain (dB, extracted layout) | 68.09 | no value | 64.41 | at least 55 |
-| ota1_pm: OTA 1 phase margin, worst of phi1, both phi2 packets and both chop states (deg, extracted layout) | 65.33 | no value | 65.03 | at least 60 |
-| ota1_cm_pm: OTA 1 common-mode phase margin (deg, extracted layout) | 84.22 | no value | 84.29 | at least 45 |
-| ota2_pm: OTA 2 phase margin (deg, extracted ota and cmfb, caps2 and sw2 schematic) | 66.60 | no value | 67.04 | at least 60 |
-| ota2_cm_pm: OTA 2 common-mode phase margin (deg) | 82.30 | no value | 82.17 | at least 45 |
-| ota1_gain_swing: OTA 1 gain at +-0.40 V differential (dB) | 67.05 | no value | 62.04 | at least 40 (own row) |
-| ota2_gain_swing: OTA 2 gain at +-0.40 V differential (dB) | 66.87 | no value | 58.53 | at least 40 (own row) |
+| ota1_gain: OTA 1 DC gain (dB, extracted layout) | 68.09 | 68.38 | 64.41 | at least 55 |
+| ota1_pm: OTA 1 phase margin, worst of phi1, both phi2 packets and both chop states (deg, extracted layout) | 65.33 | 67.43 | 65.03 | at least 60 |
+| ota1_cm_pm: OTA 1 common-mode phase margin (deg, extracted layout) | 84.22 | 82.97 | 84.29 | at least 45 |
+| ota2_pm: OTA 2 phase margin (deg, extracted ota and cmfb, caps2 and sw2 schematic) | 66.60 | 67.04 | 67.04 | at least 60 |
+| ota2_cm_pm: OTA 2 common-mode phase margin (deg) | 82.30 | 81.41 | 82.17 | at least 45 |
+| ota1_gain_swing: OTA 1 gain at +-0.40 V differential (dB) | 67.05 | 67.19 | 62.03 | at least 40 (own row) |
+| ota2_gain_swing: OTA 2 gain at +-0.40 V differential (dB) | 66.87 | 66.39 | 58.51 | at least 40 (own row) |
 | bias_startup: bias start-up after a 10 us ramp (us, schematic) | 0.50 | 1.78 | 0.66 | at most 20 |
 | bias_startup_zero: start-up from a supply step (us, schematic) | 2.98 | 4.21 | 2.18 | at most 20 (own row) |
 | bias_startup_off: injector current once settled (nA, schematic) | 1.4e-7 | 1.3e-10 | 7.0e-5 | at most 1 (own row) |
@@ -222,16 +219,17 @@ five side by side.
 
 | Run | count | mu | mu_ref | mu_static | mu_error | mu_model | mu_diff | temp_c | idd_ua | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, -20 C | 95 | 0.3711 | 0.3696 | 0.3696 | 0.0015 | 0.3711 | 0 | -18.9 | 145.0 | 4125 |
-| tt, 27 C | 111 | 0.4336 | 0.4324 | 0.4323 | 0.0012 | 0.4336 | 0 | 28.0 | 172.4 | 4112 |
-| tt, 110 C | 138 | 0.5391 | 0.5392 | 0.5391 | 0.0001 | 0.5391 | 0 | 110.0 | 235.3 | 3978 |
-| slow_cold | 95 | 0.3711 | 0.3689 | 0.3689 | 0.0022 | 0.3711 | 0 | -18.9 | 114.8 | 4064 |
-| fast_hot | 139 | 0.5430 | 0.5398 | 0.5397 | 0.0032 | 0.5391 | 0.003906 | 113.1 | 295.5 | 3869 |
+| tt, -20 C | 95 | 0.3711 | 0.3696 | 0.3696 | 0.0015 | 0.3711 | 0 | -18.9 | 145.0 | 3863 |
+| tt, 27 C | 111 | 0.4336 | 0.4324 | 0.4323 | 0.0012 | 0.4336 | 0 | 28.0 | 172.4 | 3820 |
+| tt, 110 C | 138 | 0.5391 | 0.5392 | 0.5391 | 0.0001 | 0.5391 | 0 | 110.0 | 235.3 | 3785 |
+| slow_cold | 95 | 0.3711 | 0.3689 | 0.3689 | 0.0022 | 0.3711 | 0 | -18.9 | 114.8 | 3871 |
+| fast_hot | 139 | 0.5430 | 0.5398 | 0.5397 | 0.0032 | 0.5391 | 0.003906 | 113.1 | 295.5 | 3663 |
 
-The model rows took about 20 to 35 s of CPU a run, the flow 322 s and the controller bench a few
-seconds. The sensor runs took 3869 to 4125 s each, against 5090 to 5240 s in the CI run of 9f80229 with 524
-PSP instances and the first-cut front end, so the five runs are 20 148 of the 25 549 s of
-.ci/run. On a machine of 2 cores this is still more than the 100 minutes that CI can give, and
+The model rows printed 16 to 24 s of CPU a run, the flow 318 s and the controller bench a few
+seconds. Each sensor run printed 449 PSP instances and took 3663 to 3871 s of CPU, five side by side,
+against 5090 to 5240 s in the CI run of 9f80229 with 524 PSP instances and the first-cut front end, so
+the five runs are 19 003 of the 23 698 s of .ci/run. That is about twice the 2000 s a sensor run and
+the 12 000 s in all that CI on a machine of 2 cores needs to end within 100 minutes, and
 signoff/pending keeps the run-time target with its attempts (doc/design_notes.rst, sensor run CPU).
 
 ### Crossings
