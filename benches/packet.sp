@@ -6,7 +6,8 @@ ardtherm integrator 1 packet steps, and the dVBE packet against a resteer of the
 .param unit_before=0 swap_before=0 unit_after=0 swap_after=0
 .param moving=20.5u
 
-* supply ramp, so the operating point is the trivial one at 0 V
+* supply ramp, so the operating point is the trivial one at 0 V; every source that stands for a
+* logic output below rises with the supply, as the controller's and the chip's outputs do
 vsupply ramp 0 pwl(0 0 10u {vdd})
 rsupply ramp vdd 0.5
 xref vdd 0 swap sela0 sela1 sela2 sela3 sela4 sela5 selb0 selb1 selb2 selb3 selb4 selb5
@@ -26,9 +27,9 @@ cload_p outp 0 40f
 cload_n outn 0 40f
 
 * reset released in phi1 of the cycle at 20 us: one VBE packet (bs = 1), then one dVBE packet (bs = 0)
-vrst rst_source 0 pwl(0 {vdd} 20.05u {vdd} 20.051u 0)
+vrst rst_source 0 pwl(0 0 10u {vdd} 20.05u {vdd} 20.051u 0)
 rrst rst_source rst 200
-vbs bs_source 0 pwl(0 {vdd} 20.26u {vdd} 20.261u 0)
+vbs bs_source 0 pwl(0 0 10u {vdd} 20.26u {vdd} 20.261u 0)
 rbs bs_source bs 200
 vchop chop 0 0
 
@@ -38,19 +39,19 @@ vchop chop 0 0
 .func sel(k, unit, swap) {onehot(k, unit) + swap - 2 * onehot(k, unit) * swap}
 .func moved() {max(u(time - moving - 60n),
 + u(time - moving) * min(max((v(p1e) - 0.3 * vdd) / (0.4 * vdd), 0), 1))}
-bswap swap 0 v = {vdd} * ({swap_before} + ({swap_after} - {swap_before}) * moved())
-bsa0 sela0 0 v = {vdd} * ({sel(0, unit_before, swap_before)} + ({sel(0, unit_after, swap_after)} - {sel(0, unit_before, swap_before)}) * moved())
-bsa1 sela1 0 v = {vdd} * ({sel(1, unit_before, swap_before)} + ({sel(1, unit_after, swap_after)} - {sel(1, unit_before, swap_before)}) * moved())
-bsa2 sela2 0 v = {vdd} * ({sel(2, unit_before, swap_before)} + ({sel(2, unit_after, swap_after)} - {sel(2, unit_before, swap_before)}) * moved())
-bsa3 sela3 0 v = {vdd} * ({sel(3, unit_before, swap_before)} + ({sel(3, unit_after, swap_after)} - {sel(3, unit_before, swap_before)}) * moved())
-bsa4 sela4 0 v = {vdd} * ({sel(4, unit_before, swap_before)} + ({sel(4, unit_after, swap_after)} - {sel(4, unit_before, swap_before)}) * moved())
-bsa5 sela5 0 v = {vdd} * ({sel(5, unit_before, swap_before)} + ({sel(5, unit_after, swap_after)} - {sel(5, unit_before, swap_before)}) * moved())
-bsb0 selb0 0 v = {vdd} - v(sela0)
-bsb1 selb1 0 v = {vdd} - v(sela1)
-bsb2 selb2 0 v = {vdd} - v(sela2)
-bsb3 selb3 0 v = {vdd} - v(sela3)
-bsb4 selb4 0 v = {vdd} - v(sela4)
-bsb5 selb5 0 v = {vdd} - v(sela5)
+bswap swap 0 v = v(vdd) * ({swap_before} + ({swap_after} - {swap_before}) * moved())
+bsa0 sela0 0 v = v(vdd) * ({sel(0, unit_before, swap_before)} + ({sel(0, unit_after, swap_after)} - {sel(0, unit_before, swap_before)}) * moved())
+bsa1 sela1 0 v = v(vdd) * ({sel(1, unit_before, swap_before)} + ({sel(1, unit_after, swap_after)} - {sel(1, unit_before, swap_before)}) * moved())
+bsa2 sela2 0 v = v(vdd) * ({sel(2, unit_before, swap_before)} + ({sel(2, unit_after, swap_after)} - {sel(2, unit_before, swap_before)}) * moved())
+bsa3 sela3 0 v = v(vdd) * ({sel(3, unit_before, swap_before)} + ({sel(3, unit_after, swap_after)} - {sel(3, unit_before, swap_before)}) * moved())
+bsa4 sela4 0 v = v(vdd) * ({sel(4, unit_before, swap_before)} + ({sel(4, unit_after, swap_after)} - {sel(4, unit_before, swap_before)}) * moved())
+bsa5 sela5 0 v = v(vdd) * ({sel(5, unit_before, swap_before)} + ({sel(5, unit_after, swap_after)} - {sel(5, unit_before, swap_before)}) * moved())
+bsb0 selb0 0 v = v(vdd) - v(sela0)
+bsb1 selb1 0 v = v(vdd) - v(sela1)
+bsb2 selb2 0 v = v(vdd) - v(sela2)
+bsb3 selb3 0 v = v(vdd) - v(sela3)
+bsb4 selb4 0 v = v(vdd) - v(sela4)
+bsb5 selb5 0 v = v(vdd) - v(sela5)
 
 .control
 set num_threads=1
@@ -100,7 +101,11 @@ foreach run 0 1 2 3
   let a1 = v(sela1)[length(time) - 1]
   let a5 = v(sela5)[length(time) - 1]
   let sw = v(swap)[length(time) - 1]
-  let early = (time lt 20.5u) * (abs(v(sela0) - v(sela0)[0]) + abs(v(sela1) - v(sela1)[0]) + abs(v(swap) - v(swap)[0]))
+  * the selects rise with the supply until 10 us; from 15 us on they must hold until the step
+  meas tran sela0_held find v(sela0) at=15u
+  meas tran sela1_held find v(sela1) at=15u
+  meas tran swap_held find v(swap) at=15u
+  let early = (time gt 15u) * (time lt 20.5u) * (abs(v(sela0) - sela0_held) + abs(v(sela1) - sela1_held) + abs(v(swap) - swap_held))
   if vecmax(early) > 0.01
     let failed = failed + 1
   end

@@ -968,3 +968,19 @@ OTA decks lost their operating point at slow_cold in the second chop state
    model bench keeps its ideal sources for VBE1 and VBE2 and takes neither the front end nor its copy.
    The CI run of 6a82ef9 gave the same figures at all three corners, and every OTA row met its limit
    at every corner.
+
+Packet bench operating point by the transient fallback at slow_cold
+   In the CI run of 6a82ef9 signoff noted that the packet bench reached an operating point only by
+   ngspice's transient fallback. At slow_cold each of its four transients failed dynamic and true gmin
+   stepping and source stepping, and the transient operating point ended at zero supply, as the deck
+   intends, with VBE1 and VBE2 at about 7 mV; tt and fast_hot converged directly. Cause: the supply
+   ramps from 0 V, so the operating point is taken at zero supply, but the sources that stand for the
+   controller's selects, swap, rst and bs were written at the full 1.08 V from time zero, so the front
+   end's select gates and the logic's inputs sat 1.08 V above a supply of 0 V, a state no chip sees,
+   and at -20 C the off devices leave too little conductance for Newton's iteration to find it. With
+   those sources rising with the supply, the operating point of the same deck at slow_cold converged
+   without a fallback, with every node at zero. The bench's check that the selects do not move before
+   the step now reads them from 15 us on, once the supply has settled, instead of from time zero.
+   signoff sim of the packet bench at slow_cold on the mended deck found every operating point without
+   a fallback and gave the figures of the CI run of 6a82ef9 within 2e-6 (VBE step 0.98708 against
+   0.98708, dVBE step 0.98735, plain step 0.0023 % and wrap 0.0041 % of dVBE).

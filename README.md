@@ -205,7 +205,10 @@ signoff notes for the frontend_mismatch bench that an operating point converged 
 fallback. Every step of its sweep moves the twelve cascode gates by the full supply, and the PSP
 devices have no voltage limiting, so Newton's iteration exceeds the 50 iterations of a sweep point and
 gmin stepping takes over. It ends on the same operating point (doc/design_notes.rst, fallback to gmin
-stepping in the mismatch sweep).
+stepping in the mismatch sweep). The packet bench, which signoff also noted at slow_cold in the CI run of
+6a82ef9, took its operating point at zero supply with the selects, rst and bs already at 1.08 V; its
+sources now rise with the supply (doc/design_notes.rst, packet bench operating point by the transient
+fallback at slow_cold).
 
 The whole-circuit figures come from the sensor bench in the same run: the whole circuit with the drawn
 core extracted, the element-matching front end steered by ardtherm_ctrl in the loop, and the first OTA
