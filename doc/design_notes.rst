@@ -863,7 +863,10 @@ Sensor run CPU
    with the one of d3bddf5: 28645 and 28702 timepoints in 527 s and 510 s of CPU. The window as landed
    at d3bddf5 took 28703 timepoints in 320 s at the design review. The new RTL adds no timepoints, and
    each timepoint cost this machine about 1.6 times as much CPU as then, so the rise comes from the
-   machine, not from the deck. The run time of the sensor bench stays listed in signoff/pending.
+   machine, not from the deck. The same deck of 449 PSP instances took 3663 to 3871 s a run in the CI
+   run of 6a82ef9 and 3256 to 3403 s in the CI run of 7d45e78, both on clean clones with nothing else
+   running, so CPU time moves by about a tenth between runs on this machine. The run time of the sensor
+   bench stays listed in signoff/pending.
 
 Parallel fingers merged in the extracted OTA and sw1
    Magic's extraction names every finger of the drawn OTA apart (111 PSP instances against 54 in its
@@ -984,3 +987,5 @@ Packet bench operating point by the transient fallback at slow_cold
    signoff sim of the packet bench at slow_cold on the mended deck found every operating point without
    a fallback and gave the figures of the CI run of 6a82ef9 within 2e-6 (VBE step 0.98708 against
    0.98708, dVBE step 0.98735, plain step 0.0023 % and wrap 0.0041 % of dVBE).
+   In the CI run of 7d45e78 the packet bench reached every operating point without a fallback at all
+   three corners, with the figures of the CI run of 6a82ef9.

@@ -134,16 +134,18 @@ of the CI run of 9f80229.
 
 ## Results
 
-The figures below come from the CI run of 6a82ef9: `.ci/run` on a clean clone with an empty HOME, on
-an 8-core machine with nothing else running, under GNU time. The drawn ota, cmfb, sw1 and caps1 are
+The figures below come from the CI run of 7d45e78: `.ci/run` on a clean clone with an empty HOME, on an
+8-core machine with nothing else running, under GNU time. The drawn ota, cmfb, sw1 and caps1 are
 simulated as their extracted layout (capacitance only) in every bench, and the other cells as
 schematics. That run exited 0 with SIGNOFF PASS for signoff/integrator1.toml and SIGNOFF OPEN for
 signoff/ardtherm.toml (47 of 48 spec items met; the one open item is alpha_1, which stands in
-signoff/pending), in 68.7 minutes and 23 698 s of CPU (user and system time of .ci/run and all it
-started). Every run of every bench at every corner gave its figures, the OTA decks at slow_cold
-included, which the CI run of dc9542f had lost (doc/design_notes.rst, OTA decks lost their operating
-point at slow_cold in the second chop state). Rows with samples ran 8 fixed-seed mismatch samples at
-tt, and the model rows 8 samples at each corner; the table gives their range.
+signoff/pending), in 61.5 minutes and 20 629 s of CPU (user and system time of .ci/run and all it
+started); pytest passed 101 cases and the faults check caught 4 of 4. The CI run of 6a82ef9 gave the
+same figures for every row in 68.7 minutes and 23 698 s of CPU. Every run of every bench at every
+corner gave its figures, the OTA decks at slow_cold included, which the CI run of dc9542f had lost
+(doc/design_notes.rst, OTA decks lost their operating point at slow_cold in the second chop state).
+Rows with samples ran 8 fixed-seed mismatch samples at tt, and the model rows 8 samples at each corner;
+the table gives their range.
 
 | Row | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
@@ -208,7 +210,7 @@ gmin stepping takes over. It ends on the same operating point (doc/design_notes.
 stepping in the mismatch sweep). The packet bench, which signoff also noted at slow_cold in the CI run of
 6a82ef9, took its operating point at zero supply with the selects, rst and bs already at 1.08 V; its
 sources now rise with the supply (doc/design_notes.rst, packet bench operating point by the transient
-fallback at slow_cold).
+fallback at slow_cold), and the CI run of 7d45e78 noted no fallback in it at any corner.
 
 The whole-circuit figures come from the sensor bench in the same run: the whole circuit with the drawn
 core extracted, the element-matching front end steered by ardtherm_ctrl in the loop, and the first OTA
@@ -222,16 +224,17 @@ five side by side.
 
 | Run | count | mu | mu_ref | mu_static | mu_error | mu_model | mu_diff | temp_c | idd_ua | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, -20 C | 95 | 0.3711 | 0.3696 | 0.3696 | 0.0015 | 0.3711 | 0 | -18.9 | 145.0 | 3863 |
-| tt, 27 C | 111 | 0.4336 | 0.4324 | 0.4323 | 0.0012 | 0.4336 | 0 | 28.0 | 172.4 | 3820 |
-| tt, 110 C | 138 | 0.5391 | 0.5392 | 0.5391 | 0.0001 | 0.5391 | 0 | 110.0 | 235.3 | 3785 |
-| slow_cold | 95 | 0.3711 | 0.3689 | 0.3689 | 0.0022 | 0.3711 | 0 | -18.9 | 114.8 | 3871 |
-| fast_hot | 139 | 0.5430 | 0.5398 | 0.5397 | 0.0032 | 0.5391 | 0.003906 | 113.1 | 295.5 | 3663 |
+| tt, -20 C | 95 | 0.3711 | 0.3696 | 0.3696 | 0.0015 | 0.3711 | 0 | -18.9 | 145.0 | 3403 |
+| tt, 27 C | 111 | 0.4336 | 0.4324 | 0.4323 | 0.0012 | 0.4336 | 0 | 28.0 | 172.4 | 3389 |
+| tt, 110 C | 138 | 0.5391 | 0.5392 | 0.5391 | 0.0001 | 0.5391 | 0 | 110.0 | 235.3 | 3359 |
+| slow_cold | 95 | 0.3711 | 0.3689 | 0.3689 | 0.0022 | 0.3711 | 0 | -18.9 | 114.8 | 3374 |
+| fast_hot | 139 | 0.5430 | 0.5398 | 0.5397 | 0.0032 | 0.5391 | 0.003906 | 113.1 | 295.5 | 3256 |
 
-The model rows printed 16 to 24 s of CPU a run, the flow 318 s and the controller bench a few
-seconds. Each sensor run printed 449 PSP instances and took 3663 to 3871 s of CPU, five side by side,
+The model rows printed 12 to 17 s of CPU a run, the flow 330 s and the controller bench a few
+seconds. Each sensor run printed 449 PSP instances and took 3256 to 3403 s of CPU, five side by side,
 against 5090 to 5240 s in the CI run of 9f80229 with 524 PSP instances and the first-cut front end, so
-the five runs are 19 003 of the 23 698 s of .ci/run. That is about twice the 2000 s a sensor run and
+the five runs are 16 782 of the 20 629 s of .ci/run (3663 to 3871 s each, 19 003 of 23 698 s, in
+the CI run of 6a82ef9 with the same deck). That is well over the 2000 s a sensor run and
 the 12 000 s in all that CI on a machine of 2 cores needs to end within 100 minutes, and
 signoff/pending keeps the run-time target with its attempts (doc/design_notes.rst, sensor run CPU).
 
