@@ -2,6 +2,7 @@
 """Temperature error and resolution of ardtherm from its error model, with parameters from block runs."""
 
 import csv
+import dataclasses
 import os
 import resource
 import sys
@@ -14,7 +15,7 @@ sys.path.insert(0, str(Path.cwd()))
 
 from benches import blocks  # noqa: E402
 from benches.runner import BenchError, environment  # noqa: E402
-from model import loop, temperature  # noqa: E402
+from model import loop, netlist, temperature  # noqa: E402
 
 CYCLES = 2048
 SHORT_CYCLES = 512
@@ -147,6 +148,92 @@ def matching_residue(parameters, grid):
     return worst * 100, float(grid[np.argmax(np.abs(residue))])
 
 
+def mean_of_states(frontend):
+    """The front end's mean of its steering states as a front end of one state, with its impedance."""
+    return dataclasses.replace(frontend, vbe1=frontend.vbe1.mean(axis=1, keepdims=True),
+                               vbe2=frontend.vbe2.mean(axis=1, keepdims=True))
+
+
+def drawn_integrators(cells_text):
+    """Integrators 1 and 2 as drawn: both sides alike, from the cap_cmim areas, with no parasitics."""
+    return tuple(loop.Integrator.symmetric(netlist.integrator(cells_text, cell)) for cell in ("caps1", "caps2"))
+
+
+def budget(parameters, drawn, grid, trim_mu, coefficients):
+    """Each entry of the temperature error budget in C, worst over the grid after the one-point trim.
+
+    One error source at a time is turned on in an otherwise ideal loop, and its reading is taken against
+    the reference loop's, each with its own trim at 30 C. Every loop is noiseless and read by its
+    balance, the mean with integrator 1's end state added back (Modulator.balance), so a 2048-clock run
+    on the 0.1 C grid reads each entry without the count's quantization. The entries and their loops:
+
+        curvature     ideal loop (drawn alpha, infinite gain, no offset, no kicks) on the twelve states'
+                      mean, against the true temperature
+        matching      per-state values on the controller's schedule, drawn capacitors, against the
+                      ideal loop; its trim from a 32768-clock run at 30 C, as the trim conversion
+        capacitors    the sample's capacitors of both integrators against the ideal loop; their
+                      parasitics act only through finite gain and the kicks, so this is their ratios
+        offset        OTA 1's offsets in both chop states on the sample's capacitors, against the same
+                      loop without them
+        gain          the OTA gain curves of both integrators and the front end's settling kicks on the
+                      sample's capacitors, against the same loop without them
+        trim          the whole loop read with the trim of trim_mu (the 32768-clock trim with noise)
+                      against the trim of its balance over 32768 clocks without noise
+        quantization  the whole loop's 2048-clock count without noise against its balance, both with
+                      that exact trim
+
+    The offset and gain entries keep the sample's capacitors, because an offset or a finite gain acts
+    through the parasitics of the top-plate and summing nodes, which the drawn capacitors lack.
+    """
+    at = np.flatnonzero(np.isclose(grid, temperature.TRIM_CELSIUS))
+    if len(at) != 1:
+        raise BenchError(f"the grid holds the trim temperature {len(at)} times, not once")
+    at = int(at[0])
+    states = frontend_on(parameters["frontend"], grid, parameters["impedance"])
+    unkicked = loop.FrontEnd(states.vbe1, states.vbe2)
+    mean = mean_of_states(states)
+    unkicked_mean = mean_of_states(unkicked)
+    first, second = (loop.Integrator(*sides(parameters[name])) for name in ("caps1", "caps2"))
+    offset = parameters["offset"]
+
+    def balance(first, second, frontend, offset_chop=(0.0, 0.0), cycles=CYCLES):
+        return loop.Modulator(first, second, frontend, offset_chop=offset_chop).balance(cycles)[0]
+
+    def against(mu, reference, trim_mu=None):
+        return temperature.contribution(mu, mu[at] if trim_mu is None else trim_mu, reference, reference[at],
+                                        coefficients)
+
+    # ideal loop on the states' mean
+    ideal = loop.ideal_mu(mean.vbe1[:, 0], mean.vbe2[:, 0], drawn[0].alpha)
+    entries = {"curvature": temperature.contribution(ideal, ideal[at], grid, None, coefficients)}
+
+    # element matching
+    matched = balance(*drawn, unkicked)
+    matched_trim = balance(*drawn, loop.FrontEnd(unkicked.vbe1[at], unkicked.vbe2[at]), cycles=TRIM_CYCLES)
+    entries["matching"] = against(matched, ideal, matched_trim[0])
+
+    # capacitors, offset, gain and kicks
+    sample = balance(first, second, unkicked_mean)
+    entries["capacitors"] = against(sample, ideal)
+    shifted = balance(first, second, unkicked_mean, (-offset["offset_chop0"], -offset["offset_chop1"]))
+    entries["offset"] = against(shifted, sample)
+    gained = balance(integrator(parameters["caps1"], *parameters["gain1"]),
+                     integrator(parameters["caps2"], *parameters["gain2"]), mean)
+    entries["gain"] = against(gained, sample)
+
+    # trim and reading of the whole loop
+    whole, bits = modulator(parameters, states, grid).balance(CYCLES)
+    trimming = modulator(parameters, frontend_on(parameters["frontend"], [temperature.TRIM_CELSIUS],
+                                                 parameters["impedance"]), np.array([temperature.TRIM_CELSIUS]))
+    exact = temperature.trim(trimming.balance(TRIM_CYCLES)[0][0], coefficients)
+    reading = temperature.celsius(whole, coefficients, exact)
+    trimmed = temperature.celsius(whole, coefficients, temperature.trim(trim_mu, coefficients))
+    entries["trim"] = temperature.worst(trimmed - reading)
+    counted = temperature.celsius(bits.mean(axis=1), coefficients, exact)
+    entries["quantization"] = temperature.worst(counted - reading)
+    return entries
+
+
 def main():
     header, cells, folder = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), Path(environment("SIGNOFF_DIR"))
     seed = 1000 * int(os.environ.get("SIGNOFF_SEED") or 0)
@@ -156,6 +243,8 @@ def main():
     errors, short_errors = readings[CYCLES], readings[SHORT_CYCLES]
     worst = temperature.worst(errors)
     residue_pct, residue_at = matching_residue(parameters, grid)
+    drawn = drawn_integrators(Path(cells).read_text())
+    entries = budget(parameters, drawn, grid, trim_mu, temperature.load())
 
     with open(folder / "errors.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -189,6 +278,8 @@ def main():
         "residual_offset_mv": (offset["offset_chop0"] + offset["offset_chop1"]) / 2 * 1e3,
         "noise_per_cycle_uv": float(np.max(modulator(parameters, frontend_on(frontend, grid, parameters["impedance"]),
                                                      grid).sampling_noise()) * 1e6),
+        **{f"budget_{name}_c": abs(value) for name, value in entries.items()},
+        "budget_sum_c": sum(abs(value) for value in entries.values()),
         "cpu_s": sum(u.ru_utime + u.ru_stime for u in usage),
     }
     for name, value in figures.items():

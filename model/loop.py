@@ -224,6 +224,32 @@ class Modulator:
         cycles // 2 and the front end's state of every cycle, shape (lanes, cycles). Without a seed
         the run is noiseless, as the transistors are in a transient. schedule replaces the controller's
         steering schedule."""
+        bits, states, _ = self.conversion(cycles, seed, held_swap, lanes, schedule)
+        return bits, states
+
+    def balance(self, cycles, lanes=None, schedule=None):
+        """Bitstream mean with integrator 1's end state added back, one a lane, and the bitstreams of
+        the noiseless run.
+
+        Integrator 1 takes every packet, so after N clocks with K VBE packets its differential state is
+
+            S1[N] = K v VBE1 - (N - K) d dVBE,   v = sum of Cv/Ci,  d = sum of Cd/Ci over both sides,
+
+        and the mean that balances the charge is K/N - S1[N] / (N (v VBE1 + d dVBE)). This is exact for
+        the loop with infinite gain, whatever its capacitors and offset; finite gain leaves a residue of
+        the order of 1/A of a count. VBE1 and dVBE are the means of the front end's states.
+        """
+        bits, _, state = self.conversion(cycles, lanes=lanes, schedule=schedule)
+        sides = (self.first.positive, self.first.negative)
+        vbe_step = sum(side.vbe_sampling / side.integration for side in sides)
+        dvbe_step = sum(side.dvbe_sampling / side.integration for side in sides)
+        vbe1 = self.frontend.vbe1.mean(axis=1)
+        dvbe = (self.frontend.vbe2 - self.frontend.vbe1).mean(axis=1)
+        packets = vbe_step * vbe1 + dvbe_step * dvbe
+        return bits.mean(axis=1) - state / (cycles * packets), bits
+
+    def conversion(self, cycles, seed=None, held_swap=False, lanes=None, schedule=None):
+        """As run, and integrator 1's differential state at the end, one a lane."""
         if cycles < 2:
             raise ValueError(f"cycles must be at least 2, not {cycles}")
         lanes = lanes or self.frontend.vbe1.shape[0]
@@ -271,7 +297,7 @@ class Modulator:
                 first[1] = first[1] - increment / 2
             previous = bs
             unit, swap = schedule.step(unit, swap, bs)
-        return bits, states
+        return bits, states, first[0] - first[1]
 
 
 def ideal_mu(vbe1, vbe2, alpha):

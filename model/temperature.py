@@ -96,3 +96,18 @@ def resolution(celsius_values, errors, order=SMOOTH_ORDER):
     scaled = (celsius_values - celsius_values.mean()) / (np.ptp(celsius_values) / 2)
     smooth = np.polyval(np.polyfit(scaled, errors, order), scaled)
     return float(np.sqrt(np.mean((errors - smooth) ** 2)))
+
+
+def contribution(mu, mu_at_trim, reference, reference_at_trim, coefficients):
+    """Worst reading of a loop with one error source against the reference loop's, each with its own
+    one-point trim: f(X + trim) - f(X_ref + trim_ref), with its sign. reference may be the true
+    temperatures themselves (reference_at_trim None), which reads the error of the loop alone."""
+    mu = np.asarray(mu, float)
+    readings = celsius(mu, coefficients, trim(mu_at_trim, coefficients))
+    if reference_at_trim is None:
+        against = np.asarray(reference, float)
+    else:
+        against = celsius(np.asarray(reference, float), coefficients, trim(reference_at_trim, coefficients))
+    if np.shape(readings) != np.shape(against):
+        raise ValueError(f"need one reference a reading, got {np.shape(against)} against {np.shape(readings)}")
+    return worst(np.asarray(readings) - against)

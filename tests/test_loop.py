@@ -193,3 +193,37 @@ def test_residue_fails_on_missing_or_garbled_states():
         matching_residue(FIRST, SECOND, FrontEnd(np.full((1, 11), 0.7), np.full((1, 11), 0.76)), 2048)
     with pytest.raises(ValueError):
         matching_residue(FIRST, SECOND, FrontEnd(np.full((1, 12), np.nan), np.full((1, 12), 0.76)), 2048)
+
+
+def test_balance_reads_the_exact_mean_that_a_count_only_nears():
+    vbe1 = np.linspace(0.5, 0.8, 13)
+    mu, bits = Modulator(FIRST, SECOND, single(vbe1, 0.06)).balance(2048)
+    assert np.max(np.abs(mu - ideal_mu(vbe1, vbe1 + 0.06, 12))) < 1e-12
+    assert np.max(np.abs(bits.mean(axis=1) - mu)) > 0.2 / 2048
+
+
+def test_balance_reads_a_known_alpha_error_and_residual_offset():
+    vbe1, dvbe = np.linspace(0.5, 0.8, 7), 0.06
+    wide = Integrator.symmetric(Side(UNIT, 12.012 * UNIT, 5 * UNIT))
+    mu, _ = Modulator(wide, SECOND, single(vbe1, dvbe)).balance(2048)
+    assert np.max(np.abs(mu - ideal_mu(vbe1, vbe1 + dvbe, 12.012))) < 1e-12
+    # the chop leaves (1.0 - 0.6) / 2 mV, taken as Ct / (2 Cv) = 6.5 times that on the dVBE packet
+    for offsets, residual in (((1e-3, -0.6e-3), 0.2e-3), ((-1e-3, 0.6e-3), -0.2e-3)):
+        mu, _ = Modulator(FIRST, SECOND, single(vbe1, dvbe), offset_chop=offsets).balance(2048)
+        assert np.max(np.abs(mu - (12 * dvbe + 6.5 * residual) / (vbe1 + 12 * dvbe))) < 1e-12
+
+
+def test_balance_of_a_finite_gain_is_settled_within_2048_clocks():
+    gained = Integrator(FIRST.positive, FIRST.negative, Gain((0.0,), (2000.0,)))
+    modulator = Modulator(gained, SECOND, single(np.linspace(0.5, 0.8, 7), 0.06))
+    short, _ = modulator.balance(2048)
+    long, _ = modulator.balance(16384)
+    assert np.max(np.abs(short - long)) < 1e-6
+
+
+def test_balance_fails_on_bad_input():
+    modulator = Modulator(FIRST, SECOND, single([0.6, 0.7], 0.06))
+    with pytest.raises(ValueError):
+        modulator.balance(1)
+    with pytest.raises(ValueError):
+        modulator.balance(64, lanes=3)

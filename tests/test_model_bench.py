@@ -3,6 +3,8 @@ import pytest
 
 from benches import model
 from benches.runner import BenchError
+from model import temperature
+from model.loop import Integrator, Side, ideal_mu
 
 SIDE = {"vbe_sampling": 38e-15, "dvbe_sampling": 456e-15, "integration": 190e-15, "output_sampling": 0.0,
         "top_parasitic": 60e-15, "integration_parasitic": 10e-15, "bottom_parasitic_vbe": 4e-15,
@@ -94,3 +96,69 @@ def test_matching_residue_fails_on_missing_or_garbled_states():
         model.matching_residue(dict(parameters, frontend=missing), grid)
     with pytest.raises(BenchError):
         model.matching_residue({"frontend": sweep_of(12), "caps1": CAPACITORS, "caps2": {"p": SECOND}}, grid)
+
+
+def budget_parameters(offsets=(0.0, 0.0), negative=None):
+    flat = {"output": [0.0], "gain": [1e9]}
+    return {
+        "frontend": sweep_of(12),
+        "impedance": {"r_vbe1": 1.0, "r_vbe2": 1.0, "c_vbe1": 1e-12, "c_vbe2": 1e-12},
+        "caps1": {"p": SIDE, "n": negative or SIDE},
+        "caps2": {"p": SECOND, "n": SECOND},
+        "gain1": [flat, flat],
+        "gain2": [flat],
+        "offset": {"offset_chop0": offsets[0], "offset_chop1": offsets[1]},
+        "noise": {"output_noise_rms": 0.0},
+    }
+
+
+DRAWN = (Integrator.symmetric(Side(38.0, 456.0, 190.0)),
+         Integrator.symmetric(Side(19.0, 228.0, 95.0, output_sampling=38.0)))
+BUDGET_GRID = np.round(np.arange(-20.0, 110.05, 2.0), 1)
+
+
+def synthetic_fit():
+    sweep = sweep_of(1)
+    coefficients, _ = temperature.fit(sweep["temperatures"], sweep["vbe1"][0], sweep["vbe2"][0], 12.0, 4)
+    return coefficients
+
+
+def test_budget_reads_a_known_offset_and_alpha_error():
+    # the block run's v(inn) - v(inp) of -0.5 and +0.3 mV leaves +0.1 mV in the loop, taken as
+    # (Ct_P + Ct_N) / (4 Cv) times that on the dVBE packet, Ct = 38 + 456 + 60 fF and 0.912 fF more on N
+    negative = dict(SIDE, dvbe_sampling=456e-15 * 1.002)
+    coefficients = synthetic_fit()
+    parameters = budget_parameters((-0.5e-3, 0.3e-3), negative)
+    frontend = model.frontend_on(parameters["frontend"], BUDGET_GRID, {})
+    vbe1, dvbe = frontend.vbe1[:, 0], frontend.vbe2[:, 0] - frontend.vbe1[:, 0]
+    at = int(np.flatnonzero(BUDGET_GRID == 30.0)[0])
+    alpha = (456 + 456 * 1.002) / 76
+    ideal = ideal_mu(vbe1, vbe1 + dvbe, 12.0)
+    sample = ideal_mu(vbe1, vbe1 + dvbe, alpha)
+    shifted = (alpha * dvbe + (2 * 554 + 0.912) / 152 * 1e-4) / (vbe1 + alpha * dvbe)
+
+    entries = model.budget(parameters, DRAWN, BUDGET_GRID, shifted[at] + 1e-3, coefficients)
+    expected_capacitors = temperature.contribution(sample, sample[at], ideal, ideal[at], coefficients)
+    expected_offset = temperature.contribution(shifted, shifted[at], sample, sample[at], coefficients)
+    assert expected_capacitors < -0.05
+    assert expected_offset < -0.1
+    assert entries["capacitors"] == pytest.approx(expected_capacitors, abs=1e-6)
+    assert entries["offset"] == pytest.approx(expected_offset, abs=1e-6)
+    assert abs(entries["matching"]) < 1e-6
+    assert abs(entries["gain"]) < 1e-4
+    assert abs(entries["curvature"]) < 0.05
+    late = temperature.celsius(shifted, coefficients, temperature.trim(shifted[at] + 1e-3, coefficients))
+    exact = temperature.celsius(shifted, coefficients, temperature.trim(shifted[at], coefficients))
+    expected_trim = temperature.worst(late - exact)
+    assert entries["trim"] == pytest.approx(expected_trim, abs=1e-4)
+    assert 0 < abs(entries["quantization"]) < 0.4
+
+
+def test_budget_fails_without_the_trim_temperature_or_on_a_garbled_sweep():
+    parameters = budget_parameters()
+    with pytest.raises(BenchError, match="trim temperature"):
+        model.budget(parameters, DRAWN, BUDGET_GRID + 1.0, 0.44, synthetic_fit())
+    ragged = sweep_of(12)
+    ragged["vbe1"][2] = ragged["vbe1"][2][:-1]
+    with pytest.raises(BenchError):
+        model.budget(dict(parameters, frontend=ragged), DRAWN, BUDGET_GRID, 0.44, synthetic_fit())

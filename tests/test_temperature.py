@@ -94,3 +94,42 @@ def test_resolution_takes_the_smooth_part_out():
     assert temperature.resolution(celsius_values, smooth) < 1e-6
     with pytest.raises(ValueError):
         temperature.resolution(celsius_values[:10], smooth[:10])
+
+
+# f(X) = 400 - 200 X, so X = (400 - T) / 200 reads T exactly
+LINE = np.array([-200.0, 400.0])
+GRID = np.linspace(-20.0, 110.0, 131)
+AT = 50
+
+
+def mean_at(ratios):
+    return 1 / (np.asarray(ratios) + 1)
+
+
+def test_contribution_of_a_known_alpha_error_after_the_trim():
+    ratios = (400 - GRID) / 200
+    reference = mean_at(ratios)
+    assert GRID[AT] == 30.0
+    # X / (1 + e) with the trim at 30 C reads T - (e / (1 + e)) (T - 30), worst at 110 C
+    for error in (1e-3, -1e-3):
+        mu = mean_at(ratios / (1 + error))
+        expected = -error / (1 + error) * 80
+        assert temperature.contribution(mu, mu[AT], reference, reference[AT], LINE) == pytest.approx(expected, abs=1e-9)
+
+
+def test_contribution_against_the_true_temperature():
+    ratios = (400 - GRID) / 200
+    assert abs(temperature.contribution(mean_at(ratios), mean_at(ratios)[AT], GRID, None, LINE)) < 1e-9
+    # a bow of 0.1 C at 110 C is left as it is; one at 30 C is trimmed away
+    bowed = ratios - 0.1 / 200 * ((GRID - 30) / 80) ** 2
+    assert temperature.contribution(mean_at(bowed), mean_at(bowed)[AT], GRID, None, LINE) == pytest.approx(0.1)
+
+
+def test_contribution_of_garbled_input_fails():
+    mu = mean_at((400 - GRID) / 200)
+    with pytest.raises(ValueError):
+        temperature.contribution(mu, mu[AT], mu[:-1], mu[AT], LINE)
+    with pytest.raises(ValueError):
+        temperature.contribution(np.where(GRID > 100, np.nan, mu), mu[AT], mu, mu[AT], LINE)
+    with pytest.raises(ValueError):
+        temperature.contribution(mu, 1.2, mu, mu[AT], LINE)
