@@ -989,3 +989,54 @@ Packet bench operating point by the transient fallback at slow_cold
    0.98708, dVBE step 0.98735, plain step 0.0023 % and wrap 0.0041 % of dVBE).
    In the CI run of 7d45e78 the packet bench reached every operating point without a fallback at all
    three corners, with the figures of the CI run of 6a82ef9.
+
+Error budget
+------------
+
+Entries of the error budget read one source at a time
+   A 2048-clock count falls up to 0.77 counts from the balance of its loop, and one count is 0.36 to
+   0.39 C over the range, which would swamp every entry of the error budget but curvature. The model
+   bench therefore reads each entry from noiseless loops by their balance, the bitstream mean with
+   integrator 1's end state added back (Modulator.balance), which is exact for a loop with infinite
+   gain whatever its capacitors and offset, and changes by less than 5e-8 in mu from 2048 to 16384
+   clocks with a gain of 2000. One error source at a time is turned on, and its reading over the
+   0.1 C grid is taken against the reference loop's, each with its own trim at 30 C. A model run with
+   its block runs took 16 to 23 s of CPU at tt on 36d53ca and takes 23 to 31 s over the runs below.
+   The figures, in C, are from ``signoff sim signoff/ardtherm.toml model --corner tt --samples 8 -j 2``
+   and, at the other corners, ``--corner slow_cold --samples 0`` and ``--corner fast_hot --samples 0``,
+   on e67f960.
+   The columns tt, slow_cold and fast_hot hold the die without mismatch:
+
+   ============  ======  =============  ===============  =========  ========
+   Entry         Budget  tt             tt, 8 samples    slow_cold  fast_hot
+   ============  ======  =============  ===============  =========  ========
+   curvature     0.5     0.025          0.025 to 0.186   0.076      0.092
+   matching      0.2     0.000          0.019 to 0.082   0.000      0.000
+   capacitors    0.1     0.004          0.011 to 0.232   0.004      0.005
+   offset        0.55    0.000          0.008 to 0.081   0.000      0.000
+   gain          0.2     0.003          0.002 to 0.005   0.004      0.008
+   trim          0.05    0.030          0.002 to 0.036   0.008      0.007
+   quantization  0.28    0.276          0.273 to 0.295   0.284      0.276
+   sum           1.88    0.338          0.414 to 0.734   0.375      0.388
+   ============  ======  =============  ===============  =========  ========
+
+   The offset entry holds the OTA offset left after chopping only. The charge injection outside the
+   choppers needs the clocked bench of integrator 1, which is not built.
+
+Capacitor entry over its share
+   4 of the 8 samples at tt exceed the 0.1 C that the error budget gives to capacitor mismatch (0.177,
+   0.195, 0.222 and 0.232 C). The entry follows alpha_1 at about 0.1 C per 0.1 % of alpha, for example
+   0.232 C on sample 7 with alpha 12.028, so it is the same spread of the one VBE unit a side that
+   leaves alpha_1 open, and it waits for the same fix.
+
+Quantization entry over its share
+   6 of the 8 samples at tt and the die without mismatch at slow_cold exceed the 0.28 C of the error
+   budget, by up to 0.015 C (0.295 C on sample 7, 0.284 C at slow_cold). On sample 7 the count falls
+   0.77 counts from the balance at 80.3 C, where one count is 0.38 C, so the 0.28 C of the budget
+   holds only while the count stays within 0.73 counts of the balance.
+
+Leakage into VBE1
+   The leakage bench scales the shift of VBE1 with sw1 and sw2 attached by the shift that 3 nA into
+   VBE1 of a third front end gives. ``signoff sim signoff/ardtherm.toml leakage --corner fast_hot``
+   on e67f960 gave 0.674 nA into VBE1 against the 3 nA of the error budget, with VBE1 3.05 uV higher
+   and dVBE 30.7 ppm lower than on the bare front end.

@@ -301,8 +301,9 @@ layout fault) and signoff/ardtherm.toml (every row of the specification):
     make test
 
 Other targets: `make fit` refits T(X) at typical, `make packet` prints one VBE and one dVBE step of
-integrator 1, `make leakage` prints dVBE with and without the switches attached at fast_hot, and
-`make crossings` runs each block's shortest bench at the crossings and writes doc/crossings.rst.
+integrator 1, `make leakage` prints dVBE with and without the switches attached at fast_hot and the
+net leakage into VBE1 (row budget_leakage), and `make crossings` runs each block's shortest bench at
+the crossings and writes doc/crossings.rst.
 `make crossings-model` runs the error model at ss with wcs HBT and bcs passives on the die without
 mismatch and 8 samples and writes doc/crossings_model.rst. `make datasheet-plots` runs the model at the
 three corners with 8 samples and redraws doc/temperature_error.png (needs matplotlib). `make flow`
