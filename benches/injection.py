@@ -59,7 +59,7 @@ xload2 ibo2 ibo2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 
 * VBE1 and VBE2 at one level, each through the front end's output resistance. bs is held low, so every
 * cycle selects the dVBE packet, whose capacitors then move between equal levels and carry no charge,
-* while t1 and t2 and the reset and cmfb drives switch exactly as in a running conversion. The drift of
+* while t1, t2 and the cmfb drives switch as in a running conversion. The drift of
 * the state is then the offset and the charge that the top-plate switches freeze.
 vlevel level 0 pwl(0 0 {RAMP} {level})
 rvbe1 level vbe1 {resistances[0]:.6g}
@@ -78,8 +78,8 @@ xint1 vdd 0 vbe1 vbe2 vcmi vcmo1 ibo1 outp outn
 cload_p outp 0 40f
 cload_n outn 0 40f
 
-* rst rises with the supply and falls in phi1 of cycle 0; chop moves 1 ns after a rising clock edge, as
-* the controller drives it, low, high, low
+* rst rises with the supply and falls in phi1 of cycle 0. chop rises and falls 1 ns after a rising
+* clock edge, as the controller drives it
 vrst rst_source 0 pwl(0 0 {RAMP} {vdd} {release:.6g} {vdd} {release + 1e-9:.6g} 0)
 rrst rst_source rst 200
 crst rst 0 20f

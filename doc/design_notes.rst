@@ -989,3 +989,80 @@ Packet bench operating point by the transient fallback at slow_cold
    0.98708, dVBE step 0.98735, plain step 0.0023 % and wrap 0.0041 % of dVBE).
    In the CI run of 7d45e78 the packet bench reached every operating point without a fallback at all
    three corners, with the figures of the CI run of 6a82ef9.
+
+Charge injection outside the choppers
+-------------------------------------
+
+Injection bench
+   The OTA's choppers cancel its own offset, but not the charge that the top-plate switches of sw1
+   (t1 and t2) leave on the summing nodes at every phase end. The injection bench (benches/injection.py)
+   clocks integrator 1 alone, with the drawn ota, cmfb, sw1 and caps1 extracted, the bias cell for
+   ibo1, vcmi and vcmo1, clkgen and swlogic on a 4 MHz clock of 0.5 ns edges through 200 ohm, and
+   integrator 2's output-sampling load of 40 fF a side. rst is held for 12 clocks, long enough for the
+   switched-capacitor CMFB to bring the output common mode within about 2 mV of its level, and falls in
+   phi1. VBE1 and VBE2 come from one source at the mean VBE1 of the front end's twelve states at the run's
+   corner and temperature, each through the front end's output resistance, and bs, chop and rst reach
+   swlogic through 200 ohm. With bs held low every cycle selects the dVBE packet, whose capacitors then
+   move between equal levels, so no packet charge reaches the integrator while t1, t2 and the CMFB
+   switches run as in a conversion.
+
+   chop is low for 4 cycles, high for 8 and low for 4. The differential state (outp - outn) is read
+   100 ns into every phi1, where it is flat within 0.1 uV, and the increments whose two readings see
+   different chop levels are left out, because they hold the offset's own step at the output and the
+   choppers' injection. drift_chop0_uv and drift_chop1_uv are the mean increments in each chop level,
+   residual_uv their mean, and residual_mv the residual referred to the OTA input through Ci/Ct of the
+   drawn caps1 (5 and 13 units, read from the netlist under test). The extracted top plate carries a
+   further 65.6 fF to the 506.3 fF drawn (13 %, capacitor run of the model bench at tt in the CI run of
+   36d53ca), which takes charge from an offset as well, so residual_mv is about 13 % larger than the
+   offset that gives the same drift. The chop sequence is symmetric, so the finite-gain leak of about
+   Ct/(A Ci) of the state per cycle cancels in the mean of each level. After each chop change and after
+   the release the increments settle within about three cycles (76 uV in the first increment on sample
+   1), which the 4-cycle quarters average down.
+
+   budget_offset_c is the error that this residual alone adds to the reading. The error model runs the
+   loop with the drawn capacitors of caps1 and caps2, infinite gain, no kicks or noise and the front
+   end's mean over its twelve states (the model bench's front-end sweep at the run's corner), once with
+   an offset of -residual_mv in both chop states, which gives the measured drift, and once without it.
+   Both take 32768 clocks at every degree from -20 C to 110 C and the one-point trim from their own 30 C
+   reading. The readings hold a few counts of quantization that differ between the two loops, so the
+   smooth part (a polynomial of order 6) of the difference is taken. It is good to about 0.03 C. On the
+   model bench's front-end sweep and capacitors at tt from the CI run of 36d53ca, an offset of 0.22 mV
+   gave 0.572 C at 110 C this way and 0.545 C with 131072 clocks, close to the 0.55 C that the error
+   budget books for it.
+
+   Eight mismatch samples at tt (``signoff sim signoff/ardtherm.toml injection --corner tt --samples 8
+   -j 3`` on 41e4835) and the die without mismatch (the same with ``--samples 0``) gave the following.
+   Every sample holds injection_residual (-0.22 to 0.22 mV).
+
+   ======== ============= ============== ============= ========== =============== =======
+   Die      Chop low (uV) Chop high (uV) Residual (uV) Input (mV) Temperature (C) CPU (s)
+   ======== ============= ============== ============= ========== =============== =======
+   nominal  35.9          46.5           41.2          0.0158     0.05            201
+   sample 1 2444.2        -1595.3        424.4         0.1633     0.40            197
+   sample 2 943.9         -1787.5        -421.8        -0.1622    0.35            198
+   sample 3 -2609.9       2772.0         81.1          0.0312     0.05            192
+   sample 4 574.8         -846.3         -135.8        -0.0522    0.15            219
+   sample 5 -5114.8       4870.1         -122.3        -0.0470    0.13            228
+   sample 6 -7711.7       7893.0         90.7          0.0349     0.08            227
+   sample 7 802.4         -1642.9        -420.2        -0.1616    0.40            194
+   sample 8 -13576.8      13829.9        126.6         0.0487     0.14            203
+   ======== ============= ============== ============= ========== =============== =======
+
+   The drifts are output per cycle, the input column is residual_mv and the temperature column is
+   budget_offset_c. The sigma of residual_mv over the eight samples is 0.111 mV, so its two sigma
+   (0.22 mV) takes the whole 0.55 C that the error budget books for the offset after chopping, with no
+   margin, and if the spread is normal about one die in twenty lies beyond the row's limit. Three
+   samples have a magnitude of 0.162 mV and the other five 0.031 to 0.052 mV, a grouping that eight
+   samples can neither confirm nor explain. swlogic's drives carry integrator 1's switches, its CMFB
+   and OTA 1's chopper gates, but not integrator 2's sw2 and CMFB as in the macro, so their edges are
+   somewhat faster than in a conversion. A run with that load has not been tried.
+
+   With the quarter doubled (``signoff sim signoff/ardtherm.toml injection --corner tt --samples 2
+   -D injection_quarter=8 -j 2`` on c607ea3), samples 1 and 2 gave 0.1624 mV and -0.1601 mV, within
+   2.1 uV (1 % of the limit) of the 4-cycle quarters, so 4 cycles a quarter are kept. Such a run takes
+   285 to 291 s of CPU.
+
+   A run holds 335 PSP instances (ota, cmfb, sw1, bias, clkgen, swlogic and the load of ibo2) and
+   takes 176 to 210 s of CPU in its transient and 192 to 228 s in all, with three runs side by side on
+   an 8-core machine that other jobs kept at a load of about 8 to 10. Of the 32 clocks, 12 hold the reset, and the 8 us before
+   the clock (the supply ramp and the bias start-up) take about 9 % of the timepoints.
