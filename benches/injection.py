@@ -40,21 +40,7 @@ def schedule(quarter):
     return levels, high_from, low_from, last
 
 
-LOADS = {
-    False: """* integrator 2's output-sampling load
-cload_p outp 0 40f
-cload_n outn 0 40f""",
-    # trial: the drives also carry integrator 2's own cells, as in the macro, with OTA 2 left out
-    True: """* integrator 2's switches, array and cmfb, sampling integrator 1's crossed outputs, with their virtual
-* grounds held at vcmi and their outputs at vcmo2 in place of OTA 2
-x2sw vdd 0 vbe1 vbe2 vcmi bsp2 bsn2 bdp2 bdn2 tp2 tn2 vcmi vcmi vcmo2 vcmo2
-+ t1 t2 sa sa_n sb sb_n sc sc_n sd sd_n rs rs_n bop2 bon2 outn outp q1 q1_n q2 q2_n sw2
-x2caps bsp2 bsn2 bdp2 bdn2 bop2 bon2 tp2 tn2 vcmi vcmi vcmo2 vcmo2 0 caps2
-x2cmfb vdd 0 vcmo2 vcmo2 vcmo2 vcmo2 vcmo2 q1 q1_n q2 q2_n cmfb""",
-}
-
-
-def deck(header, cells, vdd, level, resistances, quarter, second=False):
+def deck(header, cells, vdd, level, resistances, quarter):
     _, high_from, low_from, last = schedule(quarter)
     edge = [CLOCK + (RESET_CYCLES + cycle) * PERIOD for cycle in range(last + 1)]
     release = edge[0] + RELEASE
@@ -88,7 +74,12 @@ xlogic vdd 0 p1 p1e p2 p2e bs rst chop t1 t2 sa sa_n sb sb_n sc sc_n sd sd_n rs 
 xint1 vdd 0 vbe1 vbe2 vcmi vcmo1 ibo1 outp outn
 + t1 t2 sa sa_n sb sb_n sc sc_n sd sd_n rs rs_n q1 q1_n q2 q2_n cha cha_n chb chb_n integrator1
 
-{LOADS[second]}
+* integrator 2's switches, array and cmfb on the same drives, sampling integrator 1's crossed outputs,
+* with their virtual grounds held at vcmi and their outputs at vcmo2 in place of OTA 2
+x2sw vdd 0 vbe1 vbe2 vcmi bsp2 bsn2 bdp2 bdn2 tp2 tn2 vcmi vcmi vcmo2 vcmo2
++ t1 t2 sa sa_n sb sb_n sc sc_n sd sd_n rs rs_n bop2 bon2 outn outp q1 q1_n q2 q2_n sw2
+x2caps bsp2 bsn2 bdp2 bdn2 bop2 bon2 tp2 tn2 vcmi vcmi vcmo2 vcmo2 0 caps2
+x2cmfb vdd 0 vcmo2 vcmo2 vcmo2 vcmo2 vcmo2 q1 q1_n q2 q2_n cmfb
 
 * rst rises with the supply and falls in phi1 of cycle 0. chop rises and falls 1 ns after a rising
 * clock edge, as the controller drives it
@@ -196,7 +187,7 @@ def offset_error(cells_text, sweep, offset, low=error_model.LOW, high=error_mode
     return grid, smooth(grid, added)
 
 
-def main(quarter, second):
+def main(quarter):
     header, cells, folder = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), Path(environment("SIGNOFF_DIR"))
     vdd, celsius_value = float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP"))
     text = Path(cells).read_text()
@@ -206,7 +197,7 @@ def main(quarter, second):
     level = float(np.mean(error_model.frontend_on(sweep, [celsius_value], {}).vbe1))
 
     levels, _, _, last = schedule(quarter)
-    run_deck = deck(header, cells, vdd, level, (impedance["r_vbe1"], impedance["r_vbe2"]), quarter, second)
+    run_deck = deck(header, cells, vdd, level, (impedance["r_vbe1"], impedance["r_vbe2"]), quarter)
     _, transient_cpu = simulate(folder, "injection", run_deck)
     wave = measure.read_wrdata(folder / "injection.txt", SAVED)
     time = wave["time"]
@@ -239,24 +230,18 @@ def main(quarter, second):
         print(f"{name} = {value:.6g}")
 
 
-def options(arguments):
-    """Cycles a quarter of the sequence from '--quarter N' (QUARTER when absent), and whether
-    '--integrator2' hangs integrator 2's cells on the drives."""
-    usage = "usage: injection.py [--quarter N] [--integrator2], N at least 1"
-    arguments = list(arguments)
-    second = "--integrator2" in arguments
-    if second:
-        arguments.remove("--integrator2")
+def quarter_cycles(arguments):
+    """Cycles a quarter of the sequence from '--quarter N' (QUARTER when absent)."""
     if not arguments:
-        return QUARTER, second
+        return QUARTER
     if len(arguments) != 2 or arguments[0] != "--quarter" or not arguments[1].isdigit() or int(arguments[1]) < 1:
-        raise BenchError(usage)
-    return int(arguments[1]), second
+        raise BenchError("usage: injection.py [--quarter N], N at least 1")
+    return int(arguments[1])
 
 
 if __name__ == "__main__":
     try:
-        main(*options(sys.argv[1:]))
+        main(quarter_cycles(sys.argv[1:]))
     except (BenchError, measure.MeasureError, netlist.NetlistError, OSError, ValueError) as error:
         print(f"injection: {error}", file=sys.stderr)
         sys.exit(1)

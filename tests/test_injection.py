@@ -75,20 +75,18 @@ def test_readings_need_every_cycle():
         injection.readings(time, state, clock, chop, VDD / 2, 0.9e-6, 9)
 
 
-def test_options():
-    assert injection.options([]) == (injection.QUARTER, False)
-    assert injection.options(["--quarter", "8"]) == (8, False)
-    assert injection.options(["--quarter", "4", "--integrator2"]) == (4, True)
-    for wrong in (["--quarter"], ["--quarter", "0"], ["--quarter", "x"], ["8"], ["--integrator"]):
+def test_quarter_argument():
+    assert injection.quarter_cycles([]) == injection.QUARTER
+    assert injection.quarter_cycles(["--quarter", "8"]) == 8
+    for wrong in (["--quarter"], ["--quarter", "0"], ["--quarter", "x"], ["8"]):
         with pytest.raises(BenchError):
-            injection.options(wrong)
+            injection.quarter_cycles(wrong)
 
 
-def test_deck_loads():
-    plain = injection.deck("h", "c", 1.2, 0.67, (5e3, 1.5e3), 4)
-    loaded = injection.deck("h", "c", 1.2, 0.67, (5e3, 1.5e3), 4, second=True)
-    assert "cload_p outp 0 40f" in plain and " sw2" not in plain
-    assert "cload_p" not in loaded and "bop2 bon2 outn outp q1 q1_n q2 q2_n sw2" in loaded
+def test_deck_holds_integrator_2_on_the_drives():
+    text = injection.deck("h", "c", 1.2, 0.67, (5e3, 1.5e3), 4)
+    assert "cload" not in text and "bop2 bon2 outn outp q1 q1_n q2 q2_n sw2" in text
+    assert "rvbe1 level vbe1 5000" in text and "rvbe2 level vbe2 1500" in text
 
 
 def test_ratio_of_the_drawn_caps1():
