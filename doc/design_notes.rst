@@ -996,15 +996,16 @@ Charge injection outside the choppers
 Injection bench
    The OTA's choppers cancel its own offset, but not the charge that the top-plate switches of sw1
    (t1 and t2) leave on the summing nodes at every phase end. The injection bench (benches/injection.py)
-   clocks integrator 1 alone, with the drawn ota, cmfb, sw1 and caps1 extracted, the bias cell for
-   ibo1, vcmi and vcmo1, clkgen and swlogic on a 4 MHz clock of 0.5 ns edges through 200 ohm, and
-   integrator 2's output-sampling load of 40 fF a side. rst is held for 12 clocks, long enough for the
-   switched-capacitor CMFB to bring the output common mode within about 2 mV of its level, and falls in
-   phi1. VBE1 and VBE2 come from one source at the mean VBE1 of the front end's twelve states at the run's
-   corner and temperature, each through the front end's output resistance, and bs, chop and rst reach
-   swlogic through 200 ohm. With bs held low every cycle selects the dVBE packet, whose capacitors then
-   move between equal levels, so no packet charge reaches the integrator while t1, t2 and the CMFB
-   switches run as in a conversion.
+   clocks integrator 1 with the drawn ota, cmfb, sw1 and caps1 extracted, the bias cell for ibo1, vcmi
+   and vcmo1, and clkgen and swlogic on a 4 MHz clock of 0.5 ns edges through 200 ohm. Integrator 2's
+   sw2, caps2 and cmfb hang on the same drives and sample integrator 1's crossed outputs, as in the
+   macro, with their virtual grounds held at vcmi and their outputs at vcmo2 in place of OTA 2. rst is
+   held for 12 clocks, long enough for the switched-capacitor CMFB to bring the output common mode
+   within about 2 mV of its level, and falls in phi1. VBE1 and VBE2 come from one source at the mean
+   VBE1 of the front end's twelve states at the run's corner and temperature, each through the front
+   end's output resistance, and bs, chop and rst reach swlogic through 200 ohm. With bs held low every
+   cycle selects the dVBE packet, whose capacitors then move between equal levels, so no packet charge
+   reaches the integrator while t1, t2 and the CMFB switches run as in a conversion.
 
    chop is low for 4 cycles, high for 8 and low for 4. The differential state (outp - outn) is read
    100 ns into every phi1, where it is flat within 0.1 uV, and the increments whose two readings see
@@ -1031,38 +1032,49 @@ Injection bench
    budget books for it.
 
    Eight mismatch samples at tt (``signoff sim signoff/ardtherm.toml injection --corner tt --samples 8
-   -j 3`` on 41e4835) and the die without mismatch (the same with ``--samples 0``) gave the following.
-   Every sample holds injection_residual (-0.22 to 0.22 mV).
+   -j 3`` on 0bb2834) and the die without mismatch (the same with ``--samples 0 -j 1``) gave the
+   following. Every sample holds injection_residual (-0.22 to 0.22 mV).
 
    ======== ============= ============== ============= ========== =============== =======
    Die      Chop low (uV) Chop high (uV) Residual (uV) Input (mV) Temperature (C) CPU (s)
    ======== ============= ============== ============= ========== =============== =======
-   nominal  35.9          46.5           41.2          0.0158     0.05            201
-   sample 1 2444.2        -1595.3        424.4         0.1633     0.40            197
-   sample 2 943.9         -1787.5        -421.8        -0.1622    0.35            198
-   sample 3 -2609.9       2772.0         81.1          0.0312     0.05            192
-   sample 4 574.8         -846.3         -135.8        -0.0522    0.15            219
-   sample 5 -5114.8       4870.1         -122.3        -0.0470    0.13            228
-   sample 6 -7711.7       7893.0         90.7          0.0349     0.08            227
-   sample 7 802.4         -1642.9        -420.2        -0.1616    0.40            194
-   sample 8 -13576.8      13829.9        126.6         0.0487     0.14            203
+   nominal  71.4          82.7           77.1          0.0296     0.10            211
+   sample 1 2498.6        -1540.0        479.3         0.1843     0.45            231
+   sample 2 945.3         -1774.0        -414.3        -0.1594    0.37            224
+   sample 3 -2589.9       2805.3         107.7         0.0414     0.13            226
+   sample 4 584.6         -831.5         -123.4        -0.0475    0.13            241
+   sample 5 -5103.2       4885.3         -109.0        -0.0419    0.09            241
+   sample 6 -7678.8       7931.5         126.3         0.0486     0.10            241
+   sample 7 812.9         -1620.3        -403.7        -0.1553    0.34            218
+   sample 8 -13543.1      13892.6        174.8         0.0672     0.16            218
    ======== ============= ============== ============= ========== =============== =======
 
    The drifts are output per cycle, the input column is residual_mv and the temperature column is
-   budget_offset_c. The sigma of residual_mv over the eight samples is 0.111 mV, so its two sigma
-   (0.22 mV) takes the whole 0.55 C that the error budget books for the offset after chopping, with no
-   margin, and if the spread is normal about one die in twenty lies beyond the row's limit. Three
-   samples have a magnitude of 0.162 mV and the other five 0.031 to 0.052 mV, a grouping that eight
-   samples can neither confirm nor explain. swlogic's drives carry integrator 1's switches, its CMFB
-   and OTA 1's chopper gates, but not integrator 2's sw2 and CMFB as in the macro, so their edges are
-   somewhat faster than in a conversion. A run with that load has not been tried.
+   budget_offset_c. The sigma of residual_mv over the eight samples is 0.117 mV, so its two sigma
+   (0.234 mV) exceeds the 0.22 mV at two sigma that the error budget gives to the offset after
+   chopping by about 6 %, and if the spread is normal about one die in seventeen lies beyond the row's
+   limit. Eight samples give that sigma only to within about a quarter. Three samples have a magnitude of 0.155
+   to 0.184 mV and the other five 0.041 to 0.067 mV, a grouping that eight samples can neither confirm
+   nor explain. The error budget's answer to a residual beyond its share is chopping at system level,
+   which is not built.
 
    With the quarter doubled (``signoff sim signoff/ardtherm.toml injection --corner tt --samples 2
-   -D injection_quarter=8 -j 2`` on c607ea3), samples 1 and 2 gave 0.1624 mV and -0.1601 mV, within
-   2.1 uV (1 % of the limit) of the 4-cycle quarters, so 4 cycles a quarter are kept. Such a run takes
-   285 to 291 s of CPU.
+   -D injection_quarter=8 -j 2`` on 0bb2834), samples 1 and 2 gave 0.1833 mV and -0.1573 mV, within
+   2.0 uV (0.9 % of the limit) of the 4-cycle quarters, so 4 cycles a quarter are kept. Such a run
+   takes about 317 s of CPU.
 
-   A run holds 335 PSP instances (ota, cmfb, sw1, bias, clkgen, swlogic and the load of ibo2) and
-   takes 176 to 210 s of CPU in its transient and 192 to 228 s in all, with three runs side by side on
-   an 8-core machine that other jobs kept at a load of about 8 to 10. Of the 32 clocks, 12 hold the reset, and the 8 us before
-   the clock (the supply ramp and the bias start-up) take about 9 % of the timepoints.
+   A run holds 375 PSP instances (ota, cmfb twice, sw1, sw2, bias, clkgen, swlogic and the load of
+   ibo2) and takes 201 to 225 s of CPU in its transient and 218 to 241 s in all, with three runs side
+   by side on an 8-core machine that other jobs kept at a load of about 8 to 10. Of the 32 clocks, 12
+   hold the reset, and the 8 us before the clock (the supply ramp and the bias start-up) take about 9 %
+   of the timepoints.
+
+Injection bench with light drives
+   The first cut of the bench (41e4835) hung only integrator 1 on swlogic and loaded its outputs with
+   40 fF a side in place of integrator 2's sampling capacitors. Its eight samples at tt (the same
+   command with ``-j 3`` on 41e4835) gave -0.1622 to 0.1633 mV with a sigma of 0.111 mV, and the die
+   without mismatch 0.0158 mV. With integrator 2's sw2, caps2 and cmfb on the drives, whose edges are
+   then slower as in the macro, every sample's residual_mv rose by 0.003 to 0.021 mV (0.010 mV on
+   average) and the nominal die's by 0.014 mV, up to a tenth of the limit, so the bench keeps them.
+   That costs 40 PSP instances and about a tenth more CPU a run. The quarter check of the first cut
+   (c607ea3) agreed within 2.1 uV.
