@@ -59,8 +59,8 @@ xload2 ibo2 ibo2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 
 * VBE1 and VBE2 at one level, each through the front end's output resistance. bs is held low, so every
 * cycle selects the dVBE packet, whose capacitors then move between equal levels and carry no charge,
-* while t1, t2 and the cmfb drives switch as in a running conversion. The drift of
-* the state is then the offset and the charge that the top-plate switches freeze.
+* while t1, t2 and the cmfb drives switch as in a running conversion. The drift of the state is then the
+* offset and the charge that the top-plate switches freeze.
 vlevel level 0 pwl(0 0 {RAMP} {level})
 rvbe1 level vbe1 {resistances[0]:.6g}
 rvbe2 level vbe2 {resistances[1]:.6g}
