@@ -5,12 +5,14 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path.cwd()))
 
 from benches import model as error_model  # noqa: E402
 from benches.runner import ROOT, BenchError, environment, printed, simulate  # noqa: E402
 from layout import merge_fingers  # noqa: E402
-from model import loop, measure, netlist, temperature  # noqa: E402
+from model import loop, measure, netlist, packets, temperature  # noqa: E402
 
 LENGTH_CODES = range(0, 5)
 PERIOD = 250e-9
@@ -27,7 +29,10 @@ OFFSET_DEVICES = [
     ("sg13_lv_nmos", "vbn", {"sa", "vss"}, 0.9667),
     ("sg13_lv_pmos", "cmc", {"pa", "vdd"}, 1.10),
 ]
-SAVED = ["v(xdut.vbe1)", "v(xdut.vbe2)", "v(xdut.p1e)", "v(xdut.p2e)", "v(bs)", "v(rst)", "v(done)", "i(vsupply)"]
+SAVED = ["v(xdut.vbe1)", "v(xdut.vbe2)", "v(xdut.p1e)", "v(xdut.p2e)", "v(bs)", "v(rst)", "v(done)", "i(vsupply)",
+         "v(xdut.x1p)", "v(xdut.x1n)", "v(chop)", "v(swap)", *(f"v(sela{unit})" for unit in range(6))]
+WAVES = {"outp": "v(xdut.x1p)", "outn": "v(xdut.x1n)", "p1e": "v(xdut.p1e)", "p2e": "v(xdut.p2e)", "bs": "v(bs)",
+         "chop": "v(chop)", "swap": "v(swap)", **{f"sela{unit}": f"v(sela{unit})" for unit in range(6)}}
 SELECTS = ["swap", *(f"sel{group}{unit}" for group in "ab" for unit in reversed(range(6)))]
 
 
@@ -175,8 +180,43 @@ def model_count(header, cells, folder, levels, celsius_value, cycles):
     parameters = error_model.run_blocks(header, cells, folder, [celsius_value], ota="ota_offset",
                                         ota_levels=levels, noise=False)
     frontend = error_model.frontend_on(parameters["frontend"], [celsius_value], parameters["impedance"])
-    bits, _ = error_model.modulator(parameters, frontend, celsius_value).run(cycles)
-    return int(bits.sum()), frontend
+    modulator = error_model.modulator(parameters, frontend, celsius_value)
+    bits, _ = modulator.run(cycles)
+    return int(bits.sum()), modulator
+
+
+def packet_figures(wave, start, stop, vdd, cycles, modulator):
+    """Integrator 1's packets and chop offsets fitted from the run, against the model's for the same
+    bits and front-end states, each packet the mean of its two chop states, in uV of differential state.
+    The first cycle is left out because the bit before it, which sets its kicks, falls in the reset."""
+    waves = {name: wave[vector] for name, vector in WAVES.items()}
+    state, every_bit, chop, states = measure.integrator_cycles(wave["time"], waves, start, stop, vdd, cycles)
+    bits, chop, states = every_bit[1:-1], chop[1:-1], states[1:-1]
+    model_packets, model_offsets, model_leak = loop.first_packets(modulator, bits, states, before=every_bit[0])
+    residual = sum(model_offsets) / 2
+    fitted = packets.fit(state[1:], bits, chop, residual=residual)
+    taken, inverted = bits.astype(bool), chop.astype(bool)
+    model_vbe, model_dvbe = (np.mean([model_packets[kind & (inverted == level)].mean() for level in (False, True)])
+                             for kind in (taken, ~taken))
+    micro = 1e6
+    return {
+        "packet_vbe_uv": fitted.vbe * micro,
+        "packet_vbe_model_uv": model_vbe * micro,
+        "packet_vbe_diff_uv": (fitted.vbe - model_vbe) * micro,
+        "packet_dvbe_uv": fitted.dvbe * micro,
+        "packet_dvbe_model_uv": model_dvbe * micro,
+        "packet_dvbe_diff_uv": (fitted.dvbe - model_dvbe) * micro,
+        "chop_offset0_uv": fitted.offset_chop0 * micro,
+        "chop_offset1_uv": fitted.offset_chop1 * micro,
+        "chop_offset0_model_uv": model_offsets[0] * micro,
+        "chop_offset1_model_uv": model_offsets[1] * micro,
+        "chop_offset_ratio": fitted.offset_chop0 / fitted.offset_chop1,
+        "chop_packet_uv": fitted.chop_packet * micro,
+        "leak_ppm": fitted.leak * micro,
+        "leak_model_ppm": model_leak * micro,
+        "packet_fit_rms_uv": fitted.rms * micro,
+        "packet_cycles": fitted.cycles,
+    }
 
 
 def main(length):
@@ -207,8 +247,8 @@ def main(length):
         start[0], finish[0], first.alpha, vdd / 2, cycles)
     idd = -measure.mean_over(time, wave["i(vsupply)"], start[0], finish[0])
 
-    counted, frontend = model_count(header, cells, folder, levels, float(environment("SIGNOFF_TEMP")), cycles)
-    static_vbe1, static_vbe2 = frontend.vbe1[0].mean(), frontend.vbe2[0].mean()
+    counted, modulator = model_count(header, cells, folder, levels, float(environment("SIGNOFF_TEMP")), cycles)
+    static_vbe1, static_vbe2 = modulator.frontend.vbe1[0].mean(), modulator.frontend.vbe2[0].mean()
 
     mu = count / cycles
     figures = {
@@ -224,6 +264,7 @@ def main(length):
         "idd_ua": idd * 1e6,
         "mu_model": counted / cycles,
         "mu_diff": abs(counted - count) / cycles,
+        **packet_figures(wave, start[0], finish[0], vdd, cycles, modulator),
         "cpu_s": cpu,
         "psp_instances": instances,
     }

@@ -172,6 +172,13 @@ class Rotation:
 HELD = Rotation(units=1, swap_at_wrap=False)
 
 
+def packet_charge(side, sign, bs, sampled1, sampled2):
+    """Charge that a side's packet brings to its summing node, from (VBE1, VBE2) sampled in phi1 and phi2."""
+    if sign > 0:
+        return np.where(bs, side.vbe_sampling * sampled2[0], side.dvbe_sampling * (sampled2[0] - sampled1[1]))
+    return np.where(bs, -side.vbe_sampling * sampled1[0], side.dvbe_sampling * (sampled2[1] - sampled1[0]))
+
+
 @dataclass(frozen=True)
 class Modulator:
     """The whole loop. offset_chop holds v(vgp) - v(vgn) of OTA 1 at zero output for chop low and high,
@@ -282,13 +289,7 @@ class Modulator:
                                                        (self.second, second, state1, 0.0)):
                 gain = integrator.gain(sides[0] - sides[1])
                 for j, (side, sign) in enumerate(((integrator.positive, 1), (integrator.negative, -1))):
-                    if sign > 0:
-                        charge = np.where(bs, side.vbe_sampling * sampled2[0],
-                                          side.dvbe_sampling * (sampled2[0] - sampled1[1]))
-                    else:
-                        charge = np.where(bs, -side.vbe_sampling * sampled1[0],
-                                          side.dvbe_sampling * (sampled2[1] - sampled1[0]))
-                    charge = charge + sign * side.output_sampling * coupling / 2
+                    charge = packet_charge(side, sign, bs, sampled1, sampled2) + sign * side.output_sampling * coupling / 2
                     sides[j] = side.step(sides[j], charge, sign * share, gain)
 
             if generator is not None:
@@ -298,6 +299,32 @@ class Modulator:
             previous = bs
             unit, swap = schedule.step(unit, swap, bs)
         return bits, states, first[0] - first[1]
+
+
+def first_packets(modulator, bits, states, before=False):
+    """Integrator 1's packets of the given cycles, as the model takes them: the increment of its
+    differential state from zero in each cycle, with the cycle's bit, the kicks left by the bit before (before
+    is the bit ahead of the first cycle) and the front end's state of the cycle (lane 0). Also the increments that the OTA's offset alone gives in
+    chop states 0 and 1 and the leak g of the finite gain, dS = g S for a state S held."""
+    bits, states = np.asarray(bits).astype(bool), np.asarray(states, int)
+    if bits.ndim != 1 or bits.shape != states.shape or len(bits) < 1:
+        raise ValueError("need one front-end state for each bit, and at least one bit")
+    if states.min() < 0 or states.max() >= modulator.frontend.states:
+        raise ValueError(f"front-end states must lie in 0 to {modulator.frontend.states - 1}")
+    first = modulator.first
+    vbe1, vbe2 = modulator.frontend.vbe1[0, states], modulator.frontend.vbe2[0, states]
+    previous = np.concatenate([[bool(before)], bits[:-1]])
+    kick11, kick12, kick21, kick22 = modulator.kicks(bits, previous, vbe1, vbe2)
+    sampled1, sampled2 = (vbe1 + kick11, vbe2 + kick12), (vbe1 + kick21, vbe2 + kick22)
+    gain = first.gain(0.0)
+    sides = ((first.positive, 1), (first.negative, -1))
+
+    packets = sum(sign * side.step(0.0, packet_charge(side, sign, bits, sampled1, sampled2), 0.0, gain)
+                  for side, sign in sides)
+    offsets = tuple(sum(sign * side.step(0.0, 0.0, sign * offset / 2, gain) for side, sign in sides)
+                    for offset in modulator.offset_chop)
+    leak = np.mean([side.step(1.0, 0.0, 0.0, gain) - 1 for side, _ in sides])
+    return packets, offsets, float(leak)
 
 
 def ideal_mu(vbe1, vbe2, alpha):

@@ -58,6 +58,43 @@ def edges_in(edges, start, stop):
     return edges[(edges > start) & (edges <= stop)]
 
 
+def cycle_edges(time, phase1_early, phase2_early, start, stop, threshold, cycles):
+    """Falling edges of phi1e and phi2e in the window, exactly one of each a cycle, phi1e first."""
+    first = edges_in(falling_edges(time, phase1_early, threshold), start, stop)
+    second = edges_in(falling_edges(time, phase2_early, threshold), start, stop)
+    if len(first) != cycles or len(second) != cycles:
+        raise MeasureError(f"expected {cycles} falling edges of each early phase in the window, "
+                           f"found {len(first)} of phi1e and {len(second)} of phi2e")
+    if np.any(first >= second) or np.any(second[:-1] >= first[1:]):
+        raise MeasureError("the falling edges of phi1e and phi2e do not alternate, phi1e first")
+    return first, second
+
+
+def logic_levels(time, wave, at, high, name):
+    """0 or 1 of a logic wave at the given times; a level between 10 % and 90 % of high is an error."""
+    share = sample(time, wave, at) / high
+    if np.any((share > 0.1) & (share < 0.9)):
+        raise MeasureError(f"{name} sits between the rails at a sampling edge")
+    return (share > 0.5).astype(int)
+
+
+def integrator_cycles(time, waves, start, stop, high, cycles):
+    """Integrator 1's differential state, read at every falling edge of phi1e, where integrator 2 takes
+    it, so that the state of cycle n + 1 follows the phi2 of cycle n; and each cycle's bit, chop state and
+    front-end state (unit + 6 swap, the 1x unit being the select that differs from swap), all read as
+    phi2e falls. waves holds outp, outn, p1e, p2e, bs, chop, swap and sela0 to sela5."""
+    first, second = cycle_edges(time, waves["p1e"], waves["p2e"], start, stop, high / 2, cycles)
+    state = sample(time, waves["outp"], first) - sample(time, waves["outn"], first)
+    bits = logic_levels(time, waves["bs"], second, high, "bs")
+    chop = logic_levels(time, waves["chop"], second, high, "chop")
+    swap = logic_levels(time, waves["swap"], second, high, "swap")
+    selects = np.array([logic_levels(time, waves[f"sela{unit}"], second, high, f"sela{unit}") for unit in range(6)])
+    steered = selects != swap
+    if np.any(steered.sum(axis=0) != 1):
+        raise MeasureError("the selects do not name exactly one 1x unit in every cycle")
+    return state, bits, chop, np.argmax(steered, axis=0) + 6 * swap
+
+
 def reference_mu(time, vbe1, vbe2, phase1_early, phase2_early, bitstream, start, stop, alpha, threshold, cycles):
     """mu that balances the charge of the cycles actually run, from VBE1 and VBE2 sampled where the
     capacitors take them (the falling edges of phi1e and phi2e) and the bit of each cycle (read as
@@ -74,13 +111,7 @@ def reference_mu(time, vbe1, vbe2, phase1_early, phase2_early, bitstream, start,
     """
     if not alpha > 0:
         raise MeasureError(f"alpha must be positive, not {alpha}")
-    first = edges_in(falling_edges(time, phase1_early, threshold), start, stop)
-    second = edges_in(falling_edges(time, phase2_early, threshold), start, stop)
-    if len(first) != cycles or len(second) != cycles:
-        raise MeasureError(f"expected {cycles} falling edges of each early phase in the window, "
-                           f"found {len(first)} of phi1e and {len(second)} of phi2e")
-    if np.any(first >= second) or np.any(second[:-1] >= first[1:]):
-        raise MeasureError("the falling edges of phi1e and phi2e do not alternate, phi1e first")
+    first, second = cycle_edges(time, phase1_early, phase2_early, start, stop, threshold, cycles)
     bits = sample(time, bitstream, second) > threshold
     if bits.all() or not bits.any():
         raise MeasureError(f"the window holds {int(bits.sum())} VBE packets in {cycles} cycles, "

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from model import temperature
-from model.loop import FrontEnd, Gain, Integrator, Modulator, Rotation, Side, ideal_mu, matching_residue
+from model.loop import (FrontEnd, Gain, Integrator, Modulator, Rotation, Side, first_packets, ideal_mu,
+                        matching_residue)
 
 UNIT = 38e-15
 FIRST = Integrator.symmetric(Side(UNIT, 12 * UNIT, 5 * UNIT))
@@ -227,3 +228,30 @@ def test_balance_fails_on_bad_input():
         modulator.balance(1)
     with pytest.raises(ValueError):
         modulator.balance(64, lanes=3)
+
+
+def test_first_packets_of_an_ideal_integrator():
+    # infinite gain and no kicks: 2 Cv/Ci VBE1 and -2 Cd/Ci dVBE, offsets -Ct/Ci v_os, no leak
+    vbe1 = np.array([[0.60 + 0.001 * k for k in range(12)]])
+    frontend = FrontEnd(vbe1, vbe1 + 0.04)
+    loop = Modulator(FIRST, SECOND, frontend, offset_chop=(2e-3, -1e-3))
+    bits, states = np.array([1, 0, 0, 1]), np.array([0, 3, 11, 5])
+    packets, offsets, leak = first_packets(loop, bits, states)
+    assert packets == pytest.approx([0.4 * 0.600, -4.8 * 0.04, -4.8 * 0.04, 0.4 * 0.605], abs=1e-12)
+    assert offsets == pytest.approx((-13 / 5 * 2e-3, 13 / 5 * 1e-3), abs=1e-12)
+    assert leak == 0.0
+
+
+def test_first_packets_leak_follows_the_gain():
+    gain = Gain((0.0,), (500.0,))
+    loop = Modulator(Integrator(FIRST.positive, FIRST.negative, gain), SECOND, single(0.6, 0.04))
+    packets, _, leak = first_packets(loop, np.array([1, 0]), np.array([0, 0]))
+    # a held state loses Ct / (A Ci) of itself a cycle, to first order
+    assert leak == pytest.approx(-(13 / 5) / 500, rel=0.01)
+    assert packets[0] == pytest.approx(0.4 * 0.6, rel=0.01)
+    assert packets[0] < 0.4 * 0.6
+
+
+def test_first_packets_reject_a_state_outside_the_front_end():
+    with pytest.raises(ValueError, match="states must lie"):
+        first_packets(Modulator(FIRST, SECOND, single(0.6, 0.04)), np.array([1, 0]), np.array([0, 1]))

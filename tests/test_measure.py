@@ -165,3 +165,52 @@ def test_short_row_and_empty_file_fail(tmp_path):
         measure.read_wrdata(empty, ["v(a)"])
     with pytest.raises(measure.MeasureError, match="can't read"):
         measure.read_wrdata(tmp_path / "absent.txt", ["v(a)"])
+
+
+def cycle_waves(units, swaps):
+    """Integrator outputs that step once a cycle, with known chop, swap and select levels per cycle."""
+    time = np.arange(0, CYCLES * PERIOD + 1e-12, 0.1e-9)
+    first, second = phases(time)
+    cycle = np.floor(time / PERIOD).astype(int).clip(0, CYCLES - 1)
+    state = 0.01 * np.arange(CYCLES) ** 2
+    chop = (np.arange(CYCLES) >= CYCLES // 2).astype(int)
+    pointer = np.zeros((6, CYCLES))
+    pointer[units, np.arange(CYCLES)] = 1
+    selects = np.where(np.array(swaps, bool), 1 - pointer, pointer)
+    waves = {"outp": 0.6 + state[cycle] / 2, "outn": 0.6 - state[cycle] / 2, "p1e": first, "p2e": second,
+             "bs": VDD * BITS[cycle], "chop": VDD * chop[cycle], "swap": VDD * np.array(swaps)[cycle]}
+    waves.update({f"sela{unit}": VDD * selects[unit][cycle] for unit in range(6)})
+    return time, waves, state, chop
+
+
+UNITS = [0, 1, 2, 3, 4, 5, 0, 1]
+SWAPS = [0, 0, 0, 0, 0, 0, 1, 1]
+
+
+def test_integrator_cycles_reads_state_bits_and_steering():
+    time, waves, state, chop = cycle_waves(UNITS, SWAPS)
+    read, bits, chops, states = measure.integrator_cycles(time, waves, 0.0, CYCLES * PERIOD, VDD, CYCLES)
+    assert read == pytest.approx(state, abs=1e-12)
+    assert list(bits) == list(BITS)
+    assert list(chops) == list(chop)
+    assert list(states) == [0, 1, 2, 3, 4, 5, 6, 7]
+
+
+def test_integrator_cycles_fails_on_two_units_at_once():
+    time, waves, _, _ = cycle_waves(UNITS, SWAPS)
+    waves["sela3"] = np.full_like(time, VDD)
+    with pytest.raises(measure.MeasureError, match="exactly one 1x unit"):
+        measure.integrator_cycles(time, waves, 0.0, CYCLES * PERIOD, VDD, CYCLES)
+
+
+def test_integrator_cycles_fails_on_a_level_between_the_rails():
+    time, waves, _, _ = cycle_waves(UNITS, SWAPS)
+    waves["chop"] = np.full_like(time, VDD / 2)
+    with pytest.raises(measure.MeasureError, match="chop sits between the rails"):
+        measure.integrator_cycles(time, waves, 0.0, CYCLES * PERIOD, VDD, CYCLES)
+
+
+def test_integrator_cycles_fails_on_a_missing_cycle():
+    time, waves, _, _ = cycle_waves(UNITS, SWAPS)
+    with pytest.raises(measure.MeasureError, match="falling edges"):
+        measure.integrator_cycles(time, waves, 0.0, CYCLES * PERIOD, VDD, CYCLES + 1)
