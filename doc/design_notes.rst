@@ -126,17 +126,19 @@ Settling missed at slow_cold in the real context
    changed their current while vbpc recovered over 650 ns. And the 1 um pass that connects a new
    cascode gate to vbpc left that gate near its threshold. The fixes are the three notes below, whose
    trials ran on copies of the first settling deck at slow_cold, started from the operating point and
-   cut to 11 clocks. frontend_settling then gives the following (signoff sim on the schematics, ten switch events timed
-   from the clock edge, margin to the sampling edge).
+   cut to 11 clocks. With them, frontend_settling gives the following on 36d53ca, with the drawn
+   sw1 and caps1 extracted (``signoff sim signoff/ardtherm.toml frontend_settling --corner
+   tt,slow_cold,fast_hot -j 3``, ten switch events timed from the clock edge, margin to the sampling
+   edge). The CI run of 7d45e78 gave the same figures at tt, slow_cold and fast_hot.
 
    ============================= ========== ========== ===========
    Corner                        VBE1 (ns)  VBE2 (ns)  Margin (ns)
    ============================= ========== ========== ===========
-   tt                            77.6       82.5       42.7
-   tt at -20 C                   83.9       89.8       35.4
-   tt at 110 C                   74.1       67.8       51.1
-   slow_cold                     95.9       84.9       29.4
-   fast_hot                      59.6       67.3       57.9
+   tt                            75.6       69.0       49.6
+   tt at -20 C                   81.9       77.6       43.3
+   tt at 110 C                   73.7       56.8       51.5
+   slow_cold                     95.8       69.4       29.5
+   fast_hot                      58.4       50.3       66.7
    ============================= ========== ========== ===========
 
 Cascode bias sink
@@ -173,12 +175,18 @@ Bias start-up with the element-matching front end
    first-cut front end, inside the 20 us of the start-up rows. tt and fast_hot were not run.
 
 Edge kick counted as unsettled at ff and -20 C
-   At ff, 1.32 V and -20 C, a combination that no row asks for, frontend_settling reads 124.9 ns for
-   VBE1 with 0.25 ns of margin. VBE1 is flat for the last 60 ns of those events, but 19 uV (against a
-   band of 17.9 uV) from the value taken where p1e has fallen to 90 %, because VBE1 already moves in
-   the last few tenths of a nanosecond before that point. Taking the sample at 97 % of the edge gave
+   At ff, 1.32 V and -20 C, a combination that no row asks for, frontend_settling read 124.9 ns for
+   VBE1 with 0.25 ns of margin in a run that recorded neither its passives nor its commit. VBE1 was
+   flat for the last 60 ns of those events, but 19 uV (against a band of 17.9 uV) from the value
+   taken where p1e has fallen to 90 %, because VBE1 already moves in the last few tenths of a
+   nanosecond before that point. Taking the sample at 97 % of the edge gave
    the same reading. The bench keeps the 90 % point, and the cause of the early kick is not found yet.
-   At ss, 1.08 V and 110 C the bench gives 99.1 ns for VBE1 with 26.2 ns of margin.
+   On 36d53ca the same combination with bcs passives and HBT (fast_hot at -20 C in the run of the
+   table above) reads 69.4 ns for VBE1 and 70.7 ns for VBE2 with 54.5 ns of margin, and with bcs HBT
+   and wcs passives (ff_bcs_hbt_wcs_passives at -20 C in the crossings run, ``python3
+   benches/crossings.py 3``) 75.5 ns, 57.4 ns and 49.7 ns, so the kick no longer reaches the band
+   there. At ss, 1.08 V and 110 C with wcs passives and HBT (ss_low_hot in the same crossings run) the
+   bench gives 100.1 ns for VBE1 with 25.2 ns of margin (Front-end settling at the crossings, below).
 
 Whole circuit with the element-matching front end
    A first copy of the sensor deck with the element-matching front end stopped with a timestep too
@@ -989,3 +997,138 @@ Packet bench operating point by the transient fallback at slow_cold
    0.98708, dVBE step 0.98735, plain step 0.0023 % and wrap 0.0041 % of dVBE).
    In the CI run of 7d45e78 the packet bench reached every operating point without a fallback at all
    three corners, with the figures of the CI run of 6a82ef9.
+
+Capacitor ratio of integrator 1
+-------------------------------
+
+alpha_1 against the unit area
+   The kit's cap_cmim mismatch model scales every instance by its own Gaussian factor with a relative
+   sigma of 1 % / sqrt(W L / 1 um2), which is 0.20 % for a 5 um unit, 0.14 % for 7 um and 0.10 % for
+   10 um. alpha_1 takes the VBE and the dVBE capacitance of both sides, and the integration
+   capacitors cancel from it to first order, so its relative sigma is the unit sigma times
+   sqrt((1/Nv + 1/Nd)/2) for Nv VBE units and Nd dVBE units a side. The present array (Nv = 1,
+   Nd = 12, 5 um) gives 0.147 %, of which the VBE capacitor sets 92 % of the variance. A sample then
+   falls outside 0.1 % with a probability of 0.50, so 4 of 8 outside is the expected count. Only the
+   total area of the VBE capacitor counts, and more units of one size buy exactly what one larger unit
+   buys. All 8 samples fall within 0.1 % with a probability of 0.9 at a sigma of 0.040 %, which takes
+   a VBE capacitor of 334 um2 a side (13 times the present unit, or one unit of about 18 um), and with
+   a probability of 0.95 it takes 403 um2 (16 times). alpha = 12 ties the dVBE capacitor to the VBE
+   capacitor, and the cs_ci_1 row (0.17 to 0.23) ties the integration capacitor to it, so the whole
+   array grows by the same factor, and with it the load on ota1 and on the front end.
+
+alpha_1 trials
+   Three arrays took the place of caps1 in signoff sim of mismatch_caps1 at tt with 8 samples
+   (``--corner tt --samples 8 -j 3``), on a copy of signoff/ardtherm.toml that takes caps1 from a
+   scratch netlist of the trial array as a schematic without wiring. The present array on its
+   schematic, run the same way, gives the figures of the CI run of 94f3e30, and on its extraction
+   (``signoff sim signoff/ardtherm.toml mismatch_caps1 --corner tt --samples 8 -j 3`` on 36d53ca)
+   those of the CI run of c127cb7. Every array a side has Nv VBE units, 12 Nv dVBE units and 5 Nv
+   integration units. (a) is the present array of 7 um units, (b) takes 2 x 2 VBE units of 5 um and
+   (c) the area that the analysis above asks for, arranged as (b) with 10 um units.
+
+
+   ====== ========== ========= ========= ========= ==========
+   Sample Present,   Trial a   Trial b   Trial c   Present,
+          schematic                                extracted
+   ====== ========== ========= ========= ========= ==========
+   1      12.0015    12.0011   12.0075   12.0037   11.9791
+   2      11.9933    11.9953   12.0099   12.0050   11.9946
+   3      12.0203    12.0145   12.0032   12.0016   12.0013
+   4      11.9905    11.9932   11.9921   11.9960   12.0264
+   5      12.0176    12.0126   12.0062   12.0031   11.9926
+   6      11.9982    11.9987   12.0014   12.0007   11.9979
+   7      12.0161    12.0115   12.0085   12.0043   12.0276
+   8      11.9789    11.9849   11.9913   11.9957   11.9770
+   Range  11.979 to  11.985 to 11.991 to 11.996 to 11.977 to
+          12.020     12.014    12.010    12.005    12.028
+   Out    4          3         0         0         4
+   ====== ========== ========= ========= ========= ==========
+
+   The seeds are fixed and each trial keeps the instance order of the array it scales, so it draws
+   the same numbers and every sample's deviation shrinks exactly with the unit's side: (a) is the
+   present array times 5/7, and (c) is (b) times 1/2. (b) meets the row on these seeds by chance
+   (sigma 0.074 %, all 8 inside with a probability of 0.22). On a second draw (``--seed 2``) it
+   gives 11.983 to 12.012 with 2 of 8 outside. (c) meets it with 0.037 %. caps1 is unchanged,
+   because every larger array breaks the settling of ota1 or of the front end (below), and the drawn
+   caps1, not its schematic, is what the row judges.
+
+Load of a larger array
+   Per side the extracted caps1 holds 38.9 fF for VBE, 467 fF for dVBE and 196 fF of integration
+   capacitance, with 54 fF of top-plate wiring (mismatch_caps1 at tt above). In phi2 the summing node
+   carries about 0.56 pF against the 0.2 pF of feedback, a feedback factor near 0.26, and the output
+   carries the series of both besides integrator 2's sampling. The table gives ota1's slowest loop in
+   phi2 (the VBE packet state) from signoff sim of ota1 at tt, its phase margin in phi1, and the
+   settling of VBE1 and VBE2 at slow_cold from signoff sim of frontend_settling, each on the same copy
+   of the configuration with the trial array and the drawn array's wiring scaled with the array's
+   side. The 0.1 % settling of ota1 is ln(1000) over 2 pi times the loop's crossover, as the loop has
+   more than 95 deg of phase margin in phi2. The present array's figures are those of the extracted
+   caps1 on 36d53ca.
+
+   ========= ========== ========== ========== ========== ============== ==========
+   Array     VBE area   ota1 phi2  ota1 0.1 % ota1 phi1  VBE1, VBE2 at  Margin at
+             a side     loop (MHz) settling   margin     slow_cold (ns) slow_cold
+             (um2)                 (ns)       (deg)                     (ns)
+   ========= ========== ========== ========== ========== ============== ==========
+   Present   25         18.5       60         65.3       95.8, 69.4     29.5
+   Trial a   49         12.7       86         61.8       116.0, 85.5    9.3
+   Trial b   100        7.6        145        60.8       124.8, 118.5   0.6
+   Trial c   400        2.3        479        64.9       125.2, 125.0   0.1
+   ========= ========== ========== ========== ========== ============== ==========
+
+   Trial (a) keeps ota1 within the 100 ns of its settling target but misses the front end's 100 ns
+   at slow_cold by 16 ns, because the 1x group recovers from each phi1 edge into twice the sampling
+   capacitance. (b) and (c) miss both, ota1 then needs more than the phase of at least 110 ns, and
+   at (c) VBE1 does not settle before the sampling edge at all. Keeping ota1 at the present speed
+   would take its bias 1.45, 2.4 and 8 times the 10 uA, because its gm follows the current near weak
+   inversion, and at (c) ota1 alone would then draw about 540 uA against the 400 uA of the
+   supply_current row. The front end would need its unit currents raised in proportion too. No
+   larger VBE capacitor meets alpha_1 without breaking the settling of the front end, and the row
+   stays in signoff/pending. The runs: ``signoff sim COPY ota1 --corner tt -j 1`` and ``signoff sim
+   COPY frontend_settling --corner slow_cold -j 1`` for each trial, and the same two benches on
+   signoff/ardtherm.toml on 36d53ca for the present array.
+
+Rotation of the VBE role estimated
+   The unit capacitances of the 8 samples of the extracted caps1 at tt, which are the draws of
+   mismatch_caps1 above (read with ngspice's show command in a copy of its deck), were put through a
+   second-order charge-balancing loop of 2048 clocks in numpy at X = 0.85, 1.32 and 2.03. The VBE role
+   sits on one of the 13 sampling units of each side and the other 12 take dVBE. The effective alpha
+   is the mean dVBE capacitance of the dVBE packets over the mean VBE capacitance of the VBE packets,
+   both sides weighted by their integration capacitors. With the pointer stepped after every VBE
+   packet, every sample stays within 0.0004 % of 12, and with a step on every clock within 0.0015 %,
+   against up to 0.229 % without rotation. What is left comes from the unequal share of packets that
+   each unit takes within one conversion. The wiring of the drawn array (the 12.001 of alpha_1_drawn)
+   is outside this estimate. The rotation needs a bottom plate of its own and three switches for each
+   unit and a redraw of caps1 and sw1, and is not built.
+
+Crossings
+---------
+
+Front-end settling at the crossings
+   The crossings run on 36d53ca (``python3 benches/crossings.py 3``, which writes doc/crossings.rst)
+   gives frontend_settling at every crossing. It took 7204 s of user and 18 s of system CPU in 44.4
+   minutes on 3 cores beside other work.
+
+   ============================= ========== ========== ===========
+   Crossing                      VBE1 (ns)  VBE2 (ns)  Margin (ns)
+   ============================= ========== ========== ===========
+   ss_low_hot                    100.1      70.7       25.2
+   ff_low_hot                    62.8       61.3       62.4
+   ff_low_cold                   82.5       83.7       41.5
+   ss_wcs_hbt_bcs_passives       96.1       102.4      22.9
+   ff_bcs_hbt_wcs_passives       71.8       49.3       53.4
+   ============================= ========== ========== ===========
+
+   VBE1 misses the 100 ns settling target by 0.1 ns at ss_low_hot (ss, 1.08 V, 110 C, wcs passives
+   and HBT), and VBE2 by 2.4 ns at ss_wcs_hbt_bcs_passives (ss, 1.08 V, -20 C, wcs HBT, bcs
+   passives). The margin to the sampling edge stays positive at every crossing, so every sample is
+   still taken inside the 0.05 % band. The rows judge tt, slow_cold and fast_hot, where they are met.
+   The circuit is unchanged, and signoff/pending holds the two misses.
+
+OTA decks without an operating point at ss_wcs_hbt_bcs_passives
+   In the same run the ota1 and ota2 decks found no operating point at ss_wcs_hbt_bcs_passives. Gmin
+   and source stepping failed, the transient operating point stopped with a timestep too small at the
+   bias core's node vn, and every figure of both benches was lost there (ota1 spent more than 16 minutes
+   of CPU on its retries). The crossings run of f8b9c6d, on an earlier front end and OTA context, gave
+   67.3 dB and 64.5 deg for ota1 at that crossing. Every other bench converged there, the packet bench
+   with integrator 1 and the same bias cell included, so the decks' operating point is the suspect, as
+   at slow_cold in the CI run of dc9542f. It is not mended, and signoff/pending holds it.

@@ -244,7 +244,11 @@ Each block's shortest bench ran once at the crossings of the specification's ran
 ota, cmfb, sw1 and caps1 as extracted layout and the other cells as schematics, by `make crossings`
 (one `signoff sim crossings/crossings.toml` over eight benches and five crossings; the configuration
 adds these corners to the sign-off configuration). doc/crossings.rst holds every figure of that run,
-and the table below the ones with a limit. Every row is met at every crossing.
+and the table below the ones with a limit. The run on 36d53ca (`python3 benches/crossings.py 3`, 7222 s
+of CPU on 3 cores) met every row at every crossing but two. VBE1 and VBE2 settle 0.1 ns and 2.4 ns
+past the 100 ns target at ss_low_hot and ss_wcs_hbt_bcs_passives, with the margin to the sampling
+edge still positive, and the OTA decks find no operating point at ss_wcs_hbt_bcs_passives
+(signoff/pending, doc/design_notes.rst).
 
 | Crossing | Process, supply, temperature, passives, HBT |
 |---|---|
@@ -256,18 +260,23 @@ and the table below the ones with a limit. Every row is met at every crossing.
 
 | Figure | ss_low_hot | ff_low_hot | ff_low_cold | ss_wcs_hbt_bcs_passives | ff_bcs_hbt_wcs_passives | Limit |
 |---|---|---|---|---|---|---|
-| Bias start-up after the ramp (us) | 0 | 0 | 0 | 0 | 0.63 | at most 20 |
-| Bias start-up from a supply step (us) | 1.41 | 1.32 | 1.21 | 1.11 | 1.11 | at most 20 (own row) |
+| Bias start-up after the ramp (us) | 0.42 | 0 | 0.10 | 0.76 | 0.64 | at most 20 |
+| Bias start-up from a supply step (us) | 3.42 | 2.54 | 2.97 | 3.24 | 2.65 | at most 20 (own row) |
 | Injector current once settled (nA) | 2.9e-6 | 6.1e-5 | 1.9e-8 | 3.0e-11 | 3.4e-4 | at most 1 (own row) |
-| OTA 1 DC gain (dB) | 62.0 | 60.6 | 68.1 | 67.3 | 65.6 | at least 55 |
-| OTA 1 phase margin (deg) | 66.0 | 65.4 | 64.9 | 64.5 | 66.9 | at least 60 |
-| OTA 1 common-mode phase margin (deg) | 84.3 | 85.1 | 84.9 | 83.3 | 83.5 | at least 45 |
-| OTA 1 gain at the ends of the swing (dB) | 55.8 | 47.1 | 66.7 | 65.9 | 64.2 | at least 40 (own row) |
-| OTA 2 phase margin (deg) | 66.7 | 67.2 | 66.1 | 64.9 | 69.1 | at least 60 |
-| OTA 2 common-mode phase margin (deg) | 82.2 | 82.7 | 82.8 | 81.6 | 81.7 | at least 45 |
-| OTA 2 gain at the ends of the swing (dB) | 45.7 | 46.1 | 66.6 | 65.6 | 62.0 | at least 40 (own row) |
+| OTA 1 DC gain (dB) | 62.0 | 60.6 | 68.1 | no operating point | 65.6 | at least 55 |
+| OTA 1 phase margin (deg) | 66.0 | 65.4 | 64.9 | no operating point | 66.9 | at least 60 |
+| OTA 1 common-mode phase margin (deg) | 84.3 | 85.1 | 84.9 | no operating point | 83.5 | at least 45 |
+| OTA 1 gain at the ends of the swing (dB) | 55.8 | 47.1 | 66.7 | no operating point | 64.2 | at least 40 (own row) |
+| OTA 2 phase margin (deg) | 66.7 | 67.2 | 66.1 | no operating point | 69.1 | at least 60 |
+| OTA 2 common-mode phase margin (deg) | 82.2 | 82.7 | 82.8 | no operating point | 81.7 | at least 45 |
+| OTA 2 gain at the ends of the swing (dB) | 45.7 | 46.1 | 66.6 | no operating point | 62.0 | at least 40 (own row) |
 | VBE packet step ratio | 0.985 | 0.982 | 0.985 | 0.984 | 0.987 | 0.95 to 1.05 (own row) |
-| dVBE packet step ratio | 0.984 | 0.981 | 0.983 | 0.983 | 0.985 | 0.95 to 1.05 (own row) |
+| dVBE packet step ratio | 0.985 | 0.982 | 0.985 | 0.985 | 0.986 | 0.95 to 1.05 (own row) |
+| dVBE packet followed by a unit step (% of dVBE) | 0.0008 | 0.0011 | 0.0017 | 0.0046 | 0.0008 | -0.05 to 0.05 (own row) |
+| dVBE packet followed by a wrap (% of dVBE) | 0.0011 | 0.0019 | 0.0029 | 0.0093 | 0.0008 | -0.05 to 0.05 (own row) |
+| VBE1 settled into the real switches and clocks (ns) | 100.1 | 62.8 | 82.5 | 96.1 | 71.8 | at most 100 (own row) |
+| VBE2 settled (ns) | 70.7 | 61.3 | 83.7 | 102.4 | 49.3 | at most 100 (own row) |
+| Front-end settling margin to the sampling edge (ns) | 25.2 | 62.4 | 41.5 | 22.9 | 53.4 | at least 0 (own row) |
 | Non-overlap, mismatch_phases without samples (ns) | 6.74 | 5.96 | 4.22 | 4.98 | 4.86 | at least 2 (own row) |
 | Early copies ahead, mismatch_phases without samples (ns) | 6.23 | 5.03 | 3.91 | 5.03 | 4.04 | at least 0.3 (own row) |
 | Chopper break-before-make, mismatch_phases without samples (ns) | 0.793 | 0.645 | 0.468 | 0.599 | 0.517 | at least 0.3 (own row) |
