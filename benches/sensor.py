@@ -211,6 +211,7 @@ def packet_figures(wave, start, stop, vdd, cycles, modulator):
         "chop_offset0_model_uv": model_offsets[0] * micro,
         "chop_offset1_model_uv": model_offsets[1] * micro,
         "chop_offset_ratio": fitted.offset_chop0 / fitted.offset_chop1,
+        "chop_offset_model_ratio": (fitted.offset_chop0 - fitted.offset_chop1) / (model_offsets[0] - model_offsets[1]),
         "chop_packet_uv": fitted.chop_packet * micro,
         "leak_ppm": fitted.leak * micro,
         "leak_model_ppm": model_leak * micro,

@@ -240,6 +240,54 @@ The routed ardtherm_ctrl draws 27.4 uW at 4 MHz at the typical corner (about 23 
 flow's power report with an input activity of 0.1 and 0.5 on bs (flow bench in the CI run of 9f80229),
 so macro and controller together draw about 186 uA at tt.
 
+Error budget
+------------
+
+Each entry of the temperature error budget is measured on its own, per corner and mismatch die. The
+model entries come from ``signoff sim signoff/ardtherm.toml model`` at tt (on e67f960) and at
+slow_cold and fast_hot (on 87fb7c2), each corner with the die without mismatch and 8 samples, by one
+error source at a time in an otherwise ideal loop, read by its balance and trimmed at 30 C. Leakage
+comes from the leakage bench at fast_hot (on e67f960), and the charge injection outside the choppers
+from the clocked injection bench of integrator 1 on 8 samples at tt (on 0bb2834).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Worst over the corners and dies (C)
+     - Budget (C)
+   * - Curvature and process residue
+     - 0.256
+     - 0.5
+   * - Ratio errors after element matching
+     - 0.082
+     - 0.2
+   * - Capacitor mismatch
+     - 0.232, over the budget on 4 of 8 samples at each corner
+     - 0.1
+   * - Offset after chopping: OTA 1 alone, and with the charge injection of the clocked bench
+     - 0.134 and 0.45 (0.184 mV at the OTA input, sigma 0.117 mV over 8 samples)
+     - 0.55 (0.22 mV at two sigma)
+   * - Finite gain and settling
+     - 0.013
+     - 0.2
+   * - Leakage at 110 C
+     - 0.674 nA into VBE1
+     - 0.1 (3 nA)
+   * - The trim's quantization and noise
+     - 0.036
+     - 0.05
+   * - Quantization of a 2048-clock reading
+     - 0.301, over the budget on most dies
+     - 0.28
+
+Each temperature error above is that of one source alone, so they add up to more than the error of
+the whole model, 0.34 to 0.63 C over the same dies. The model does not hold two effects that the
+sensor bench's fit of integrator 1's packets shows: its dVBE packet is about 0.5 % larger than that
+of the transistors at tt, worth about 0.5 C at 110 C after the trim, part of it from the bench's own
+skew of OTA 1, and the injection residual sits at 0.234 mV at two sigma, slightly over its share.
+Both stand open in ``signoff/pending``.
+
 Area
 ----
 

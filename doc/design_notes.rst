@@ -1272,3 +1272,53 @@ OTA decks without an operating point at ss_wcs_hbt_bcs_passives
    67.3 dB and 64.5 deg for ota1 at that crossing. Every other bench converged there, the packet bench
    with integrator 1 and the same bias cell included, so the decks' operating point is the suspect, as
    at slow_cold in the CI run of dc9542f. It is not mended, and signoff/pending holds it.
+
+Packets against the model
+-------------------------
+
+Packet fit of the sensor run
+   The sensor bench reads integrator 1's differential state once a cycle and fits its increments
+   (model/packets.py) against bs, the chop state and the state itself: a VBE and a dVBE packet, each
+   the mean of its two chop states, one offset for each chop state, a chop-dependent part of the
+   packets and the leak of the finite gain. The model's packets are those of the same cycles, bits and
+   front-end states from its own block runs at the run's corner and temperature
+   (loop.first_packets). The fit takes the mean of the two chop offsets from the model, because bs and
+   the chop states span only three constant directions and cannot tell that mean from a shift of both
+   packets.
+
+Increment at the chop inversion
+   The first fit left 2.6 mV rms at tt, 27 C, nearly all of it one cycle: the increment across the
+   mid-conversion chop inversion, which carries the inversion's one-off step (-0.213 V against about
+   -0.25 V for a plain dVBE packet). The fit now leaves out the increment that spans an inversion.
+
+Packets that follow the chop state
+   With the inversion left out the fit still left 1.27 mV rms. Every VBE packet in chop state 1 came
+   out 1.86 mV above the fit. The bench's skew of OTA 1 makes the packets themselves depend on the chop
+   state: at tt, 27 C both packets are 1.31 mV (about 0.55 %) smaller in chop state 0 than in chop
+   state 1. The fit now holds that part as a term of its own and takes each packet as the mean of its
+   two chop states, as the conversion does. It leaves 8 uV rms, and its leak (-1150 ppm of the state a
+   cycle) is the model's (-1149 ppm).
+
+State read in phi1, not at the end of phi2
+   The state is read at the falling edge of p1e, where integrator 2 samples it. Read 2 ns before p2e
+   falls, the same run's increments left 658 uV rms and a leak of -6700 ppm. At the start of every phi1
+   the charge on the integration capacitors moves by about -0.9 % of the state and returns at the next
+   phi2 (the packet bench without the skew at tt: the state falls from 268.37 mV at the end of phi2 to
+   266.05 mV in phi1, and the summing nodes' charge shows the same step). The loop sees the state in
+   phi1, so the fit reads it there. The model has no such step.
+
+dVBE packet below the model's
+   In the three sensor runs at tt (signoff sim signoff/ardtherm.toml sensor --corner tt, read by the
+   fit of caf1379), the fitted VBE packet lies -210, -140 and -40 uV from the model's at -20, 27 and 110
+   C (0.07 % at most), and the dVBE packet 910, 1082 and 1454 uV (0.53 to 0.55 %) below the model's in
+   size, so the X that the transistors read is about 0.5 % above the model's. The front end is not the
+   cause: the sampled dVBE of the run (42.826 mV at 27 C) agrees with the model's front end (42.819 mV).
+   Nor is the merge of the OTA's and sw1's fingers: the tt deck of the packet bench from the CI run of
+   36d53ca, run again by hand with the sensor bench's merged netlist and with its plain one, gave the
+   same steps within 4 uV. The same deck was also run with the sensor bench's skewed OTA in each chop
+   state and once with the state saved through both phases. The packet bench without the skew reads the VBE step 0.74 %
+   and the dVBE step 0.93 % below the model's (in phi1, the dVBE step with the model's leak added), a
+   ratio error of 0.19 %, and with the skew in either chop state the chop means of both steps agree with
+   the sensor fit within 20 uV, so the skew raises the ratio error from about 0.2 % to 0.5 %. The cause
+   in the circuit, most likely the step of charge at the start of phi1, is not found, and the model
+   does not hold it. packet_vbe_model and packet_dvbe_model stand in signoff/pending.

@@ -274,9 +274,9 @@ and the plan. No limit was eased.
        about 3 C, so a model several degrees wrong would pass.
      - serious
      - mu_diff runs the full error model with parameters from block runs at the same corner and
-       temperature. A fit of integrator 1's per-cycle increments against the packets is still to be
-       built.
-     - The sensor bench's mu_diff. The packet fit against the model is open (signoff/pending).
+       temperature, and the sensor bench fits integrator 1's per-cycle increments (finding 29).
+     - The sensor bench's mu_diff and the rows packet_vbe_model, packet_dvbe_model and
+       packet_chop_offsets at every corner.
    * - 23
      - The element-matching front end could not enter the macro: the rotator's Johnson counter had an
        illegal loop that turned on three units a group, and the co-simulated controller never saw
@@ -292,14 +292,16 @@ and the plan. No limit was eased.
        P and N top plates equals the 0.22 mV booked for residual offset.
      - serious
      - A clocked mismatch bench of integrator 1 alone, with system-level chopping if its residue
-       exceeds its share.
-     - Not built yet (signoff/pending).
+       exceeds its share. Its residue does (finding 31).
+     - The injection bench: injection_residual on each of 8 samples and injection_residual_sigma over
+       them (signoff/pending).
    * - 25
      - The packet bench read the dVBE step inside phi2, before p2e opened, and the VBE step in the next
        phi1.
      - moderate
      - Both steps are read 100 ns into the following phi1.
-     - The packet bench (packet_vbe_step, packet_dvbe_step).
+     - The packet bench (packet_vbe_step, packet_dvbe_step), which reads the dVBE step at 20.60 us, 100
+       ns into the phi1 after the dVBE packet, as it reads the VBE step at 20.35 us.
    * - 26
      - A CI sensor run spent 60 % of its CPU in the compiled PSP model and 15 % in its exp, log and pow,
        with 524 PSP instances, 111 in each OTA because the extraction names every finger apart. On 2
@@ -314,7 +316,9 @@ and the plan. No limit was eased.
        frontend_settling never ran at the crossings.
      - minor
      - Figures are taken from the run they name; the crossings run frontend_settling.
-     - ``make crossings``; the README.
+     - ``make crossings`` on 36d53ca, which ran frontend_settling at all five crossings
+       (doc/crossings.rst, with the passives and HBT of each), and the settling notes, which now give
+       the figures of the runs they name.
    * - 28
      - Controller outputs changing at the rising clock edge would resteer the front end while phi2's
        top-plate switches are still closed. A swap then cuts the dVBE packet in flight by about 12 %.
@@ -330,10 +334,60 @@ and the plan. No limit was eased.
      - serious
      - Fit the per-cycle increments against bs, chop and the front end's state, and compare the packets
        with the model's.
-     - Not built yet (signoff/pending).
+     - ``model/packets.py`` with its tests (a synthetic sequence read back, a 0.1 % packet error seen,
+       a missing or garbled sample failing) and the sensor bench's rows packet_vbe_model,
+       packet_dvbe_model and packet_chop_offsets.
    * - 30
      - Decoding a one-hot pointer and swap into twelve cascode drives inside the macro takes about 60
        transistors, and integrator 2 still ran on the extracted OTA.
      - serious
      - ardtherm_ctrl drives the twelve selects and swap directly, so the front end holds no logic.
      - psp_instances of the sensor bench.
+
+Findings of the error-budget measurement
+----------------------------------------
+
+The entries of the error budget were measured on the circuit: integrator 1's packets fitted from the
+sensor runs, the clocked injection bench of integrator 1 on 8 mismatch samples, each budget entry of the
+model alone per corner and sample, and the crossings run with frontend_settling. The cases below are
+what those runs showed. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 31
+     - The charge that t1 and t2 freeze on the summing nodes lies outside the OTA's choppers. On 8
+       samples at tt the clocked injection bench left -0.159 to 0.184 mV at the OTA input after
+       chopping, a sigma of 0.117 mV, so two sigma is 0.234 mV against the 0.22 mV of the budget.
+     - moderate
+     - System-level chopping: ardtherm_ctrl swaps the bottom-plate drives of both sides and the sense of
+       bs out of step with the OTA's chopper, so that the residue changes sign against the signal
+       within a conversion. It needs a second chop port, swlogic gates and the sensor runs again, and
+       is not built.
+     - injection_residual_sigma (signoff/pending); injection_residual holds on every sample.
+   * - 32
+     - The model reads the transistors' packets up to 0.55 % wrong. Fitted from the sensor runs at tt,
+       the dVBE packet is 0.53 to 0.55 % smaller than the model's and the VBE packet within 0.07 %, so
+       the transistors' X is about 0.5 % above the model's, about 0.5 C at 110 C after the trim. At
+       the start of every phi1 the charge on the integration capacitors moves by about 0.9 % of the
+       state and returns in phi2, and the bench's skew of OTA 1 makes the packets depend on the chop
+       state. Without the skew the packet bench shows a ratio error of 0.19 %.
+     - serious
+     - The fit reads the state in phi1, where the loop sees it, and takes each packet as the mean of
+       both chop states. The cause in the circuit and a model of the phase step are still open.
+     - packet_vbe_model and packet_dvbe_model at every corner (signoff/pending).
+   * - 33
+     - At the crossings, VBE1 settles in 100.1 ns at ss_low_hot and VBE2 in 102.4 ns with wcs HBT and
+       bcs passives, over the 100 ns target, and the OTA decks find no operating point with wcs HBT
+       and bcs passives (the bias core's node goes to nan).
+     - moderate
+     - Listed, not mended. The sampling edge keeps 25.2 and 22.9 ns of margin in the two settling
+       cases.
+     - ``make crossings`` (doc/crossings.rst); crossings_frontend_settling and
+       crossings_ota_operating_point in signoff/pending.

@@ -238,6 +238,82 @@ the CI run of 6a82ef9 with the same deck). That is well over the 2000 s a sensor
 the 12 000 s in all that CI on a machine of 2 cores needs to end within 100 minutes, and
 signoff/pending keeps the run-time target with its attempts (doc/design_notes.rst, sensor run CPU).
 
+### Error budget
+
+Each entry of the error budget has a row of its own. The model bench turns one error source on at a
+time in an otherwise ideal loop, reads the loop by its balance (the bitstream mean with integrator 1's
+end state added back, so that the count's quantization does not hide the small entries) and takes it
+against the ideal loop, each with its own trim at 30 C; the quantization entry is the 2048-clock count
+against that balance. The figures come from `signoff sim signoff/ardtherm.toml model` at tt (the die
+without mismatch and 8 samples, on e67f960) and at slow_cold and fast_hot (the dies without mismatch
+and 8 samples each, on 87fb7c2). One model run took 23 to 41 s of CPU.
+
+| Entry (C after the trim, model) | tt, die | tt, 8 samples | slow_cold, die | slow_cold, 8 samples | fast_hot, die | fast_hot, 8 samples | Budget |
+|---|---|---|---|---|---|---|---|
+| curvature and process residue | 0.025 | 0.025 to 0.186 | 0.076 | 0.041 to 0.197 | 0.092 | 0.030 to 0.256 | 0.5 |
+| ratio errors after element matching | 0.000 | 0.019 to 0.082 | 0.000 | 0.019 to 0.080 | 0.000 | 0.020 to 0.080 | 0.2 |
+| capacitor mismatch | 0.004 | 0.011 to **0.232** | 0.004 | 0.010 to **0.232** | 0.005 | 0.011 to **0.232** | 0.1 |
+| OTA 1 offset after chopping, from its block run | 0.000 | 0.008 to 0.081 | 0.000 | 0.001 to 0.084 | 0.000 | 0.007 to 0.134 | 0.55 |
+| finite gain and settling | 0.003 | 0.002 to 0.005 | 0.004 | 0.002 to 0.005 | 0.008 | 0.005 to 0.013 | 0.2 |
+| the trim's quantization and noise | 0.030 | 0.002 to 0.036 | 0.008 | 0.001 to 0.036 | 0.007 | 0.002 to 0.027 | 0.05 |
+| quantization of the reading | 0.276 | 0.273 to **0.295** | **0.284** | 0.275 to **0.301** | 0.276 | 0.264 to **0.295** | 0.28 |
+| sum of the above | 0.338 | 0.414 to 0.734 | 0.375 | 0.451 to 0.763 | 0.388 | 0.416 to 0.841 | 1.88 |
+
+Capacitor mismatch follows alpha_1 (below) on the same 4 samples, and the quantization of a plain
+2048-clock count reaches 0.77 counts, 0.30 C, against the 0.28 C booked; both stand in
+signoff/pending. The leakage entry is the leakage bench's: 0.674 nA into VBE1 at fast_hot against 3 nA
+(`signoff sim signoff/ardtherm.toml leakage --corner fast_hot` on e67f960).
+
+The offset entry holds the OTA's own offset after chopping. Charge injection outside the choppers is
+measured by the injection bench: integrator 1 (the drawn ota, cmfb, sw1 and caps1 extracted) clocked
+by clkgen and swlogic with integrator 2's cells on the same drives, VBE1 and VBE2 at one level and bs
+low so that no packet moves charge, chop low, high and low for 4, 8 and 4 cycles. Its drift per cycle
+after chopping, referred to the OTA input through the drawn Ci/Ct of 5/13, and the error that this
+residual alone gives through the model, from `signoff sim signoff/ardtherm.toml injection --corner tt
+--samples 8` on 0bb2834 (218 to 241 s of CPU a sample):
+
+| Die at tt | Drift, chop low (uV a cycle) | Drift, chop high (uV a cycle) | Residual at the OTA input (mV) | Error through the model (C) |
+|---|---|---|---|---|
+| without mismatch | 71.4 | 82.7 | 0.030 | 0.10 |
+| sample 1 | 2498.6 | -1540.0 | 0.184 | 0.45 |
+| sample 2 | 945.3 | -1774.0 | -0.159 | 0.37 |
+| sample 3 | -2589.9 | 2805.3 | 0.041 | 0.13 |
+| sample 4 | 584.6 | -831.5 | -0.048 | 0.13 |
+| sample 5 | -5103.2 | 4885.3 | -0.042 | 0.09 |
+| sample 6 | -7678.8 | 7931.5 | 0.049 | 0.10 |
+| sample 7 | 812.9 | -1620.3 | -0.155 | 0.34 |
+| sample 8 | -13543.1 | 13892.6 | 0.067 | 0.16 |
+
+Every sample holds injection_residual (within 0.22 mV), but the sigma over the 8 samples is 0.117 mV
+against the 0.11 mV of injection_residual_sigma, so two sigma exceeds the 0.22 mV booked by about 6 %.
+System-level chopping, which would cancel it, is not built (signoff/pending, doc/design_review.rst
+finding 31).
+
+alpha_1 stays open after three attempts on the schematic of caps1 (doc/design_notes.rst, Capacitor
+ratio of integrator 1): 7 um units left 3 of 8 samples outside, and arrays of 4 and 16 times the VBE
+area met the row (11.996 to 12.005 at best) but slow the OTA's settling to 145 and 479 ns and the
+front end's beyond the sampling edge. Rotating the VBE role over the units of each side is the planned
+fix and is not built.
+
+### Packets against the model
+
+The sensor bench reads integrator 1's differential state where integrator 2 samples it, at the fall
+of p1e, and fits its increments over the conversion (model/packets.py) against bs, the chop state and
+the state: the VBE and dVBE packets (each the mean of both chop states), the offset of each chop state,
+the part of the packets that follows the chop state and the leak of the finite gain. The mean of the
+two offsets is taken from the model, because bs and chop cannot tell it from a shift of both packets.
+The model's packets are those of the same cycles, bits and front-end states. The figures come from the
+sensor runs of `signoff sim signoff/ardtherm.toml sensor --corner tt` (and slow_cold, fast_hot) on
+caf1379, with the deck of that commit.
+
+PACKET_TABLE
+
+The fit leaves 7 to 36 uV rms a cycle, and its leak is the model's within 2.5 %, but the dVBE packet
+of the transistors is about 0.5 % smaller than the model's, which puts the transistors' X about 0.5 %
+above the model's. The bench's skew of OTA 1 makes the packets depend on the chop state, and the
+charge on the integration capacitors steps at the start of every phi1, neither of which the model
+holds; the cause is open (signoff/pending, doc/design_review.rst finding 32).
+
 ### Crossings
 
 Each block's shortest bench ran once at the crossings of the specification's ranges, with the drawn
