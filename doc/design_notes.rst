@@ -1311,7 +1311,9 @@ dVBE packet below the model's
    In the three sensor runs at tt (signoff sim signoff/ardtherm.toml sensor --corner tt, read by the
    fit of caf1379), the fitted VBE packet lies -210, -140 and -40 uV from the model's at -20, 27 and 110
    C (0.07 % at most), and the dVBE packet 910, 1082 and 1454 uV (0.53 to 0.55 %) below the model's in
-   size, so the X that the transistors read is about 0.5 % above the model's. The front end is not the
+   size, so the X that the transistors read is about 0.5 % above the model's. The runs at slow_cold and
+   fast_hot (signoff sim of the sensor bench on 87fb7c2) gave -233 and 27 uV for the VBE packet and 819
+   and 1673 uV (0.48 and 0.63 %) for the dVBE packet. The front end is not the
    cause: the sampled dVBE of the run (42.826 mV at 27 C) agrees with the model's front end (42.819 mV).
    Nor is the merge of the OTA's and sw1's fingers: the tt deck of the packet bench from the CI run of
    36d53ca, run again by hand with the sensor bench's merged netlist and with its plain one, gave the

@@ -372,8 +372,8 @@ what those runs showed. No limit was eased.
        is not built.
      - injection_residual_sigma (signoff/pending); injection_residual holds on every sample.
    * - 32
-     - The model reads the transistors' packets up to 0.55 % wrong. Fitted from the sensor runs at tt,
-       the dVBE packet is 0.53 to 0.55 % smaller than the model's and the VBE packet within 0.07 %, so
+     - The model reads the transistors' packets up to 0.63 % wrong. Fitted from the five sensor runs,
+       the dVBE packet is 0.48 to 0.63 % smaller than the model's and the VBE packet within 0.08 %, so
        the transistors' X is about 0.5 % above the model's, about 0.5 C at 110 C after the trim. At
        the start of every phi1 the charge on the integration capacitors moves by about 0.9 % of the
        state and returns in phi2, and the bench's skew of OTA 1 makes the packets depend on the chop

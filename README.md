@@ -302,15 +302,25 @@ of p1e, and fits its increments over the conversion (model/packets.py) against b
 the state: the VBE and dVBE packets (each the mean of both chop states), the offset of each chop state,
 the part of the packets that follows the chop state and the leak of the finite gain. The mean of the
 two offsets is taken from the model, because bs and chop cannot tell it from a shift of both packets.
-The model's packets are those of the same cycles, bits and front-end states. The figures come from the
-sensor runs of `signoff sim signoff/ardtherm.toml sensor --corner tt` (and slow_cold, fast_hot) on
-caf1379, with the deck of that commit.
+The model's packets are those of the same cycles, bits and front-end states. The figures come from
+`signoff sim signoff/ardtherm.toml sensor` at tt (with its runs at -20 C and 110 C), slow_cold and
+fast_hot, all with the sensor deck of caf1379. The slow_cold and fast_hot runs (on 87fb7c2) printed
+them themselves, in 4633 and 4461 s of CPU with other runs beside them. The three tt runs were started
+before the fit entered the bench and were read afterwards, from the waveforms they saved, by the same
+fit of caf1379. packet_vbe_model and packet_dvbe_model hold each difference within 150 uV, and
+packet_chop_offsets holds the difference of the two chop offsets within a factor of two of the model's.
 
-PACKET_TABLE
+| Run | VBE packet (mV) | model (mV) | difference (uV) | dVBE packet (mV) | model (mV) | difference (uV) | chop offsets (mV) | model's (mV) | difference over the model's | chop-dependent part (uV) | leak, fit and model (ppm) | rms left (uV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, -20 C | 291.284 | 291.494 | **-210** | -169.975 | -170.885 | **910** | -40.59, +40.59 | -38.42, +38.42 | 1.057 | -1292 | -963, -951 | 6.8 |
+| tt, 27 C | 267.979 | 268.119 | -140 | -203.108 | -204.190 | **1082** | -47.34, +47.34 | -45.01, +45.01 | 1.052 | -1312 | -1150, -1149 | 8.1 |
+| tt, 110 C | 225.716 | 225.756 | -40 | -262.634 | -264.088 | **1454** | -62.26, +62.26 | -59.52, +59.52 | 1.046 | -1347 | -1950, -1906 | 35.8 |
+| slow_cold | 292.198 | 292.430 | **-233** | -170.089 | -170.908 | **819** | -38.17, +38.17 | -36.25, +36.25 | 1.053 | -1178 | -1132, -1100 | 9.0 |
+| fast_hot | 225.171 | 225.144 | 27 | -262.319 | -263.992 | **1673** | -67.77, +67.77 | -64.51, +64.51 | 1.051 | -1491 | -1789, -1763 | 24.9 |
 
-The fit leaves 7 to 36 uV rms a cycle, and its leak is the model's within 2.5 %, but the dVBE packet
-of the transistors is about 0.5 % smaller than the model's, which puts the transistors' X about 0.5 %
-above the model's. The bench's skew of OTA 1 makes the packets depend on the chop state, and the
+The fit leaves 7 to 36 uV rms a cycle, and its leak is the model's within 3 %. The VBE packet agrees
+within 0.08 %, but the dVBE packet of the transistors is 0.48 to 0.63 % smaller than the model's at
+every corner, which puts the transistors' X about 0.5 % above the model's. The bench's skew of OTA 1 makes the packets depend on the chop state, and the
 charge on the integration capacitors steps at the start of every phi1, neither of which the model
 holds; the cause is open (signoff/pending, doc/design_review.rst finding 32).
 
