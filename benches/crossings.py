@@ -1,141 +1,205 @@
 #!/usr/bin/env python3
-"""Runs each block's shortest bench at the crossings and writes doc/crossings.rst from what signoff prints.
-With 'model', runs the error model at the crossing of wcs HBT against bcs passives and writes
-doc/crossings_model.rst."""
+"""Runs each block's shortest bench at each crossing of crossings/crossings.toml, one signoff sim a crossing,
+and writes doc/crossings.rst from the tables (spec/table.md) that the runs leave in their folder.
+
+    benches/crossings.py [CORES]          runs the benches, then writes doc/crossings.rst
+    benches/crossings.py doc [CORES]      writes doc/crossings.rst again from the last runs' tables
+    benches/crossings.py model [CORES]    runs the error model at the crossing of wcs HBT against bcs
+                                          passives and writes doc/crossings_model.rst from its table and
+                                          values (spec/values.csv)
+
+One command a crossing, because signoff leaves no value of a row that one of its runs could not measure:
+a bench that fails at one crossing would take its figures at the others with it. Each crossing's table is
+kept in build/crossings/CROSSING/, since every run of the same benches writes the same folder.
+
+signoff sim exits non-zero when a row is missed as well as when a run fails; the documents are written
+either way, and the script passes the worst status on. A bench that gave no value at a crossing shows its
+rows as not measured there, and the bench's log in the run's folder says why. The script removes the last
+table and values before it simulates, so that a command that wrote none stops it with an error instead
+of a stale document.
+
+The corners and their process, supply, temperature, passives and HBT are read from crossings/crossings.toml."""
 
 import csv
-import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
-CONFIG = "crossings/crossings.toml"
-CORNERS = ["ss_low_hot", "ff_low_hot", "ff_low_cold", "ss_wcs_hbt_bcs_passives", "ff_bcs_hbt_wcs_passives"]
+CONFIG = Path("crossings/crossings.toml")
 BENCHES = ["startup", "frontend_settling", "ota1", "ota2", "switches", "packet", "latch", "mismatch_phases"]
-DESCRIPTION = {
-    "ss_low_hot": "ss, 1.08 V, 110 C, wcs passives and HBT",
-    "ff_low_hot": "ff, 1.08 V, 110 C, bcs passives and HBT",
-    "ff_low_cold": "ff, 1.08 V, -20 C, bcs passives and HBT",
-    "ss_wcs_hbt_bcs_passives": "ss, 1.08 V, -20 C, wcs HBT, bcs passives",
-    "ff_bcs_hbt_wcs_passives": "ff, 1.32 V, 110 C, bcs HBT, wcs passives",
-}
-FIGURE_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
-ROW_LINE = re.compile(r"^row (\w+), (.*)$")
-
-
 MODEL_CORNER = "ss_wcs_hbt_bcs_passives"
 MODEL_SAMPLES = 8
-MODEL_FIGURES = ["temp_error_c", "temp_error_at_c", "resolution_c", "resolution_128us_c", "trim_x", "mu_cold", "mu_hot"]
 
 
-def command(cores, benches=BENCHES, corners=CORNERS, samples=0):
-    return ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--samples", str(samples),
+def corners():
+    """Name and description of each crossing, in the configuration's order."""
+    entries = tomllib.loads(CONFIG.read_text()).get("corner", [])
+    if not entries:
+        raise RuntimeError(f"{CONFIG} names no corner")
+    return {entry["name"]: (f"{entry['process']}, {entry['vdd']} V, {entry['temp']} C, "
+                            f"res {entry['res']}, cap {entry['cap']}, HBT {entry['hbt']}") for entry in entries}
+
+
+def command(cores, benches, names, samples=0):
+    return ["signoff", "sim", str(CONFIG), *benches, "--corner", ",".join(names), "--samples", str(samples),
             "-j", str(cores)]
 
 
-def parse(text):
-    """Figures per bench, name and corner; runs that printed an error instead; the rows' verdicts."""
-    figures, failed, rows = {}, {}, []
-    for line in text.splitlines():
-        if match := FIGURE_LINE.match(line):
-            bench, corner, values = match.groups()
-            if bench not in BENCHES or corner not in CORNERS:
-                continue
-            pairs = [pair.partition("=") for pair in values.split(", ")]
-            if all(name.isidentifier() and sign for name, sign, _ in pairs):
-                for name, _, value in pairs:
-                    figures.setdefault(bench, {}).setdefault(name, {})[corner] = value
-            else:
-                failed[(bench, corner)] = values.strip()
-        elif match := ROW_LINE.match(line):
-            rows.append(match.groups())
-    missing = [f"{bench} at {corner}" for bench in BENCHES for corner in CORNERS
-               if (bench, corner) not in failed
-               and not any(corner in values for values in figures.get(bench, {}).values())]
-    if missing:
-        raise RuntimeError("nothing printed for " + ", ".join(missing))
-    return figures, failed, rows
+def folder(benches):
+    """Where signoff sim leaves the table and the values of a run of these benches."""
+    return Path("build/signoff") / f"{CONFIG.stem}.sim.{'+'.join(benches)}" / "spec"
 
 
-def table(header, lines):
+def simulate(words, spec):
+    for name in ("table.md", "values.csv"):
+        (spec / name).unlink(missing_ok=True)
+    done = subprocess.run(words, capture_output=True, text=True)
+    sys.stdout.write(done.stdout)
+    sys.stderr.write(done.stderr)
+    return done.returncode
+
+
+def read_table(path):
+    """The rows of signoff's Markdown table as lists of cells, header first."""
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip().startswith("|")]
+    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines]
+    cells = [row for row in cells if not all(set(cell) <= set("-: ") for cell in row)]
+    if len(cells) < 2 or any(len(row) != len(cells[0]) for row in cells):
+        raise RuntimeError(f"{path} holds no table of rows")
+    return cells
+
+
+def read_values(path):
+    with open(path, newline="") as handle:
+        values = list(csv.DictReader(handle))
+    if not values or not {"row", "where", "value", "unit", "netlist"} <= set(values[0]):
+        raise RuntimeError(f"{path} holds no values")
+    return values
+
+
+def pivot(values, columns):
+    """One line per row: its netlist, unit and the values at each column ('no value' where none was judged).
+    A value judged at a column and a condition ('ss_low_hot temp=-20') goes under the column, with the
+    condition beside it; each value goes under the longest column that its place begins with."""
+    lines = {}
+    for value in values:
+        where = value["where"]
+        column = max((c for c in columns if where == c or where.startswith(c + " ")), key=len, default=None)
+        if column is None:
+            raise RuntimeError(f"a value of {value['row']} is at {where}, which is none of {', '.join(columns)}")
+        condition = where[len(column):].strip()
+        line = lines.setdefault(value["row"], {"netlist": value["netlist"], "unit": value["unit"]})
+        line.setdefault(column, []).append(f"{value['value']} ({condition})" if condition else value["value"])
+    return [[name, line["netlist"], line["unit"], *("; ".join(line.get(column, ["no value"])) for column in columns)]
+            for name, line in lines.items()]
+
+
+def list_table(lines):
     out = [".. list-table::", "   :header-rows: 1", ""]
-    for cells in [header, *lines]:
+    for cells in lines:
         out.append(f"   * - {cells[0]}")
         out.extend(f"     - {cell}" for cell in cells[1:])
     return out
 
 
-def document(figures, failed, rows, words):
+def kept(crossing):
+    """Where a crossing's table is kept after its run."""
+    return Path("build/crossings") / crossing
+
+
+def row_cells(table, path):
+    """Each row of a table by its words, as a dictionary of the header's columns."""
+    header, *rows = table
+    missing = [name for name in ("Row", "Limit", "Worst", "Unit", "Where", "Status") if name not in header]
+    if missing:
+        raise RuntimeError(f"{path} has no column {', '.join(missing)}")
+    return {row[header.index("Row")]: dict(zip(header, row)) for row in rows}
+
+
+def crossing_cell(cells, crossing):
+    """The worst value of a row at one crossing, the condition it was found at, and its status."""
+    where = cells["Where"]
+    if where and where != crossing and not where.startswith(crossing + " "):
+        raise RuntimeError(f"a row of the run at {crossing} has its worst value at {where}")
+    condition = where[len(crossing):].strip()
+    value = cells["Worst"] + (f" at {condition}" if condition else "")
+    return f"{value}, {cells['Status']}" if cells["Worst"] else cells["Status"]
+
+
+def document(tables, words, crossings):
+    """doc/crossings.rst from the table of each crossing's run (a path per crossing) and its command."""
+    names = list(crossings)
+    rows = {name: row_cells(read_table(tables[name]), tables[name]) for name in names}
+    order = list(dict.fromkeys(row for name in names for row in rows[name]))
     out = ["Crossings", "=========", "",
-           "Generated by ``make crossings`` (``benches/crossings.py``) from one run of", "",
-           f"    {words}", "",
-           "on the extracted layout of ota, cmfb, sw1 and caps1 and the schematics of the other cells, each",
-           "block's shortest bench once at every crossing of the specification's ranges. The corners are:", ""]
-    out += table(["Corner", "Process, supply, temperature, passives and HBT"], [[c, DESCRIPTION[c]] for c in CORNERS])
-    for bench in BENCHES:
-        out += ["", bench, "-" * len(bench), ""]
-        out += table(["Figure", *CORNERS], [[name, *(values.get(c, "no value") for c in CORNERS)]
-                                            for name, values in figures.get(bench, {}).items()])
-        out += ["", *(f"At {corner} the bench gave no value: {failed[(bench, corner)]}"
-                      for corner in CORNERS if (bench, corner) in failed)]
-    out += ["", "Rows", "----", "", "Each row of the sign-off configuration that these benches feed, judged over the five crossings:", ""]
-    out += [f"- {name}: {verdict}" for name, verdict in rows]
+           "Generated by ``make crossings`` (``benches/crossings.py``) from the tables that the runs", ""]
+    out += [f"    {line}" for line in words]
+    out += ["", "left in their folder, one run a crossing. Each run took each block's shortest bench once, on the",
+            "extracted layout of ota, cmfb, sw1 and caps1 and the schematics of the other cells. The corners,",
+            "from crossings/crossings.toml, are:", ""]
+    out += list_table([["Corner", "Process, supply, temperature, passives and HBT"], *crossings.items()])
+    out += ["", "Rows", "----", "",
+            "Each row of the sign-off configuration that these benches feed, with its worst value at each",
+            "crossing and its status there. A row with a condition (temp=) was run at both ends of the",
+            "temperature range and gives the worse. Where a row was not measured, its bench gave no value at",
+            "that crossing, and the bench's log in the run's folder says why. The rows of mismatch_phases are",
+            "judged over mismatch samples, which these runs (--samples 0) do not take, so none of them is here.",
+            ""]
+    lines = []
+    for row in order:
+        first = next(rows[name][row] for name in names if row in rows[name])
+        lines.append([row, first["Unit"], first["Limit"],
+                      *(crossing_cell(rows[name][row], name) if row in rows[name] else "not in this run's table"
+                        for name in names)])
+    out += list_table([["Row", "Unit", "Limit", *names], *lines])
     return "\n".join(out) + "\n"
 
 
-def model_runs(cores):
-    """The model at the passives crossing, on the die without mismatch and the mismatch samples."""
-    words = command(cores, ["model"], [MODEL_CORNER], MODEL_SAMPLES)
-    done = subprocess.run(words, capture_output=True, text=True)
-    sys.stdout.write(done.stdout)
-    sys.stderr.write(done.stderr)
-    if done.returncode != 0:
-        raise RuntimeError(f"{' '.join(words)} exited with {done.returncode}")
-    with open(Path("build/signoff/crossings.sim.model/spec/values.csv"), newline="") as handle:
-        per_sample = [row for row in csv.DictReader(handle) if row["row"] == "temp_error"]
-    if len(per_sample) != MODEL_SAMPLES:
-        raise RuntimeError(f"expected {MODEL_SAMPLES} temp_error values of the samples, found {len(per_sample)}")
-    return parse_model(done.stdout), per_sample, " ".join(words)
-
-
-def parse_model(text):
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match and match[1] == "model" and match[2] == MODEL_CORNER:
-            values = dict(pair.split("=", 1) for pair in match[3].split(", ") if "=" in pair)
-            missing = [name for name in MODEL_FIGURES if name not in values]
-            if missing:
-                raise RuntimeError(f"the model printed no {', '.join(missing)} at {MODEL_CORNER}: {match[3]}")
-            return values
-    raise RuntimeError(f"the model printed nothing at {MODEL_CORNER}")
-
-
-def model_document(nominal, per_sample, words):
+def model_document(spec, words, crossings):
+    samples = [f"{MODEL_CORNER} sample {index}" for index in range(1, MODEL_SAMPLES + 1)]
+    values = [value for value in read_values(spec / "values.csv") if value["where"] in [MODEL_CORNER, *samples]]
     out = ["Error model at a crossing", "=========================", "",
-           "Generated by ``make crossings-model`` (``benches/crossings.py model``) from the run", "",
+           "Generated by ``make crossings-model`` (``benches/crossings.py model``) from the values that the run", "",
            f"    {words}", "",
-           f"at {MODEL_CORNER} ({DESCRIPTION[MODEL_CORNER]}), where the HBT's IS shift and the bias current's",
-           "shift add. The model takes every parameter from its block runs at this crossing, with the drawn ota,",
-           "cmfb, sw1 and caps1 extracted, and the trim at 30 C as in the sign-off runs.", "",
-           "Die without mismatch", "--------------------", ""]
-    out += table(["Figure", "Value"], [[name, nominal[name]] for name in MODEL_FIGURES])
-    out += ["", "Mismatch samples", "----------------", ""]
-    out += table(["Sample", "temp_error_c"], [[row["where"], row["value"]] for row in per_sample])
+           f"left in its folder, at {MODEL_CORNER}", "",
+           f"    {crossings[MODEL_CORNER]}", "",
+           "where the HBT's IS shift and the bias current's shift add. The model takes every parameter from its",
+           "block runs at this crossing, with the drawn ota, cmfb, sw1 and caps1 extracted, and the trim at 30 C",
+           "as in the sign-off runs. Each row of the model is judged over the die without mismatch and the",
+           "mismatch samples; a row missed here stands in signoff/pending:", ""]
+    out += list_table(read_table(spec / "table.md"))
+    out += ["", "Values", "------", "", "Each row's value on the die without mismatch and on each sample:", ""]
+    out += list_table([["Row", "Netlist", "Unit", "no mismatch", *(f"sample {index}" for index in
+                                                                   range(1, MODEL_SAMPLES + 1))],
+                       *pivot(values, [MODEL_CORNER, *samples])])
     return "\n".join(out) + "\n"
 
 
 def main():
-    if sys.argv[1:2] == ["model"]:
-        cores = sys.argv[2] if len(sys.argv) > 2 else "4"
-        Path("doc/crossings_model.rst").write_text(model_document(*model_runs(cores)))
-        return 0
-    cores = sys.argv[1] if len(sys.argv) > 1 else "4"
-    words = " ".join(command(cores))
-    done = subprocess.run(command(cores), capture_output=True, text=True)
-    sys.stdout.write(done.stdout)
-    sys.stderr.write(done.stderr)
-    Path("doc/crossings.rst").write_text(document(*parse(done.stdout), words))
-    return done.returncode
+    arguments = sys.argv[1:]
+    mode = arguments.pop(0) if arguments and arguments[0] in ("doc", "model") else "run"
+    cores = arguments[0] if arguments else "4"
+    crossings = corners()
+    if mode == "model":
+        if MODEL_CORNER not in crossings:
+            raise RuntimeError(f"{CONFIG} has no corner {MODEL_CORNER}")
+        words = command(cores, ["model"], [MODEL_CORNER], MODEL_SAMPLES)
+        status = simulate(words, folder(["model"]))
+        Path("doc/crossings_model.rst").write_text(model_document(folder(["model"]), " ".join(words), crossings))
+        return status
+    status, tables, words = 0, {}, []
+    for crossing in crossings:
+        words.append(" ".join(command(cores, BENCHES, [crossing])))
+        tables[crossing] = kept(crossing) / "table.md"
+        if mode == "run":
+            spec = folder(BENCHES)
+            status = max(status, simulate(command(cores, BENCHES, [crossing]), spec))
+            kept(crossing).mkdir(parents=True, exist_ok=True)
+            for name in ("table.md", "values.csv"):
+                (kept(crossing) / name).write_bytes((spec / name).read_bytes())
+    Path("doc/crossings.rst").write_text(document(tables, words, crossings))
+    return status
 
 
 if __name__ == "__main__":

@@ -1246,7 +1246,9 @@ Crossings
 Front-end settling at the crossings
    The crossings run on 36d53ca (``python3 benches/crossings.py 3``, which writes doc/crossings.rst)
    gives frontend_settling at every crossing. It took 7204 s of user and 18 s of system CPU in 44.4
-   minutes on 3 cores beside other work.
+   minutes on 3 cores beside other work. The run of 2026-12-25 on the circuits of 23980b4
+   (``python3 benches/crossings.py 8``, one signoff sim a crossing, 4699 s of CPU in 39.1 minutes)
+   gives the same figures.
 
    ============================= ========== ========== ===========
    Crossing                      VBE1 (ns)  VBE2 (ns)  Margin (ns)
@@ -1264,8 +1266,16 @@ Front-end settling at the crossings
    still taken inside the 0.05 % band. The rows judge tt, slow_cold and fast_hot, where they are met.
    The circuit is unchanged, and signoff/pending holds the two misses.
 
+Crossings document from signoff's tables
+   doc/crossings.rst was built by parsing what ``signoff sim`` prints. Written instead from the table
+   and values that the command leaves in its folder, one run over all five crossings lost every value
+   of the OTA rows, because signoff leaves no value of a row that one of its runs could not measure,
+   and the OTA decks fail at ss_wcs_hbt_bcs_passives. ``benches/crossings.py`` now runs one
+   ``signoff sim`` a crossing, keeps each crossing's table, and reads the corners from
+   crossings/crossings.toml instead of a copy of them.
+
 OTA decks without an operating point at ss_wcs_hbt_bcs_passives
-   In the same run the ota1 and ota2 decks found no operating point at ss_wcs_hbt_bcs_passives. Gmin
+   In both runs the ota1 and ota2 decks found no operating point at ss_wcs_hbt_bcs_passives. Gmin
    and source stepping failed, the transient operating point stopped with a timestep too small at the
    bias core's node vn, and every figure of both benches was lost there (ota1 spent more than 16 minutes
    of CPU on its retries). The crossings run of f8b9c6d, on an earlier front end and OTA context, gave

@@ -316,9 +316,9 @@ and the plan. No limit was eased.
        frontend_settling never ran at the crossings.
      - minor
      - Figures are taken from the run they name; the crossings run frontend_settling.
-     - ``make crossings`` on 36d53ca, which ran frontend_settling at all five crossings
-       (doc/crossings.rst, with the passives and HBT of each), and the settling notes, which now give
-       the figures of the runs they name.
+     - ``make crossings`` on 36d53ca, which ran frontend_settling at all five crossings, and again on
+       the circuits of 23980b4 with one run a crossing (doc/crossings.rst, with the passives and HBT
+       of each), and the settling notes, which now give the figures of the runs they name.
    * - 28
      - Controller outputs changing at the rising clock edge would resteer the front end while phi2's
        top-plate switches are still closed. A swap then cuts the dVBE packet in flight by about 12 %.

@@ -327,11 +327,14 @@ holds; the cause is open (signoff/pending, doc/design_review.rst finding 32).
 ### Crossings
 
 Each block's shortest bench ran once at the crossings of the specification's ranges, with the drawn
-ota, cmfb, sw1 and caps1 as extracted layout and the other cells as schematics, by `make crossings`
-(one `signoff sim crossings/crossings.toml` over eight benches and five crossings; the configuration
-adds these corners to the sign-off configuration). doc/crossings.rst holds every figure of that run,
-and the table below the ones with a limit. The run on 36d53ca (`python3 benches/crossings.py 3`, 7222 s
-of CPU on 3 cores) met every row at every crossing but two. VBE1 and VBE2 settle 0.1 ns and 2.4 ns
+ota, cmfb, sw1 and caps1 as extracted layout and the other cells as schematics, by `make crossings`:
+one `signoff sim crossings/crossings.toml` over eight benches a crossing (the configuration adds these
+corners to the sign-off configuration), because signoff leaves no value of a row that one of its runs
+could not measure. doc/crossings.rst holds each row's worst value and status at each crossing, from
+the tables that the runs left, and the table below the same figures. The run of 2026-12-25
+(`python3 benches/crossings.py 8` on the circuits of 23980b4, 4699 s of CPU in 39.1 minutes
+on 8 cores) gave the figures of the run on 36d53ca (`python3 benches/crossings.py 3`, 7222 s of CPU on
+3 cores) and met every row at every crossing but two. VBE1 and VBE2 settle 0.1 ns and 2.4 ns
 past the 100 ns target at ss_low_hot and ss_wcs_hbt_bcs_passives, with the margin to the sampling
 edge still positive, and the OTA decks find no operating point at ss_wcs_hbt_bcs_passives
 (signoff/pending, doc/design_notes.rst).
@@ -363,14 +366,19 @@ edge still positive, and the OTA decks find no operating point at ss_wcs_hbt_bcs
 | VBE1 settled into the real switches and clocks (ns) | 100.1 | 62.8 | 82.5 | 96.1 | 71.8 | at most 100 (own row) |
 | VBE2 settled (ns) | 70.7 | 61.3 | 83.7 | 102.4 | 49.3 | at most 100 (own row) |
 | Front-end settling margin to the sampling edge (ns) | 25.2 | 62.4 | 41.5 | 22.9 | 53.4 | at least 0 (own row) |
-| Non-overlap, mismatch_phases without samples (ns) | 6.74 | 5.96 | 4.22 | 4.98 | 4.86 | at least 2 (own row) |
-| Early copies ahead, mismatch_phases without samples (ns) | 6.23 | 5.03 | 3.91 | 5.03 | 4.04 | at least 0.3 (own row) |
-| Chopper break-before-make, mismatch_phases without samples (ns) | 0.793 | 0.645 | 0.468 | 0.599 | 0.517 | at least 0.3 (own row) |
+
+The rows of mismatch_phases (non-overlap, early copies, chopper break-before-make) are judged over
+mismatch samples, which the crossings runs do not take, so doc/crossings.rst has none of them. The
+bench without samples printed a non-overlap of 4.22 to 6.74 ns (at least 2), early copies 3.91 to
+6.23 ns ahead (at least 0.3) and a chopper break-before-make of 0.468 to 0.793 ns (at least 0.3) over
+the five crossings in the run on 36d53ca.
 
 The OTA 2 misses of the earlier crossings run on the schematics (35.5 dB at the ends of the swing at
 ss_low_hot, 59.8 deg at ff_low_cold) and the operating point that both OTA decks lost at
 ss_wcs_hbt_bcs_passives were mended by integrator 2's output load in caps2 and its 8 uA sink in the
-bias cell (doc/design_notes.rst, OTA).
+bias cell (doc/design_notes.rst, OTA), and the crossings run of f8b9c6d had both OTAs' figures there.
+With the element-matching front end the runs on 36d53ca and 23980b4 lost that operating point again
+(crossings_ota_operating_point in signoff/pending).
 
 The front end with element matching (cells/frontend_matched.sch) is the macro's front end.
 ardtherm_ctrl drives its swap and cascode selects from a register clocked by the macro's phi1e. Its
@@ -398,7 +406,8 @@ layout fault) and signoff/ardtherm.toml (every row of the specification):
 Other targets: `make fit` refits T(X) at typical, `make packet` prints one VBE and one dVBE step of
 integrator 1, `make leakage` prints dVBE with and without the switches attached at fast_hot and the
 net leakage into VBE1 (row budget_leakage), and `make crossings` runs each block's shortest bench at
-the crossings and writes doc/crossings.rst.
+the crossings, one `signoff sim` a crossing, and writes doc/crossings.rst from the tables that the
+runs leave (`python3 benches/crossings.py doc` writes it again from the last runs' tables).
 `make crossings-model` runs the error model at ss with wcs HBT and bcs passives on the die without
 mismatch and 8 samples and writes doc/crossings_model.rst. `make datasheet-plots` runs the model at the
 three corners with 8 samples and redraws doc/temperature_error.png (needs matplotlib). `make flow`
