@@ -78,17 +78,22 @@ def read_values(path):
     return values
 
 
+def place(where, columns):
+    """The longest of the columns that a place is or begins with ('ss_low_hot temp=-20' under ss_low_hot), and
+    the condition after it; None and the place where it is none of them."""
+    column = max((c for c in columns if where == c or where.startswith(c + " ")), key=len, default=None)
+    return (column, where[len(column):].strip()) if column else (None, where)
+
+
 def pivot(values, columns):
     """One line per row: its netlist, unit and the values at each column ('no value' where none was judged).
     A value judged at a column and a condition ('ss_low_hot temp=-20') goes under the column, with the
     condition beside it; each value goes under the longest column that its place begins with."""
     lines = {}
     for value in values:
-        where = value["where"]
-        column = max((c for c in columns if where == c or where.startswith(c + " ")), key=len, default=None)
+        column, condition = place(value["where"], columns)
         if column is None:
-            raise RuntimeError(f"a value of {value['row']} is at {where}, which is none of {', '.join(columns)}")
-        condition = where[len(column):].strip()
+            raise RuntimeError(f"a value of {value['row']} is at {condition}, which is none of {', '.join(columns)}")
         line = lines.setdefault(value["row"], {"netlist": value["netlist"], "unit": value["unit"]})
         line.setdefault(column, []).append(f"{value['value']} ({condition})" if condition else value["value"])
     return [[name, line["netlist"], line["unit"], *("; ".join(line.get(column, ["no value"])) for column in columns)]
@@ -119,10 +124,9 @@ def row_cells(table, path):
 
 def crossing_cell(cells, crossing):
     """The worst value of a row at one crossing, the condition it was found at, and its status."""
-    where = cells["Where"]
-    if where and where != crossing and not where.startswith(crossing + " "):
-        raise RuntimeError(f"a row of the run at {crossing} has its worst value at {where}")
-    condition = where[len(crossing):].strip()
+    column, condition = place(cells["Where"], [crossing])
+    if cells["Where"] and column is None:
+        raise RuntimeError(f"a row of the run at {crossing} has its worst value at {condition}")
     value = cells["Worst"] + (f" at {condition}" if condition else "")
     return f"{value}, {cells['Status']}" if cells["Worst"] else cells["Status"]
 
@@ -190,14 +194,14 @@ def main():
         return status
     status, tables, words = 0, {}, []
     for crossing in crossings:
-        words.append(" ".join(command(cores, BENCHES, [crossing])))
+        run = command(cores, BENCHES, [crossing])
+        words.append(" ".join(run))
         tables[crossing] = kept(crossing) / "table.md"
         if mode == "run":
             spec = folder(BENCHES)
-            status = max(status, simulate(command(cores, BENCHES, [crossing]), spec))
+            status = max(status, simulate(run, spec))
             kept(crossing).mkdir(parents=True, exist_ok=True)
-            for name in ("table.md", "values.csv"):
-                (kept(crossing) / name).write_bytes((spec / name).read_bytes())
+            tables[crossing].write_bytes((spec / "table.md").read_bytes())
     Path("doc/crossings.rst").write_text(document(tables, words, crossings))
     return status
 

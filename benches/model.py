@@ -225,12 +225,9 @@ def budget(parameters, drawn, grid, trim_mu, coefficients):
     whole, bits = modulator(parameters, states, grid).balance(CYCLES)
     trimming = modulator(parameters, frontend_on(parameters["frontend"], [temperature.TRIM_CELSIUS],
                                                  parameters["impedance"]), np.array([temperature.TRIM_CELSIUS]))
-    exact = temperature.trim(trimming.balance(TRIM_CYCLES)[0][0], coefficients)
-    reading = temperature.celsius(whole, coefficients, exact)
-    trimmed = temperature.celsius(whole, coefficients, temperature.trim(trim_mu, coefficients))
-    entries["trim"] = temperature.worst(trimmed - reading)
-    counted = temperature.celsius(bits.mean(axis=1), coefficients, exact)
-    entries["quantization"] = temperature.worst(counted - reading)
+    exact_mu = trimming.balance(TRIM_CYCLES)[0][0]
+    entries["trim"] = temperature.contribution(whole, trim_mu, whole, exact_mu, coefficients)
+    entries["quantization"] = temperature.contribution(bits.mean(axis=1), exact_mu, whole, exact_mu, coefficients)
     return entries
 
 
