@@ -214,9 +214,9 @@ of 9f80229 gave the same figures for every row of the model.
 
 Over the 8 mismatch samples the resolution of one 512 us conversion stays within 0.122 and 0.132 C rms
 and that of one 128 us conversion within 0.481 and 0.501 C rms. A single 128 us reading errs by up to
-1.55 C. At the crossing of wcs HBT against bcs passives (ss, 1.08 V, -20 C) the worst error of 9 dies
-is 0.79 C, on mismatch sample 4, and 0.52 C on the die without mismatch (``doc/crossings_model.rst``,
-from ``python3 benches/crossings.py model 2`` on the circuits of 23980b4).
+1.55 C. At the crossing of wcs HBT against bcs passives (ss, 1.08 V, -20 C) the model's worst error
+of 9 dies is 0.79 C, on mismatch sample 4, and 0.52 C on the die without mismatch
+(``doc/crossings_model.rst``, from ``python3 benches/crossings.py model 2`` on the circuits of 23980b4).
 
 The noise in these figures is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in a transient, so the model adds a seeded increment to integrator 1 in every cycle: kT/C of the

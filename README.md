@@ -147,6 +147,16 @@ corner gave its figures, the OTA decks at slow_cold included, which the CI run o
 Rows with samples ran 8 fixed-seed mismatch samples at tt, and the model rows 8 samples at each corner;
 the table gives their range.
 
+The CI run of eafe590, on a clean clone with an empty HOME on the same 8-core machine under GNU time,
+holds the error-budget rows, the injection bench and the packet fit as well. It exited 0 in 56.3
+minutes and 20 293 s of CPU (20 158 s user, 135 s system), with SIGNOFF PASS for integrator1 and
+SIGNOFF OPEN for ardtherm: 56 of 62 spec items met, and the 6 open ones (alpha_1, packet_vbe_model,
+packet_dvbe_model, budget_capacitors, budget_quantization, injection_residual_sigma) in
+signoff/pending. pytest passed 148 cases and the faults check caught 4 of 4. Its five sensor runs took
+3164, 3105 and 3055 s of CPU (tt at -20, 27 and 110 C), 3090 s (slow_cold) and 2972 s (fast_hot),
+15 387 s in all with 449 PSP instances each; the 27 model runs 18 to 25 s each (567 s in all) and the
+8 injection samples 164 to 182 s each (1372 s in all).
+
 | Row | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
 | temp_error: worst error after the trim, -20 to 110 C, 8 samples (C, model) | 0.36 to 0.54 | 0.34 to 0.61 | 0.38 to 0.63 | at most 2.0 (stretch 1.0) |
