@@ -53,8 +53,9 @@ The analog macro:
        rising edge
    * - phi1e
      - output
-     - Buffered copy of the early phase 1, rising 8 to 10 ns after the rising clock edge, once phi2's
-       switches have opened. It clocks the controller's rotation register
+     - Buffered copy of the early phase 1, rising 8 to 10 ns after the rising clock edge at the
+       typical corner, and later than 10 ns at 1.08 V (slow corner, and 110 C), once phi2's switches
+       have opened. It clocks the controller's rotation register
 
 The conversion controller (``rtl/ardtherm_ctrl.sv``):
 

@@ -454,11 +454,12 @@ Outputs unknown before the first clock
    a release near a clock edge cannot leave part of the state running.
 
 Rotation register on phi1e
-   The rotation register of the element matching lives in ardtherm_ctrl and is clocked by the
-   macro's phi1e, which rises 8 to 10 ns after the rising clock edge, once phi2's switches have
-   opened. At that edge the latch is deciding the next bit, so the register reads the bit of the cycle
-   that just ended from bs_sampled, taken on the falling clock edge where the packet switches use it,
-   and never bs itself. A pointer that is not one-hot goes back to unit 0 at the next phi1e edge.
+   The rotation register of the element matching lives in ardtherm_ctrl and is clocked by the macro's
+   phi1e, which rises 8 to 10 ns after the rising clock edge at the typical corner, and later than
+   10 ns at 1.08 V (slow corner, and 110 C), once phi2's switches have opened. At that edge the latch
+   is deciding the next bit, so the register reads the bit of the cycle that just ended from bs_sampled,
+   taken on the falling clock edge where the packet switches use it, and never bs itself. A pointer
+   that is not one-hot goes back to unit 0 at the next phi1e edge.
 
 Controller layout
 -----------------

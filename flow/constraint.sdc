@@ -3,8 +3,9 @@ current_design ardtherm_ctrl
 # 4 MHz, 50 % duty
 create_clock -name clk -period 250 -waveform {0 125} [get_ports clk]
 
-# phi1e follows the rising edge of clk by 8 to 10 ns through the macro's clkgen. The timer is not given
-# that delay, so the crossing from clk carries its own bound below.
+# phi1e follows the rising edge of clk through the macro's clkgen by 8 to 10 ns at the typical corner,
+# and by more than 10 ns at 1.08 V (slow corner, and 110 C). The timer is not given that delay, so the
+# crossing from clk carries its own bound below.
 create_clock -name phi1e -period 250 -waveform {0 125} [get_ports phi1e]
 
 set_timing_derate -early 0.95
